@@ -1,0 +1,85 @@
+* bias
+.include sizes.spice
+
+* The replica is one finger of a conducting pair on one finger of its source switch, so the
+* replica's source carries the pair's 2*I*Ro and the quad's Vgs is copied in full.
+.subckt bias bb_p bb_n g_p g_n en vdd vss
+
+* Enable inverter
+XMEN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum size
+XMEP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
+
+* Reference branch
+XMR rtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 150 mV at the 0.19 mA reference, absorbed by the R_ref fit
+XRR rtop vb vss sky130_fd_pr__res_high_po w={rref_w} l={rref_l} $ sets 3.0 mA in each quad device at tt
+XMPD vb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the bias at vss while disabled
+XCD vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, filters R_ref noise ahead of the gate resistors
+
+* Pair replica
+XMRA vb vb rs vss sky130_fd_pr__nfet_01v8 w={rep_w} l={rep_l} nf={rep_nf} ad={rep_ad} as={rep_as} pd={rep_pd} ps={rep_ps} $ one finger of M1
+XMRB vb vb rs vss sky130_fd_pr__nfet_01v8 w={rep_w} l={rep_l} nf={rep_nf} ad={rep_ad} as={rep_as} pd={rep_pd} ps={rep_ps} $ one finger of M2
+XMRS rs vdd vss vss sky130_fd_pr__nfet_01v8 w={rsw_w} l={rsw_l} nf={rsw_nf} ad={rsw_ad} as={rsw_as} pd={rsw_pd} ps={rsw_ps} $ one finger of the source switch, held on
+
+* Gate resistors
+XRGP vb g_p vss sky130_fd_pr__res_high_po w=0.35 l=1500 $ 1.5 Mohm keeps the gate-network noise term near 1.7 at 1 MHz
+XRGN vb g_n vss sky130_fd_pr__res_high_po w=0.35 l=1500
+
+* Coupling, bb_p side
+* Each side is 16 units of 25 um square, 20 pF. The m3_2 units are drawn over the m3_1 units.
+XCP1 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP2 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP3 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP4 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP5 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP6 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP7 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP8 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP9 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCP10 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCP11 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCP12 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCP13 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCP14 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCP15 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCP16 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+
+* Coupling, bb_n side
+XCN1 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN2 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN3 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN4 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN5 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN6 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN7 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN8 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN9 bb_n g_n sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCN10 bb_n g_n sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCN11 bb_n g_n sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCN12 bb_n g_n sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCN13 bb_n g_n sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCN14 bb_n g_n sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCN15 bb_n g_n sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+XCN16 bb_n g_n sky130_fd_pr__cap_mim_m3_2 w=25 l=25
+
+* Delayed copy of en
+XRDL en en_late vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 0.5 Mohm with 2.5 pF, so the pulse lasts about 1 us
+XCDL1 en_late vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCDL2 en_late vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XMLN late_b en_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum size
+XMLP late_b en_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
+
+* Start-up pulse, en and not en_late
+XMAN1 pulse_b en nand_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair at twice the width
+XMAN2 nand_mid late_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMAP1 pulse_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
+XMAP2 pulse_b late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPN pulse pulse_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two small NMOS gates
+XMPP pulse pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Gate resistor bypass
+* Transmission gates, because an NMOS alone loses its overdrive near the 1 V bias and leaves the gates 2 % short.
+XMBPN vb pulse g_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, so charge injection stays near 0.1 mV on 20 pF
+XMBPP vb pulse_b g_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the last 100 mV of the charge
+XMBNN vb pulse g_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBNP vb pulse_b g_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bias
