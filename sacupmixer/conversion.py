@@ -1,0 +1,222 @@
+# Conversion bench
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sacupmixer import sideband
+from sacupmixer.spice import run
+
+ROOT = Path(__file__).resolve().parents[1]
+F_LO = 2.44e9
+F_TRIM = 2.45e9
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+SWEEP_START = 1.5e9
+SWEEP_STOP = 3.5e9
+SWEEP_POINTS = 201
+SETTLE = 20e-9
+TONES = {"10m": (10e6, 100e-9), "40m": (40e6, 25e-9)}
+TONE_PEAK = 0.1
+MAX_STEP = 2e-12
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("not run by signoff: %s unset" % ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def trim_header(header_text):
+    """Return the corner's header moved to 1.8 V and 27 C, keeping its process, res and cap."""
+    text, temps = re.subn(r"(?im)^\.temp\s+\S+\s*$", ".temp %g" % TRIM_TEMP, header_text)
+    text, vdds = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=%g" % TRIM_VDD, text)
+    if temps != 1 or vdds != 1:
+        raise RuntimeError("header has %d .temp and %d vdd lines, expected one of each" % (temps, vdds))
+    return text
+
+
+def fixture(header, netlist, lo_static):
+    """Return the mixer with its sources, loads and trim pins, for an AC or a transient run."""
+    if lo_static:
+        lo = ["VLP lo_src_p 0 0", "VLN lo_src_n 0 {vdd}"]
+    else:
+        # Drive the LO rail to rail, 40 ps from 10 to 90 %.
+        lo = [
+            "VLP lo_src_p 0 PULSE(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})",
+            "VLN lo_src_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2-edge} {period})",
+        ]
+    return "\n".join([
+        ".include %s" % header,
+        ".include %s" % netlist,
+        ".include %s" % (ROOT / "cells" / "core.spice"),
+        ".include %s" % (ROOT / "cells" / "sacupmixer.spice"),
+        ".include %s" % (ROOT / "benches" / "pa_load.spice"),
+        ".param period={1/%g} edge=50p" % F_LO,
+        "",
+        "* Supply and pins",
+        "VDD vdd 0 {vdd}",
+        "VEN en 0 {vdd}",
+        "VT0 trim0 0 0",
+        "VT1 trim1 0 0",
+        "VT2 trim2 0 {vdd}",
+        "",
+        "* LO through 100 ohm",
+        *lo,
+        "RLP lo_src_p lo_p 100",
+        "RLN lo_src_n lo_n 100",
+        "",
+        "* Mixer and PA-driver load",
+        "XDUT bb_p bb_n lo_p lo_n trim0 trim1 trim2 en out_p out_n vdd 0 sacupmixer",
+        "XLOAD out_p out_n 0 pa_load",
+    ])
+
+
+def code_levels(code, vdd):
+    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(3)]
+
+
+def search_deck(header, netlist):
+    lines = [
+        "* sacupmixer tank trim search",
+        fixture(header, netlist, lo_static=True),
+        "RBP bb_p 0 25",
+        "RBN bb_n 0 25",
+        "IAC out_n out_p DC 0 AC 1",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for code in range(8):
+        levels = code_levels(code, TRIM_VDD)
+        lines += [
+            "alter vt0 dc=%g" % levels[0],
+            "alter vt1 dc=%g" % levels[1],
+            "alter vt2 dc=%g" % levels[2],
+            "ac lin %d %g %g" % (SWEEP_POINTS, SWEEP_START, SWEEP_STOP),
+            "let z = mag(v(out_p)-v(out_n))",
+            "wrdata code%d.txt z" % code,
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tone_deck(header, netlist, code, vdd, f_bb, stop):
+    levels = code_levels(code, vdd)
+    return "\n".join([
+        "* sacupmixer conversion at %g MHz" % (f_bb / 1e6),
+        fixture(header, netlist, lo_static=False),
+        "",
+        "* Baseband, 0.1 V peak differential from 25 ohm a leg",
+        "VBP bb_src_p 0 SIN(0 %g %g)" % (TONE_PEAK / 2, f_bb),
+        "VBN bb_src_n 0 SIN(0 %g %g)" % (-TONE_PEAK / 2, f_bb),
+        "RBP bb_src_p bb_p 25",
+        "RBN bb_src_n bb_n 25",
+        "",
+        ".save v(out_p) v(out_n) v(bb_p) v(bb_n)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "alter vt0 dc=%g" % levels[0],
+        "alter vt1 dc=%g" % levels[1],
+        "alter vt2 dc=%g" % levels[2],
+        "tran %g %g 0 %g" % (MAX_STEP, stop, MAX_STEP),
+        "wrdata tone.txt v(out_p) v(out_n) v(bb_p) v(bb_n)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_sweep(path):
+    frequency, columns = sideband.read_wrdata(path, ["z"])
+    return frequency, columns["z"]
+
+
+def peak_frequency(frequency, magnitude):
+    """Return the resonance by a parabola through the largest point and its neighbours."""
+    index = int(np.argmax(magnitude))
+    if index == 0 or index == len(magnitude) - 1:
+        raise RuntimeError("tank peak at the sweep's edge (%.3g Hz)" % frequency[index])
+    y0, y1, y2 = np.log(magnitude[index - 1:index + 2])
+    shift = 0.5 * (y0 - y2) / (y0 - 2 * y1 + y2)
+    step = frequency[index + 1] - frequency[index]
+    return frequency[index] + shift * step
+
+
+def response_at(frequency, magnitude, target):
+    if not frequency[0] <= target <= frequency[-1]:
+        raise RuntimeError("%.4g Hz is outside the sweep" % target)
+    return float(np.interp(target, frequency, magnitude))
+
+
+def choose_code(responses):
+    """Return the code with the largest tank response at the trim frequency."""
+    index, _ = sideband.worst(responses, "max")
+    return index
+
+
+def main():
+    env = environment()
+    work = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    header = Path(env["SIGNOFF_HEADER"])
+    netlist = Path(env["SIGNOFF_NETLIST"])
+
+    # Search the trim at 1.8 V and 27 C
+    search = work / "trim"
+    search.mkdir(parents=True, exist_ok=True)
+    trimmed = search / "header.spice"
+    trimmed.write_text(trim_header(header.read_text()))
+    log("conversion: trim search at %g V, %g C" % (TRIM_VDD, TRIM_TEMP))
+    run(search_deck(trimmed, netlist), search, name="search")
+    responses = []
+    resonance = []
+    for code in range(8):
+        frequency, magnitude = read_sweep(search / ("code%d.txt" % code))
+        responses.append(response_at(frequency, magnitude, F_TRIM))
+        resonance.append(peak_frequency(frequency, magnitude))
+        log("conversion: code %d, %.0f ohm at 2.45 GHz, peak at %.3f GHz"
+            % (code, responses[-1], resonance[-1] / 1e9))
+    code = choose_code(responses)
+
+    # Convert each tone at the corner
+    gains = {}
+    for name, (f_bb, window) in TONES.items():
+        folder = work / ("tone_" + name)
+        folder.mkdir(parents=True, exist_ok=True)
+        log("conversion: %g MHz tone, code %d" % (f_bb / 1e6, code))
+        run(tone_deck(header, netlist, code, vdd, f_bb, SETTLE + window), folder, name="tone")
+        time, columns = sideband.read_wrdata(
+            folder / "tone.txt", ["v(out_p)", "v(out_n)", "v(bb_p)", "v(bb_n)"])
+        gains[name] = sideband.conversion_gain_db(
+            time, columns["v(out_p)"], columns["v(out_n)"], columns["v(bb_p)"], columns["v(bb_n)"],
+            F_LO, f_bb, SETTLE, window)
+
+    print("trim_code = %d" % code)
+    print("f_code0_ghz = %.4f" % (resonance[0] / 1e9))
+    print("f_code4_ghz = %.4f" % (resonance[4] / 1e9))
+    print("f_code7_ghz = %.4f" % (resonance[7] / 1e9))
+    print("cg_10m_db = %.3f" % gains["10m"])
+    print("cg_40m_db = %.3f" % gains["40m"])
+    print("flatness_db = %.3f" % abs(gains["40m"] - gains["10m"]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print("conversion: %s" % error, file=sys.stderr)
+        sys.exit(1)
