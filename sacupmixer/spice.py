@@ -1,11 +1,27 @@
 # ngspice runner
 
+import os
 import re
 import subprocess
 from pathlib import Path
 
 ITERATION_LIMITS = {"itl1": 500, "itl2": 200, "itl4": 50, "gminsteps": 20, "srcsteps": 20}
 FAILURE = re.compile(r"Error|error:|failed")
+
+# Start-up file of every run
+# The kit's models are written for HSPICE-compatible parsing, and signoff runs ngspice with
+# ngbehavior=hsa, so own runs do the same. Without it the quad's on-current reads 7 % high.
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
+
+
+def library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise RuntimeError(f"{path}: no such model library")
+    return path
 
 
 def run(deck, folder, name="deck", limits=None):
@@ -29,6 +45,7 @@ def run(deck, folder, name="deck", limits=None):
     log_path = folder / f"{name}.log"
     console_path = folder / f"{name}.out"
     deck_path.write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     log_path.unlink(missing_ok=True)
 
     # run in the folder, so relative paths in the deck stay inside it
@@ -38,6 +55,7 @@ def run(deck, folder, name="deck", limits=None):
             cwd=folder,
             stdout=console,
             stderr=subprocess.STDOUT,
+            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve())),
         )
 
     # check return code and messages

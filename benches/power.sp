@@ -1,0 +1,33 @@
+* sacupmixer supply power
+
+.include ../cells/core.spice
+.include ../cells/sacupmixer.spice
+.include pa_load.spice
+.include fixture.spice
+
+* Supply power in mW
+BPOWER power 0 V={-i(VDD)*vdd*1e3}
+
+.save v(power) i(VDD) v(xdut.xc.cs_a) v(xdut.xc.cs_a_drive) v(xdut.xb.rs)
+
+.control
+set num_threads=1
+
+* Operating point with pair A held on by the LO's first level
+op
+let quad_on_ma = (v(xdut.xc.cs_a)-v(xdut.xc.cs_a_drive))/0.3/2*1e3
+let cs_low_mv = v(xdut.xc.cs_a)*1e3
+let replica_rs_mv = v(xdut.xb.rs)*1e3
+print quad_on_ma cs_low_mv replica_rs_mv
+
+* LO running, then en low from 30 ns
+alterparam en_off=30n
+reset
+tran 2p 70n 0 2p
+meas tran power_mw avg v(power) from=10n to=18.1967n
+meas tran en_low_current avg i(VDD) from=50n to=58.1967n
+let en_low_ua = -en_low_current*1e6
+print en_low_ua
+.endc
+
+.end

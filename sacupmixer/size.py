@@ -1,0 +1,534 @@
+# Device sizing
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sacupmixer import spice
+from sacupmixer.tables import CORNERS, TABLES, TABLE_WIDTH, instance, junction, read_corner
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+SIZES = CELLS / "sizes.spice"
+WORK = ROOT / "build" / "size"
+TYPICAL = "tt_1v80_27C"
+SLOW_HOT = "ss_1v62_85C"
+FINGER_STEP = 0.25
+
+QUAD_GM = 20e-3
+QUAD_CURRENT = 3.0e-3
+QUAD_L = 0.35
+QUAD_FINGERS = 32
+QUAD_AREA_MIN = 15.0
+QUAD_RDS_MIN = 1.5e3
+QUAD_VOV = 0.30
+QUAD_VOV_TOLERANCE = 0.05
+QUAD_GM_TOLERANCE = 0.05
+
+SWITCH_L = 0.15
+SWITCH_FINGERS = 32
+SWITCH_CURRENT = 6e-3
+SWITCH_RO_MAX = 10.0
+SWITCH_FINGER_WIDTHS = np.arange(0.5, 6.0 + FINGER_STEP / 2, FINGER_STEP)
+SWITCH_P_FRACTION = 0.25
+
+DRIVER_L = 0.15
+DRIVER_FANOUT = 4.0
+LO_INPUT_MAX = 60e-15
+DRIVER_N_FRACTION = 3 / 16
+ENABLE_P_FRACTION = 1.5
+DRIVER_FINGERS = {"drv_n": 2, "drv_p": 8, "drv_e": 16}
+
+TRIM_LSB = 52e-15
+TRIM_TOLERANCE = 0.10
+MIM_AREA = 2e-15
+MIM_PERIMETER = 0.19e-15
+MIM_SIDES = np.arange(3.0, 20.0 + 0.025, 0.05)
+
+RREF_W = 1.41
+RREF_RANGE = (5.0, 60.0)
+RREF_STEPS = 20
+RREF_TOLERANCE = 0.01
+RREF_GRID = 0.01
+
+
+def finger_round(width, fingers, step=FINGER_STEP):
+    finger = max(step, round(width / fingers / step) * step)
+    return fingers * finger
+
+
+def device(prefix, width, length, fingers):
+    values = {f"{prefix}_w": width, f"{prefix}_l": length, f"{prefix}_nf": fingers}
+    values.update({f"{prefix}_{key}": value for key, value in junction(width, fingers).items()})
+    return values
+
+
+def gate_level(vgs, values, level):
+    # take the strong-inversion crossing, scanning down from the top of the sweep
+    above = np.nonzero(values >= level)[0]
+    if len(above) == 0 or above[-1] == len(values) - 1:
+        raise ValueError(f"level {level:g} not crossed in strong inversion")
+    index = above[-1]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return vgs[index] + fraction * (vgs[index + 1] - vgs[index])
+
+
+def operating_point(curve, width, current):
+    # interpolate the table at the current density of a device of this width
+    density = curve["id_a"] / curve["w_um"]
+    if np.any(np.diff(density) <= 0):
+        raise ValueError("drain current is not monotonic in Vgs")
+    target = current / width
+    if not density[0] < target < density[-1]:
+        raise ValueError(f"current density {target:g} A/um outside the table")
+    vgs = float(np.interp(np.log(target), np.log(density), curve["vgs_v"]))
+    at = lambda name: float(np.interp(vgs, curve["vgs_v"], curve[name]))
+    scale = width / curve["w_um"][0]
+    gm = at("gm_s") * scale
+    return {
+        "vgs": vgs,
+        "vth": at("vth_v"),
+        "gm": gm,
+        "gds": at("gds_s") * scale,
+        "gm_id": gm / current,
+        "vds": float(curve["vds_v"][0]),
+    }
+
+
+def bisect(function, low, high, target, tolerance, steps, snap=None):
+    snap = snap or (lambda value: value)
+    history = []
+
+    def evaluate(point):
+        if len(history) >= steps:
+            raise RuntimeError(f"no result within {tolerance:.1%} of {target:g} after {steps} evaluations")
+        value = function(point)
+        history.append((point, value))
+        return value
+
+    def close(value):
+        return abs(value - target) <= tolerance * abs(target)
+
+    # check the bracket
+    if not low < high:
+        raise ValueError(f"empty interval {low:g} to {high:g}")
+    low_value = evaluate(low)
+    if close(low_value):
+        return low, low_value, history
+    high_value = evaluate(high)
+    if close(high_value):
+        return high, high_value, history
+    if (low_value - target) * (high_value - target) > 0:
+        raise RuntimeError(
+            f"{target:g} not bracketed: {low_value:g} at {low:g}, {high_value:g} at {high:g}"
+        )
+
+    # halve until close
+    while True:
+        middle = snap((low + high) / 2)
+        if middle <= low or middle >= high:
+            raise RuntimeError(f"interval {low:g} to {high:g} closed before reaching {target:g}")
+        value = evaluate(middle)
+        if close(value):
+            return middle, value, history
+        if (value - target) * (low_value - target) > 0:
+            low, low_value = middle, value
+        else:
+            high, high_value = middle, value
+
+
+def read_sizes(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    groups = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if not text.lower().startswith(".param "):
+            raise ValueError(f"{path}:{number}: not a .param card: {text}")
+        body = text[len(".param "):]
+        pairs = re.findall(r"(\w+)\s*=\s*([^\s=]+)", body)
+        if not pairs or re.sub(r"(\w+)\s*=\s*([^\s=]+)", "", body).strip():
+            raise ValueError(f"{path}:{number}: unparsed .param card: {text}")
+        groups.append(pairs)
+    if not groups:
+        raise ValueError(f"{path}: no .param cards")
+    names = [name for group in groups for name, _ in group]
+    if len(names) != len(set(names)):
+        raise ValueError(f"{path}: a parameter is defined twice")
+    return groups
+
+
+def format_sizes(groups, values, extra=None):
+    lines = [
+        "* Device sizes",
+        "* Generated by sacupmixer/size.py (make size) from the device tables. Do not edit by hand.",
+    ]
+    for group in groups:
+        lines.append(".param " + " ".join(f"{name}={number(values[name])}" for name, _ in group))
+    if extra:
+        lines.append(".param " + " ".join(f"{name}={number(value)}" for name, value in extra.items()))
+    return "\n".join(lines) + "\n"
+
+
+def number(value):
+    return value if isinstance(value, str) else f"{value:.6g}"
+
+
+def mim_capacitance(width, length):
+    return MIM_AREA * width * length + MIM_PERIMETER * 2 * (width + length)
+
+
+def trim_lsb(mim_width, mim_length, switch_width, curve):
+    # The switch's drain and source each load their MIM to ac ground when off: overlap to the
+    # grounded gate plus junction, both taken per width from the table at Vgs = 0.
+    overlap = (curve["cgg_total_f"][0] - curve["cgg_f"][0]) / 2 / curve["w_um"][0]
+    junction_cap = curve["cbd_f"][0] / curve["w_um"][0]
+    parasitic = switch_width * (overlap + junction_cap)
+    mim = mim_capacitance(mim_width, mim_length)
+    on = mim / 2
+    off = 1 / (1 / mim + 1 / parasitic) / 2
+    return on - off, on, parasitic
+
+
+def gate_capacitance(curve):
+    # per um at Vgs = vdd, the largest value in the sweep
+    return curve["cgg_total_f"][-1] / curve["w_um"][-1]
+
+
+def log(text):
+    print(text, flush=True)
+
+
+# quad
+def size_quad(tables):
+    curve = tables[TYPICAL]["nfet"][QUAD_L]
+    target = QUAD_GM / QUAD_CURRENT
+    vgs = gate_level(curve["vgs_v"], curve["gm_id_per_v"], target)
+    density = float(np.interp(vgs, curve["vgs_v"], curve["id_a"])) / TABLE_WIDTH
+    exact = QUAD_CURRENT / density
+    width = finger_round(exact, QUAD_FINGERS)
+    point = operating_point(curve, width, QUAD_CURRENT)
+    rds = 1 / point["gds"]
+    vov = 2 / point["gm_id"]
+    area = width * QUAD_L
+    log(
+        f"quad: W {width:g} um ({QUAD_FINGERS} x {width / QUAD_FINGERS:g} um), L {QUAD_L:g} um, because gm/ID "
+        f"{target:.2f} /V at {QUAD_CURRENT * 1e3:.1f} mA needs {density * 1e6:.1f} uA/um at tt (W {exact:.1f} um "
+        f"before rounding)"
+    )
+    log(
+        f"quad check at W {width:g} um, tt, Vds {point['vds']:.2f} V: gm {point['gm'] * 1e3:.2f} mS, "
+        f"gm/ID {point['gm_id']:.2f} /V, Vov 2*ID/gm {vov:.3f} V, Vgs {point['vgs']:.3f} V, "
+        f"Vgs-Vth {point['vgs'] - point['vth']:.3f} V, W*L {area:.1f} um2, rds {rds / 1e3:.2f} kohm"
+    )
+    failures = []
+    if abs(point["gm"] - QUAD_GM) > QUAD_GM_TOLERANCE * QUAD_GM:
+        failures.append(f"gm {point['gm'] * 1e3:.2f} mS is not within {QUAD_GM_TOLERANCE:.0%} of 20 mS")
+    if abs(vov - QUAD_VOV) > QUAD_VOV_TOLERANCE:
+        failures.append(f"Vov {vov:.3f} V is not within {QUAD_VOV_TOLERANCE} V of {QUAD_VOV} V")
+    if area < QUAD_AREA_MIN:
+        failures.append(f"W*L {area:.1f} um2 is below {QUAD_AREA_MIN} um2")
+    if rds < QUAD_RDS_MIN:
+        failures.append(f"rds {rds:.0f} ohm is below {QUAD_RDS_MIN:.0f} ohm")
+    if failures:
+        raise RuntimeError("quad: " + "; ".join(failures))
+    return device("quad", width, QUAD_L, QUAD_FINGERS)
+
+
+# source switch
+def switch_deck(corner):
+    process, vdd, temp = CORNERS[corner]
+    lines = [
+        f"* Source switch triode resistance, {corner}",
+        f".lib {spice.library()} {process}",
+        f".temp {temp}",
+        f"VG gate 0 {vdd:g}",
+    ]
+    for index, finger in enumerate(SWITCH_FINGER_WIDTHS):
+        width = SWITCH_FINGERS * finger
+        lines.append(instance(f"XS{index}", f"d{index}", "gate", "0", "0", "nfet", width, SWITCH_L, SWITCH_FINGERS))
+        lines.append(f"I{index} 0 d{index} {SWITCH_CURRENT:g}")
+    lines += [".control", "set num_threads=1", "op"]
+    for index, finger in enumerate(SWITCH_FINGER_WIDTHS):
+        lines.append(f"let ro{index} = v(d{index})/{SWITCH_CURRENT:g}")
+        lines.append(f'echo "{SWITCH_FINGERS * finger:g} $&ro{index}" >> ro.txt')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def size_switch(work, runs):
+    folder = Path(work) / "sw_n"
+    (folder / "ro.txt").unlink(missing_ok=True)
+    spice.run(switch_deck(SLOW_HOT), folder, name="switch")
+    text = (folder / "ro.txt").read_text() if (folder / "ro.txt").is_file() else ""
+    results = []
+    for line in text.splitlines():
+        try:
+            width, resistance = (float(field) for field in line.split())
+        except ValueError:
+            raise RuntimeError(f"{folder / 'ro.txt'}: unparsed line {line!r}") from None
+        results.append((width, resistance))
+    if len(results) != len(SWITCH_FINGER_WIDTHS):
+        raise RuntimeError(f"{folder / 'ro.txt'}: {len(results)} results for {len(SWITCH_FINGER_WIDTHS)} widths")
+    runs.append(f"{folder}: .op at {SLOW_HOT}, Ro of {len(results)} switch widths at {SWITCH_CURRENT * 1e3:g} mA")
+    log(f"run {folder}: Ro at {SLOW_HOT}, Vgs = vdd, {SWITCH_CURRENT * 1e3:g} mA: " + ", ".join(
+        f"{width:g} um {resistance:.2f} ohm" for width, resistance in results))
+
+    passing = [(width, resistance) for width, resistance in results if 0 < resistance <= SWITCH_RO_MAX]
+    if not passing:
+        raise RuntimeError(f"sw_n: no width up to {results[-1][0]:g} um reaches {SWITCH_RO_MAX:g} ohm")
+    width, resistance = passing[0]
+    log(
+        f"sw_n: W {width:g} um ({SWITCH_FINGERS} x {width / SWITCH_FINGERS:g} um), L {SWITCH_L:g} um, the narrowest "
+        f"with Ro at most {SWITCH_RO_MAX:g} ohm at {SLOW_HOT} and {SWITCH_CURRENT * 1e3:g} mA: Ro {resistance:.2f} ohm"
+    )
+    return device("sw_n", width, SWITCH_L, SWITCH_FINGERS), resistance
+
+
+# switch PMOS and drivers
+def size_drivers(tables, switch_width):
+    fingers = round(SWITCH_FINGERS * SWITCH_P_FRACTION)
+    switch_p = switch_width * SWITCH_P_FRACTION
+    log(
+        f"sw_p: W {switch_p:g} um ({fingers} x {switch_p / fingers:g} um), L {SWITCH_L:g} um, a quarter of sw_n, "
+        f"so cs rises slowly and the pairs make before they break"
+    )
+
+    # fan-out into the switch gates at tt
+    nfet = gate_capacitance(tables[TYPICAL]["nfet"][DRIVER_L])
+    pfet = gate_capacitance(tables[TYPICAL]["pfet"][DRIVER_L])
+    load = nfet * switch_width + pfet * switch_p
+    per_width = pfet + DRIVER_N_FRACTION * nfet
+    exact = load / DRIVER_FANOUT / per_width
+    driver_p = finger_round(exact, DRIVER_FINGERS["drv_p"])
+    driver_n = finger_round(driver_p * DRIVER_N_FRACTION, DRIVER_FINGERS["drv_n"])
+    enable_p = finger_round(driver_p * ENABLE_P_FRACTION, DRIVER_FINGERS["drv_e"])
+    lo_input = nfet * driver_n + pfet * driver_p
+    fanout = load / lo_input
+
+    # lo input at every corner
+    worst_corner, worst = max(
+        (
+            (corner, gate_capacitance(table["nfet"][DRIVER_L]) * driver_n
+             + gate_capacitance(table["pfet"][DRIVER_L]) * driver_p)
+            for corner, table in tables.items()
+        ),
+        key=lambda item: item[1],
+    )
+    log(
+        f"drivers: drv_p {driver_p:g} um, drv_n {driver_n:g} um, drv_e {enable_p:g} um, L {DRIVER_L:g} um, for "
+        f"fan-out {DRIVER_FANOUT:g} into {load * 1e15:.1f} fF of switch gates (gate cap at Vgs = vdd, "
+        f"{nfet * 1e15:.3f} fF/um nfet, {pfet * 1e15:.3f} fF/um pfet at tt), a strong pull-up and a pull-down of "
+        f"{DRIVER_N_FRACTION:.3g} of it so cs falls fast and rises late, and the enable PMOS "
+        f"{ENABLE_P_FRACTION:g} times wider because it is off the lo input"
+    )
+    log(
+        f"drivers check: fan-out {fanout:.2f}, lo input {lo_input * 1e15:.1f} fF at tt, "
+        f"{worst * 1e15:.1f} fF worst ({worst_corner}), limit {LO_INPUT_MAX * 1e15:.0f} fF"
+    )
+    if worst >= LO_INPUT_MAX:
+        raise RuntimeError(f"drivers: lo input {worst * 1e15:.1f} fF is not below {LO_INPUT_MAX * 1e15:.0f} fF")
+
+    values = device("sw_p", switch_p, SWITCH_L, fingers)
+    values.update(device("drv_n", driver_n, DRIVER_L, DRIVER_FINGERS["drv_n"]))
+    values.update(device("drv_p", driver_p, DRIVER_L, DRIVER_FINGERS["drv_p"]))
+    values.update(device("drv_e", enable_p, DRIVER_L, DRIVER_FINGERS["drv_e"]))
+    return values
+
+
+# replica
+def size_replica(quad, switch):
+    replica = quad["quad_w"] / quad["quad_nf"]
+    switch_finger = switch["sw_n_w"] / switch["sw_n_nf"]
+    log(
+        f"replica: rep_w {replica:g} um (one quad finger, L {quad['quad_l']:g} um), rsw_w {switch_finger:g} um "
+        f"(one switch finger), 1/32 of a conducting pair on 1/32 of its switch"
+    )
+    values = device("rep", replica, quad["quad_l"], 1)
+    values.update(device("rsw", switch_finger, switch["sw_n_l"], 1))
+    return values
+
+
+# trim bank
+def check_trim(tables, existing):
+    try:
+        length, width, mim_width, mim_length = (
+            float(existing[name]) for name in ("trim_sw_l", "trim_sw_w", "trim_mim_w", "trim_mim_l")
+        )
+        curve = tables[TYPICAL]["nfet"][length]
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"trim: no usable trim switch or MIM size in the sizes file ({error})") from None
+    lsb, on, parasitic = trim_lsb(mim_width, mim_length, width, curve)
+    log(
+        f"trim: two {mim_width:g} x {mim_length:g} um MIMs in series give {on * 1e15:.1f} fF differential with the "
+        f"switch on, the switch adds {parasitic * 1e15:.1f} fF per side when off, so the LSB is {lsb * 1e15:.1f} fF "
+        f"(target {TRIM_LSB * 1e15:.0f} fF within {TRIM_TOLERANCE:.0%})"
+    )
+    if abs(lsb - TRIM_LSB) <= TRIM_TOLERANCE * TRIM_LSB:
+        log("trim: kept as it is")
+        return {}
+    side = min(MIM_SIDES, key=lambda value: abs(trim_lsb(value, value, width, curve)[0] - TRIM_LSB))
+    lsb = trim_lsb(side, side, width, curve)[0]
+    log(f"trim: MIM resized to {side:g} x {side:g} um, LSB {lsb * 1e15:.1f} fF")
+    return {"trim_mim_w": round(side, 2), "trim_mim_l": round(side, 2)}
+
+
+# R_ref
+def rref_deck(step):
+    process, vdd, temp = CORNERS[TYPICAL]
+    return "\n".join([
+        f"* Quad on-current against R_ref, step {step}",
+        f".lib {spice.library()} {process}",
+        f".temp {temp}",
+        f".include {CELLS / 'bias.spice'}",
+        f".include {CELLS / 'lo_chain.spice'}",
+        f".include {CELLS / 'quad.spice'}",
+        "",
+        "* Supplies and static pins",
+        f"VDD vdd 0 {vdd:g}",
+        f"VEN en 0 {vdd:g}",
+        "VLOA lo_a 0 0",
+        f"VLOB lo_b 0 {vdd:g}",
+        f"VOUTP out_p 0 {vdd:g}",
+        f"VOUTN out_n 0 {vdd:g}",
+        "RBBP bb_p 0 25",
+        "RBBN bb_n 0 25",
+        "",
+        "* Bias, chains and quad",
+        "XB bb_p bb_n g_p g_n en vdd 0 bias",
+        "XLA lo_a en cs_a vdd 0 lo_chain",
+        "XLB lo_b en cs_b vdd 0 lo_chain",
+        "XQ out_p out_n g_p g_n cs_a cs_b 0 quad",
+        "",
+        "* Sizes file check",
+        # ngspice looks for a relative .include in its working folder before the including file's
+        # folder, so the cells read this step's sizes.spice. The resistor proves it.
+        "VCHECK check 0 1",
+        "RCHECK check 0 {sizes_step}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let id1 = @m.xq.xm1.msky130_fd_pr__nfet_01v8[id]",
+        "let gm1 = @m.xq.xm1.msky130_fd_pr__nfet_01v8[gm]",
+        "let gds1 = @m.xq.xm1.msky130_fd_pr__nfet_01v8[gds]",
+        "let gate = v(g_p)",
+        "let source = v(cs_a)",
+        "let check = -1/i(vcheck)",
+        'echo "$&id1 $&gm1 $&gds1 $&gate $&source $&check" > quad.txt',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def size_rref(groups, values, work, runs):
+    if not (CELLS / "bias.spice").is_file():
+        raise RuntimeError(f"{CELLS / 'bias.spice'}: no such file, the R_ref fit needs the bias cell")
+    results = {}
+
+    def simulate(length):
+        step = len(results) + 1
+        folder = Path(work) / "rref" / f"step{step:02d}"
+        (folder / "quad.txt").unlink(missing_ok=True)
+        folder.mkdir(parents=True, exist_ok=True)
+        trial = dict(values, rref_l=length)
+        (folder / "sizes.spice").write_text(format_sizes(groups, trial, extra={"sizes_step": step}))
+        spice.run(rref_deck(step), folder, name="rref")
+        fields = (folder / "quad.txt").read_text().split() if (folder / "quad.txt").is_file() else []
+        try:
+            current, gm, gds, gate, source, check = (float(field) for field in fields)
+        except ValueError:
+            raise RuntimeError(f"{folder}: quad operating point not written ({' '.join(fields)!r})") from None
+        if round(check) != step:
+            raise RuntimeError(f"{folder}: the cells read sizes step {check:g}, not this step's copy")
+        results[length] = {"current": current, "gm": gm, "gds": gds, "gate": gate, "source": source}
+        runs.append(f"{folder}: .op at {TYPICAL}, rref_l {length:g} um, M1 {current * 1e3:.3f} mA")
+        log(
+            f"run {folder}: rref_l {length:g} um, M1 ID {current * 1e3:.3f} mA, gm {gm * 1e3:.2f} mS, "
+            f"rds {1 / gds / 1e3:.2f} kohm, gate {gate:.3f} V, cs_a {source * 1e3:.1f} mV"
+        )
+        return current
+
+    length, current, history = bisect(
+        simulate, *RREF_RANGE, QUAD_CURRENT, RREF_TOLERANCE, RREF_STEPS,
+        snap=lambda value: round(value / RREF_GRID) * RREF_GRID,
+    )
+    point = results[length]
+    log(
+        f"rref_l: {length:g} um (res_high_po w {RREF_W:g} um), because the quad's simulated on-current at tt is "
+        f"{current * 1e3:.3f} mA against {QUAD_CURRENT * 1e3:.1f} mA within {RREF_TOLERANCE:.0%}, "
+        f"after {len(history)} runs; M1 gm {point['gm'] * 1e3:.2f} mS, rds {1 / point['gds'] / 1e3:.2f} kohm"
+    )
+    return round(length, 2)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the devices from the tables and write the .param cards.")
+    parser.add_argument("--tables", type=Path, default=TABLES, help="tables folder from make tables")
+    parser.add_argument("--sizes", type=Path, default=SIZES, help="sizes file to read and rewrite")
+    parser.add_argument("--work", type=Path, default=WORK, help="folder for the sizing runs")
+    arguments = parser.parse_args(argv)
+
+    try:
+        # read inputs
+        tables = {corner: read_corner(corner, arguments.tables) for corner in CORNERS}
+        log(f"read tables for {', '.join(tables)} from {arguments.tables}")
+        groups = read_sizes(arguments.sizes)
+        existing = {name: value for group in groups for name, value in group}
+        log(f"read {len(existing)} parameters from {arguments.sizes}")
+
+        # size each block
+        runs = []
+        values = {}
+        quad = size_quad(tables)
+        switch, _ = size_switch(arguments.work, runs)
+        values.update(quad)
+        values.update(switch)
+        values.update(size_drivers(tables, switch["sw_n_w"]))
+        values.update(size_replica(quad, switch))
+        values.update(check_trim(tables, existing))
+        values["rref_w"] = RREF_W
+
+        # keep exactly the names already in the file
+        if "rref_l" not in existing:
+            groups.append([("rref_l", "")])
+        unused = sorted(set(values) - set(existing) - {"rref_l"})
+        if unused:
+            log(f"not written, no such parameter in {arguments.sizes}: {', '.join(unused)}")
+        kept = [name for name in existing if name not in values and name != "rref_l"]
+        if kept:
+            log(f"kept as they are: {', '.join(kept)}")
+        values = {name: values.get(name, existing.get(name)) for group in groups for name, _ in group}
+
+        values["rref_l"] = size_rref(groups, values, arguments.work, runs)
+    except (RuntimeError, ValueError) as error:
+        log(f"size: FAILED: {error}")
+        return 1
+
+    # write sizes
+    text = format_sizes(groups, values)
+    temporary = arguments.sizes.with_suffix(".tmp")
+    temporary.write_text(text)
+    temporary.replace(arguments.sizes)
+    changed = [
+        f"{name} {existing[name]} -> {number(value)}"
+        for name, value in values.items()
+        if name in existing and not math.isclose(float(existing[name]), float(value), rel_tol=1e-4)
+    ]
+    log("changed: " + (", ".join(changed) if changed else "nothing"))
+    log(f"{len(runs)} ngspice runs:")
+    for run in runs:
+        log(f"  {run}")
+    log(f"wrote {arguments.sizes}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
