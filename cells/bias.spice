@@ -78,8 +78,8 @@ XMPP pulse pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 
 * Gate resistor bypass
 * Transmission gates, because an NMOS alone loses its overdrive near the 1 V bias and leaves the gates 2 % short.
-XMBPN vb pulse g_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, so charge injection stays near 0.1 mV on 20 pF
-XMBPP vb pulse_b g_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the last 100 mV of the charge
-XMBNN vb pulse g_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBNP vb pulse_b g_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBPN vb pulse g_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ settles 20 pF within the pulse at ss, and injects under 0.5 mV
+XMBPP vb pulse_b g_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries the last 100 mV of the charge
+XMBNN vb pulse g_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBNP vb pulse_b g_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends bias
