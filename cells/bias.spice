@@ -77,9 +77,10 @@ XMPN pulse pulse_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XMPP pulse pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Gate resistor bypass
-* Transmission gates, because an NMOS alone loses its overdrive near the 1 V bias and leaves the gates 2 % short.
+* Transmission gates, because an NMOS alone loses its overdrive near the 1 V bias and leaves the gates 2 % short;
+* the PMOS is low-threshold, because a standard one is nearly off at mid-rail in the slow, cold corner.
 XMBPN vb pulse g_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ settles 20 pF within the pulse at ss, and injects under 0.5 mV
-XMBPP vb pulse_b g_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ carries the last 100 mV of the charge
+XMBPP vb pulse_b g_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low threshold, so it still conducts at mid-rail at 1.62 V and -40 C
 XMBNN vb pulse g_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMBNP vb pulse_b g_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBNP vb pulse_b g_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends bias
