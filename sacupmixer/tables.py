@@ -81,6 +81,14 @@ def device_vectors(device):
     ]
 
 
+def swept_bank(prefix, drain, gate, source, device):
+    """One table-width device of each swept length, sharing drain, gate and source."""
+    return [
+        instance(f"{prefix}{index}", drain, gate, source, source, device, TABLE_WIDTH, length)
+        for index, length in enumerate(LENGTHS)
+    ]
+
+
 def corner_deck(corner):
     process, vdd, temp = CORNERS[corner]
     half = vdd / 2
@@ -95,10 +103,7 @@ def corner_deck(corner):
         f"VDN dn 0 {half:g}",
         "VGN gn 0 0",
     ]
-    lines += [
-        instance(f"XN{index}", "dn", "gn", "0", "0", "nfet", TABLE_WIDTH, length)
-        for index, length in enumerate(LENGTHS)
-    ]
+    lines += swept_bank("XN", "dn", "gn", "0", "nfet")
     lines += [
         "",
         "* pfet, source and bulk at vdd",
@@ -106,10 +111,7 @@ def corner_deck(corner):
         f"VDP dp 0 {half:g}",
         f"VGP gp 0 {vdd:g}",
     ]
-    lines += [
-        instance(f"XP{index}", "dp", "gp", "sp", "sp", "pfet", TABLE_WIDTH, length)
-        for index, length in enumerate(LENGTHS)
-    ]
+    lines += swept_bank("XP", "dp", "gp", "sp", "pfet")
     lines += [
         "",
         "* Minimum inverter into fan-out 4",
