@@ -31,9 +31,9 @@ Every figure below is from the schematic (kit transistors, estimated wire loads)
 | iip3 | at least +5 dBm | not built | | model, pending |
 | nf_ssb | at most 15 dB (12 dB stretch) | not built | | model, pending |
 | model_agreement | at most 1 dB | not built | | model, pending |
-| lo_feedthrough | at most -15 dBc (-25 dBc stretch) | -31.3 dBc (worst of 20 samples) | tt_1v80_27C | schematic |
+| lo_feedthrough | at most -15 dBc (-25 dBc stretch) | -32.0 dBc (worst of 20 samples, from -56.6 to -32.0) | tt_1v80_27C | schematic |
 | power | at most 25 mW | 17.4 mW | tt_1v80_27C | schematic |
-| bias_startup | at most 5000 ns | 3046 ns worst, ss_1v62_n40C (2674 to 3046 over corners; signoff sim, startup bench, after the low-threshold bypass) | all four corners | schematic |
+| bias_startup | at most 5000 ns | 3046 ns (worst, from 2674 to 3046) | ss_1v62_n40C | schematic |
 
 The power bench also prints, at tt, a quad on-current of 2.95 mA per device, a source-rail low level of 40.3 mV, a replica source of 36.9 mV and 0.31 uA of supply current with en low and the LO running. The conversion bench chose trim code 3 at tt and put the code 0, 4 and 7 resonances at 3.13, 2.42 and 2.12 GHz.
 
