@@ -75,8 +75,9 @@ last. Runs that do not exist yet are listed in ``signoff/pending`` with the reas
    * - S1
      - With en tied to vdd and vdd ramped over 20 us, the delayed copy of en tracks en, so the
        bypass pulse is spent before the bias is alive. The gates then charge through 1.5 Mohm
-       and 20 pF. A run at tt put the gates at 26 % of their final value when vdd reached 90 %,
-       and at 80 % another 41 us later, against 5 us allowed.
+       and 20 pF. The startup bench run at tt with en tied to vdd on the 20 us ramp (``signoff
+       sim``, schematic, before the fix) put the gates at 26 % of their final value when vdd
+       reached 90 %, and at 80 % another 41 us later, against 5 us allowed.
      - medium
      - The en port must stay low until vdd has settled, and the port table says so. The startup
        bench runs that sequence (20 us ramp, en raised 0.5 us after it) timed from 90 % of
@@ -84,7 +85,7 @@ last. Runs that do not exist yet are listed in ``signoff/pending`` with the reas
        that holds its operating point.
      - The startup bench at every corner (bias_startup). At tt the sequenced slow ramp settles
        in 2.79 us and the fast ramp in 0.23 us (startup runs through ``signoff sim``, schematic).
-       The worst is 3.05 us at ss_1v62_n40C.
+       The worst, in the ``signoff run`` of 2026-12-24, is 3.05 us at ss_1v62_n40C.
    * - S2
      - One symbol c stands for two things. In the gain, gm·R_diff·c/π, c is an edge factor of at
        most 1 (about 0.9). The noise split α/c² ≈ 3 and 2γ/(c²·gm·Rs) ≈ 7 needs c near 0.57,
