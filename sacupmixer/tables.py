@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sacupmixer import spice
+from sacupmixer import sideband, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
@@ -143,32 +143,12 @@ def corner_deck(corner):
         "save " + " ".join(device_vectors("nfet") + device_vectors("pfet")),
         f"dc VGN 0 {vdd + GATE_STEP / 2:g} {GATE_STEP:g}",
         "wrdata nfet.txt " + " ".join(device_vectors("nfet")),
-        f"dc VGP {vdd:g} {-GATE_STEP / 2:g} {-GATE_STEP:g}",
+        f"dc VGP 0 {vdd + GATE_STEP / 2:g} {GATE_STEP:g}",
         "wrdata pfet.txt " + " ".join(device_vectors("pfet")),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def read_wrdata(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise RuntimeError(f"{path}: ngspice wrote no data")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 3:
-        raise RuntimeError(f"{path}: fewer than two data rows")
-    header = [name.lower() for name in rows[0]]
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise RuntimeError(f"{path}: no column {missing[0]}")
-    try:
-        data = np.array([[float(field) for field in row] for row in rows[1:]])
-    except ValueError:
-        raise RuntimeError(f"{path}: a row is not numeric") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise RuntimeError(f"{path}: ragged or non-finite rows")
-    return data[:, 0], {name: data[:, header.index(name.lower())] for name in names}
 
 
 def device_rows(sweep, columns, device, vdd):
@@ -212,7 +192,7 @@ def build_corner(corner, tables=TABLES):
 
     # device tables
     for device in DEVICES:
-        sweep, columns = read_wrdata(simulation / f"{device}.txt", device_vectors(device))
+        sweep, columns = sideband.read_wrdata(simulation / f"{device}.txt", device_vectors(device))
         if len(sweep) < round(vdd / GATE_STEP):
             raise RuntimeError(f"{corner} {device}: sweep has only {len(sweep)} points")
         write_csv(folder / f"{device}.csv", DEVICE_COLUMNS, device_rows(sweep, columns, device, vdd))
