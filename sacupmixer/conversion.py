@@ -29,7 +29,7 @@ def log(message):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise RuntimeError("not run by signoff: %s unset" % ", ".join(missing))
@@ -45,52 +45,24 @@ def trim_header(header_text):
     return text
 
 
-def fixture(header, netlist, lo_static):
-    """Return the mixer with its sources, loads and trim pins, for an AC or a transient run."""
-    if lo_static:
-        lo = ["VLP lo_src_p 0 0", "VLN lo_src_n 0 {vdd}"]
-    else:
-        # Drive the LO rail to rail, 40 ps from 10 to 90 %.
-        lo = [
-            "VLP lo_src_p 0 PULSE(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})",
-            "VLN lo_src_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2-edge} {period})",
-        ]
+def fixture(header, netlist):
+    """Return the mixer in the benches' fixture, with its sources, loads and trim pins."""
     return "\n".join([
         ".include %s" % header,
         ".include %s" % netlist,
         ".include %s" % (ROOT / "cells" / "core.spice"),
         ".include %s" % (ROOT / "cells" / "sacupmixer.spice"),
         ".include %s" % (ROOT / "benches" / "pa_load.spice"),
-        ".param period={1/%g} edge=50p" % F_LO,
-        "",
-        "* Supply and pins",
-        "VDD vdd 0 {vdd}",
-        "VEN en 0 {vdd}",
-        "VT0 trim0 0 0",
-        "VT1 trim1 0 0",
-        "VT2 trim2 0 {vdd}",
-        "",
-        "* LO through 100 ohm",
-        *lo,
-        "RLP lo_src_p lo_p 100",
-        "RLN lo_src_n lo_n 100",
-        "",
-        "* Mixer and PA-driver load",
-        "XDUT bb_p bb_n lo_p lo_n trim0 trim1 trim2 en out_p out_n vdd 0 sacupmixer",
-        "XLOAD out_p out_n 0 pa_load",
+        ".include %s" % (ROOT / "benches" / "fixture.spice"),
     ])
 
 
-def code_levels(code, vdd):
-    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(3)]
-
-
 def search_deck(header, netlist):
+    # The operating point holds the LO pulses at their first levels, lo_p low and lo_n high,
+    # and the baseband sources at 0 V behind their 25 ohm, so each code is swept with pair A on.
     lines = [
         "* sacupmixer tank trim search",
-        fixture(header, netlist, lo_static=True),
-        "RBP bb_p 0 25",
-        "RBN bb_n 0 25",
+        fixture(header, netlist),
         "IAC out_n out_p DC 0 AC 1",
         "",
         ".control",
@@ -99,11 +71,9 @@ def search_deck(header, netlist):
         "set wr_vecnames",
     ]
     for code in range(8):
-        levels = code_levels(code, TRIM_VDD)
         lines += [
-            "alter vt0 dc=%g" % levels[0],
-            "alter vt1 dc=%g" % levels[1],
-            "alter vt2 dc=%g" % levels[2],
+            "alterparam trim_code=%d" % code,
+            "reset",
             "ac lin %d %g %g" % (SWEEP_POINTS, SWEEP_START, SWEEP_STOP),
             "let z = mag(v(out_p)-v(out_n))",
             "wrdata code%d.txt z" % code,
@@ -112,26 +82,22 @@ def search_deck(header, netlist):
     return "\n".join(lines)
 
 
-def tone_deck(header, netlist, code, vdd, f_bb, stop):
-    levels = code_levels(code, vdd)
+def tone_deck(header, netlist, code, f_bb, stop):
     return "\n".join([
         "* sacupmixer conversion at %g MHz" % (f_bb / 1e6),
-        fixture(header, netlist, lo_static=False),
-        "",
-        "* Baseband, 0.1 V peak differential from 25 ohm a leg",
-        "VBP bb_src_p 0 SIN(0 %g %g)" % (TONE_PEAK / 2, f_bb),
-        "VBN bb_src_n 0 SIN(0 %g %g)" % (-TONE_PEAK / 2, f_bb),
-        "RBP bb_src_p bb_p 25",
-        "RBN bb_src_n bb_n 25",
+        fixture(header, netlist),
         "",
         ".save v(out_p) v(out_n) v(bb_p) v(bb_n)",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "alter vt0 dc=%g" % levels[0],
-        "alter vt1 dc=%g" % levels[1],
-        "alter vt2 dc=%g" % levels[2],
+        "",
+        "* Baseband, 0.1 V peak differential from 25 ohm a leg",
+        "alterparam trim_code=%d" % code,
+        "alterparam tone=%g" % TONE_PEAK,
+        "alterparam f_bb=%g" % f_bb,
+        "reset",
         "tran %g %g 0 %g" % (MAX_STEP, stop, MAX_STEP),
         "wrdata tone.txt v(out_p) v(out_n) v(bb_p) v(bb_n)",
         ".endc",
@@ -171,7 +137,6 @@ def choose_code(responses):
 def main():
     env = environment()
     work = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
     header = Path(env["SIGNOFF_HEADER"])
     netlist = Path(env["SIGNOFF_NETLIST"])
 
@@ -198,7 +163,7 @@ def main():
         folder = work / ("tone_" + name)
         folder.mkdir(parents=True, exist_ok=True)
         log("conversion: %g MHz tone, code %d" % (f_bb / 1e6, code))
-        run(tone_deck(header, netlist, code, vdd, f_bb, SETTLE + window), folder, name="tone")
+        run(tone_deck(header, netlist, code, f_bb, SETTLE + window), folder, name="tone")
         time, columns = sideband.read_wrdata(
             folder / "tone.txt", ["v(out_p)", "v(out_n)", "v(bb_p)", "v(bb_n)"])
         gains[name] = sideband.conversion_gain_db(
