@@ -97,7 +97,7 @@ The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its o
 | conversion | trim search at 1.8 V and 27 C for the corner's process, then transients with 0.1 V peak tones at 10 and 40 MHz | cg_10m_db, cg_40m_db, flatness_db, trim_code, code 0, 4 and 7 resonances |
 | feedthrough | 50 LO cycles with the baseband at bias and code 4, then a 10 MHz reference tone, in one mismatch sample | lo_feedthrough_dbc |
 | power | 20 LO cycles after settling, then en low with the LO running | power_mw, quad_on_ma, cs_low_mv, replica_rs_mv, en_low_ua |
-| startup | a 200 ns ramp with en tied to vdd, and a 20 us ramp with en raised 0.5 us after it, both timed from 90 % of supply against a copy held at its operating point | settle_ns |
+| startup | a 200 ns ramp with en tied to vdd, and a 20 us ramp with en raised 0.5 us after it, both timed from 90 % of supply against a copy held at its operating point; no settle_ns is printed if a gate ends the record outside 1 % | settle_ns |
 
 Every bench drives the LO through 100 ohm with 40 ps edges and the baseband through 25 ohm a leg, and loads the outputs with the PA driver's input.
 
