@@ -175,8 +175,13 @@ def test_read_missing_file_and_column_fail(tmp_path):
         read_wrdata(path, ["out_p", "out_n"])
 
 
-def test_read_ngspice_rc_case():
-    time, columns = read_wrdata(CASES / "rc_10mhz.wrdata", ["in", "v(out)"])
+def test_read_ngspice_rc_case(tmp_path):
+    # ngspice writes the record here, so no waveform is kept in the repository
+    deck = tmp_path / "rc_10mhz.cir"
+    deck.write_text((CASES / "rc_10mhz.cir").read_text())
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    time, columns = read_wrdata(tmp_path / "rc_10mhz.wrdata", ["in", "v(out)"])
     assert time[0] == 0.0 and time[-1] == pytest.approx(200e-9)
     assert np.ptp(np.diff(time)) > 0
 
