@@ -6,6 +6,10 @@ and the specification followed. Each finding below gives the case that failed, h
 was, what changed, and the run that now covers it. Rows found while building the first cut come
 last. Runs that do not exist yet are listed in ``signoff/pending`` with the reason.
 
+Figures in the failing-case column of R1 to R6 are the review's hand calculations on the plan,
+not simulations. Figures in the covered-by column are from the schematic, in the ``signoff run``
+of 2026-12-24, unless the row names another run. Nothing is extracted yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
