@@ -2,7 +2,7 @@
 
 ## What failed
 
-In the first start-up run the gate nodes stopped about 2 % below the bias node at the end of the bypass pulse, and then crept up through the 1.5 Mohm gate resistors with their 30 us time constant. Settling to 1 % of the final value took far longer than the 5 us that the specification's bias_startup row allows.
+In the first start-up run (`signoff sim`, schematic) the gate nodes stopped about 2 % below the bias node at the end of the bypass pulse, and then crept up through the 1.5 Mohm gate resistors with their 30 us time constant. Settling to 1 % of the final value took far longer than the 5 us that the specification's bias_startup row allows.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first conversion run at tt (1.8 V, 27 C, code 4) gave −3.2 dB of conversion gain and 5.1 mW of supply power, against 8.2 dB and about 20 mW expected. The source nodes moved as slow triangles. cs reached only 0.16 V at its lowest, and cs_a and cs_b crossed near 1.5 V, where both pairs are cut off.
+The first conversion run at tt (1.8 V, 27 C, code 4; `signoff sim`, schematic) gave −3.2 dB of conversion gain and 5.1 mW of supply power, against 8.2 dB and about 20 mW expected. The source nodes moved as slow triangles. cs reached only 0.16 V at its lowest, and cs_a and cs_b crossed near 1.5 V, where both pairs are cut off.
 
 ## Cause
 
