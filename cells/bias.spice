@@ -16,8 +16,8 @@ XMPD vb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XCD vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, filters R_ref noise ahead of the gate resistors
 
 * Pair replica
-XMRA vb vb rs vss sky130_fd_pr__nfet_01v8 w={rep_w} l={rep_l} nf={rep_nf} ad={rep_ad} as={rep_as} pd={rep_pd} ps={rep_ps} $ one finger of M1
-XMRB vb vb rs vss sky130_fd_pr__nfet_01v8 w={rep_w} l={rep_l} nf={rep_nf} ad={rep_ad} as={rep_as} pd={rep_pd} ps={rep_ps} $ one finger of M2
+XMRA vb vb rs vss sky130_fd_pr__nfet_01v8_lvt w={rep_w} l={rep_l} nf={rep_nf} ad={rep_ad} as={rep_as} pd={rep_pd} ps={rep_ps} $ one finger of M1
+XMRB vb vb rs vss sky130_fd_pr__nfet_01v8_lvt w={rep_w} l={rep_l} nf={rep_nf} ad={rep_ad} as={rep_as} pd={rep_pd} ps={rep_ps} $ one finger of M2
 XMRS rs vdd vss vss sky130_fd_pr__nfet_01v8 w={rsw_w} l={rsw_l} nf={rsw_nf} ad={rsw_ad} as={rsw_as} pd={rsw_pd} ps={rsw_ps} $ one finger of the source switch, held on
 
 * Gate resistors

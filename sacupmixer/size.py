@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from sacupmixer import spice
-from sacupmixer.tables import CORNERS, TABLES, TABLE_WIDTH, instance, junction, read_corner
+from sacupmixer.tables import CORNERS, TABLES, TABLE_WIDTH, instance, junction, read_corner, vector
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -19,14 +19,15 @@ TYPICAL = "tt_1v80_27C"
 SLOW_HOT = "ss_1v62_85C"
 FINGER_STEP = 0.25
 
+# The low-threshold device is chosen for its flicker noise, which the quad converts like the signal
+QUAD_DEVICE = "nfet_lvt"
 QUAD_GM = 20e-3
 QUAD_CURRENT = 3.0e-3
 QUAD_L = 0.35
 QUAD_FINGERS = 32
-QUAD_AREA_MIN = 15.0
+QUAD_AREA_MIN = 40.0
 QUAD_RDS_MIN = 1.5e3
-QUAD_VOV = 0.30
-QUAD_VOV_TOLERANCE = 0.05
+QUAD_VOV_MIN = 0.24
 QUAD_GM_TOLERANCE = 0.05
 
 SWITCH_L = 0.15
@@ -208,20 +209,25 @@ def log(text):
 
 # quad
 def size_quad(tables):
-    curve = tables[TYPICAL]["nfet"][QUAD_L]
+    curve = tables[TYPICAL][QUAD_DEVICE][QUAD_L]
     target = QUAD_GM / QUAD_CURRENT
     vgs = gate_level(curve["vgs_v"], curve["gm_id_per_v"], target)
     density = float(np.interp(vgs, curve["vgs_v"], curve["id_a"])) / TABLE_WIDTH
     exact = QUAD_CURRENT / density
+
+    # take the matching and flicker floor where it is wider than the gm target
+    floor = QUAD_AREA_MIN / QUAD_L
     width = finger_round(exact, QUAD_FINGERS)
+    if width * QUAD_L < QUAD_AREA_MIN:
+        width = QUAD_FINGERS * math.ceil(floor / QUAD_FINGERS / FINGER_STEP) * FINGER_STEP
     point = operating_point(curve, width, QUAD_CURRENT)
     rds = 1 / point["gds"]
     vov = 2 / point["gm_id"]
     area = width * QUAD_L
     log(
-        f"quad: W {width:g} um ({QUAD_FINGERS} x {width / QUAD_FINGERS:g} um), L {QUAD_L:g} um, because gm/ID "
-        f"{target:.2f} /V at {QUAD_CURRENT * 1e3:.1f} mA needs {density * 1e6:.1f} uA/um at tt (W {exact:.1f} um "
-        f"before rounding)"
+        f"quad: {QUAD_DEVICE} W {width:g} um ({QUAD_FINGERS} x {width / QUAD_FINGERS:g} um), L {QUAD_L:g} um: "
+        f"gm/ID {target:.2f} /V at {QUAD_CURRENT * 1e3:.1f} mA needs {density * 1e6:.1f} uA/um at tt (W {exact:.1f} "
+        f"um), and W*L of {QUAD_AREA_MIN:g} um2 needs W {floor:.1f} um; the wider, on the finger grid"
     )
     log(
         f"quad check at W {width:g} um, tt, Vds {point['vds']:.2f} V: gm {point['gm'] * 1e3:.2f} mS, "
@@ -229,10 +235,10 @@ def size_quad(tables):
         f"Vgs-Vth {point['vgs'] - point['vth']:.3f} V, W*L {area:.1f} um2, rds {rds / 1e3:.2f} kohm"
     )
     failures = []
-    if abs(point["gm"] - QUAD_GM) > QUAD_GM_TOLERANCE * QUAD_GM:
-        failures.append(f"gm {point['gm'] * 1e3:.2f} mS is not within {QUAD_GM_TOLERANCE:.0%} of 20 mS")
-    if abs(vov - QUAD_VOV) > QUAD_VOV_TOLERANCE:
-        failures.append(f"Vov {vov:.3f} V is not within {QUAD_VOV_TOLERANCE} V of {QUAD_VOV} V")
+    if point["gm"] < (1 - QUAD_GM_TOLERANCE) * QUAD_GM:
+        failures.append(f"gm {point['gm'] * 1e3:.2f} mS is more than {QUAD_GM_TOLERANCE:.0%} below 20 mS")
+    if vov < QUAD_VOV_MIN:
+        failures.append(f"Vov {vov:.3f} V is below {QUAD_VOV_MIN} V")
     if area < QUAD_AREA_MIN:
         failures.append(f"W*L {area:.1f} um2 is below {QUAD_AREA_MIN} um2")
     if rds < QUAD_RDS_MIN:
@@ -416,9 +422,9 @@ def rref_deck(step):
         ".control",
         "set num_threads=1",
         "op",
-        "let id1 = @m.xq.xm1.msky130_fd_pr__nfet_01v8[id]",
-        "let gm1 = @m.xq.xm1.msky130_fd_pr__nfet_01v8[gm]",
-        "let gds1 = @m.xq.xm1.msky130_fd_pr__nfet_01v8[gds]",
+        f"let id1 = {vector('xq.xm1', QUAD_DEVICE, 'id')}",
+        f"let gm1 = {vector('xq.xm1', QUAD_DEVICE, 'gm')}",
+        f"let gds1 = {vector('xq.xm1', QUAD_DEVICE, 'gds')}",
         "let gate = v(g_p)",
         "let source = v(cs_a)",
         "let check = -1/i(vcheck)",

@@ -20,8 +20,12 @@ CORNERS = {
     "ss_1v62_n40C": ("ss", 1.62, -40),
     "ff_1v98_n40C": ("ff", 1.98, -40),
 }
-DEVICES = ("nfet", "pfet")
-LENGTHS = (0.15, 0.25, 0.35, 0.5)
+# Table key, kit model, instance prefix and swept lengths of each device
+DEVICES = {
+    "nfet": ("nfet_01v8", "xn", (0.15, 0.25, 0.35, 0.5)),
+    "pfet": ("pfet_01v8", "xp", (0.15, 0.25, 0.35, 0.5)),
+    "nfet_lvt": ("nfet_01v8_lvt", "xv", (0.35, 0.5)),
+}
 TABLE_WIDTH = 10.0
 GATE_STEP = 0.01
 DIFFUSION = 0.29
@@ -62,30 +66,31 @@ def junction(width, fingers):
 def instance(name, drain, gate, source, bulk, device, width, length, fingers=1):
     geometry = junction(width, fingers)
     return (
-        f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{device}_01v8 "
+        f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{DEVICES[device][0]} "
         f"w={width:g} l={length:g} nf={fingers} "
         + " ".join(f"{key}={value:.6g}" for key, value in geometry.items())
     )
 
 
 def vector(path, device, quantity):
-    return f"@m.{path}.msky130_fd_pr__{device}_01v8[{quantity}]"
+    return f"@m.{path}.msky130_fd_pr__{DEVICES[device][0]}[{quantity}]"
 
 
 def device_vectors(device):
-    prefix = "xn" if device == "nfet" else "xp"
+    _, prefix, lengths = DEVICES[device]
     return [
         vector(f"{prefix}{index}", device, quantity)
-        for index in range(len(LENGTHS))
+        for index in range(len(lengths))
         for quantity in OPERATING_POINT
     ]
 
 
-def swept_bank(prefix, drain, gate, source, device):
+def swept_bank(drain, gate, source, device):
     """One table-width device of each swept length, sharing drain, gate and source."""
+    _, prefix, lengths = DEVICES[device]
     return [
         instance(f"{prefix}{index}", drain, gate, source, source, device, TABLE_WIDTH, length)
-        for index, length in enumerate(LENGTHS)
+        for index, length in enumerate(lengths)
     ]
 
 
@@ -99,11 +104,12 @@ def corner_deck(corner):
         f".lib {spice.library()} {process}",
         f".temp {temp}",
         "",
-        "* nfet, gate swept with Vds = vdd/2",
+        "* NMOS, gate swept with Vds = vdd/2",
         f"VDN dn 0 {half:g}",
         "VGN gn 0 0",
     ]
-    lines += swept_bank("XN", "dn", "gn", "0", "nfet")
+    lines += swept_bank("dn", "gn", "0", "nfet")
+    lines += swept_bank("dn", "gn", "0", "nfet_lvt")
     lines += [
         "",
         "* pfet, source and bulk at vdd",
@@ -111,7 +117,7 @@ def corner_deck(corner):
         f"VDP dp 0 {half:g}",
         f"VGP gp 0 {vdd:g}",
     ]
-    lines += swept_bank("XP", "dp", "gp", "sp", "pfet")
+    lines += swept_bank("dp", "gp", "sp", "pfet")
     lines += [
         "",
         "* Minimum inverter into fan-out 4",
@@ -140,9 +146,10 @@ def corner_deck(corner):
         'echo "$&rise_delay $&fall_delay" > inverter.txt',
         "",
         "* device sweeps",
-        "save " + " ".join(device_vectors("nfet") + device_vectors("pfet")),
+        "save " + " ".join(vector for device in DEVICES for vector in device_vectors(device)),
         f"dc VGN 0 {vdd + GATE_STEP / 2:g} {GATE_STEP:g}",
         "wrdata nfet.txt " + " ".join(device_vectors("nfet")),
+        "wrdata nfet_lvt.txt " + " ".join(device_vectors("nfet_lvt")),
         f"dc VGP 0 {vdd + GATE_STEP / 2:g} {GATE_STEP:g}",
         "wrdata pfet.txt " + " ".join(device_vectors("pfet")),
         ".endc",
@@ -152,12 +159,12 @@ def corner_deck(corner):
 
 
 def device_rows(sweep, columns, device, vdd):
-    prefix = "xn" if device == "nfet" else "xp"
-    # pfet rows hold magnitudes, so both tables read the same way
-    gate = sweep if device == "nfet" else vdd - sweep
+    _, prefix, lengths = DEVICES[device]
+    # pfet rows hold magnitudes, so every table reads the same way
+    gate = vdd - sweep if device == "pfet" else sweep
     order = np.argsort(gate)
     rows = []
-    for index, length in enumerate(LENGTHS):
+    for index, length in enumerate(lengths):
         values = {
             quantity: np.abs(columns[vector(f"{prefix}{index}", device, quantity)][order])
             for quantity in OPERATING_POINT
@@ -232,10 +239,10 @@ def read_csv(path, columns):
     return {name: data[:, index] for index, name in enumerate(columns)}
 
 
-def read_device(path):
+def read_device(path, lengths):
     table = read_csv(path, DEVICE_COLUMNS)
     curves = {}
-    for length in LENGTHS:
+    for length in lengths:
         select = np.isclose(table["l_um"], length)
         curve = {name: values[select] for name, values in table.items()}
         if len(curve["vgs_v"]) < 10 or np.any(np.diff(curve["vgs_v"]) <= 0):
@@ -253,11 +260,9 @@ def read_inverter(path):
 
 def read_corner(corner, tables=TABLES):
     folder = Path(tables) / corner
-    return {
-        "nfet": read_device(folder / "nfet.csv"),
-        "pfet": read_device(folder / "pfet.csv"),
-        "inverter": read_inverter(folder / "inverter.csv"),
-    }
+    tables = {device: read_device(folder / f"{device}.csv", lengths) for device, (_, _, lengths) in DEVICES.items()}
+    tables["inverter"] = read_inverter(folder / "inverter.csv")
+    return tables
 
 
 def main(argv=None):
