@@ -8,6 +8,10 @@ from pathlib import Path
 ITERATION_LIMITS = {"itl1": 500, "itl2": 200, "itl4": 50, "gminsteps": 20, "srcsteps": 20}
 FAILURE = re.compile(r"Error|error:|failed")
 
+# ngspice falls back to source stepping when gmin stepping fails, and says so again if that fails
+# too, so this one warning alone is not a failed operating point.
+RECOVERED = re.compile(r"^Warning: spice3 gmin stepping failed$")
+
 # Start-up file of every run
 # The kit's models are written for HSPICE-compatible parsing, and signoff runs ngspice with
 # ngbehavior=hsa, so own runs do the same. Without it the quad's on-current reads 7 % high.
@@ -65,6 +69,6 @@ def run(deck, folder, name="deck", limits=None):
         raise RuntimeError(f"{deck_path}: ngspice wrote no log {log_path}")
     for path in (log_path, console_path):
         for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-            if FAILURE.search(line):
+            if FAILURE.search(line) and not RECOVERED.match(line.strip()):
                 raise RuntimeError(f"{path}:{number}: {line.strip()}")
     return folder
