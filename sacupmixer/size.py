@@ -35,14 +35,16 @@ SWITCH_FINGERS = 32
 SWITCH_CURRENT = 6e-3
 SWITCH_RO_MAX = 10.0
 SWITCH_FINGER_WIDTHS = np.arange(0.5, 6.0 + FINGER_STEP / 2, FINGER_STEP)
-SWITCH_P_FRACTION = 0.25
+SWITCH_P_FRACTION = 5 / 16
 
 DRIVER_L = 0.15
-DRIVER_FANOUT = 4.0
+DRIVER_FANOUT = 3.6
 LO_INPUT_MAX = 60e-15
-DRIVER_N_FRACTION = 3 / 16
-ENABLE_P_FRACTION = 1.5
-DRIVER_FINGERS = {"drv_n": 2, "drv_p": 8, "drv_e": 16}
+# The pair overlap sets these ratios: about 12 % at tt with make-before-break kept at ss_1v62_n40C, where the
+# NOR's series PMOS is slowest, so the enable PMOS is four times the lo device
+DRIVER_N_FRACTION = 0.237
+ENABLE_P_FRACTION = 4.1
+DRIVER_FINGERS = {"drv_n": 2, "drv_p": 8, "drv_e": 24}
 
 TRIM_LSB = 52e-15
 TRIM_TOLERANCE = 0.10
@@ -303,8 +305,8 @@ def size_drivers(tables, switch_width):
     fingers = round(SWITCH_FINGERS * SWITCH_P_FRACTION)
     switch_p = switch_width * SWITCH_P_FRACTION
     log(
-        f"sw_p: W {switch_p:g} um ({fingers} x {switch_p / fingers:g} um), L {SWITCH_L:g} um, a quarter of sw_n, "
-        f"so cs rises slowly and the pairs make before they break"
+        f"sw_p: W {switch_p:g} um ({fingers} x {switch_p / fingers:g} um), L {SWITCH_L:g} um, {SWITCH_P_FRACTION:.3g} "
+        f"of sw_n, so cs rises late and the pairs make before they break"
     )
 
     # fan-out into the switch gates at tt
