@@ -1,8 +1,8 @@
 * bias
 .include sizes.spice
 
-* The replica is one finger of a conducting pair on one finger of its source switch, so the
-* replica's source carries the pair's 2*I*Ro and the quad's Vgs is copied in full.
+* The replica is one finger of each device of a conducting pair on the same share of the source
+* switch, so the replica's source carries the pair's 2*I*Ro and the quad's Vgs is copied in full.
 .subckt bias bb_p bb_n g_p g_n en vdd vss
 
 * Enable inverter
@@ -10,7 +10,7 @@ XMEN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMEP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
 
 * Reference branch
-XMR rtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 150 mV at the 0.19 mA reference, absorbed by the R_ref fit
+XMR rtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a small drop at the 0.13 mA reference, absorbed by the R_ref fit
 XRR rtop vb vss sky130_fd_pr__res_high_po w={rref_w} l={rref_l} $ sets 3.0 mA in each quad device at tt
 XMPD vb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the bias at vss while disabled
 XCD vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, filters R_ref noise ahead of the gate resistors
@@ -18,7 +18,7 @@ XCD vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, filters R_ref noise ah
 * Pair replica
 XMRA vb vb rs vss sky130_fd_pr__nfet_01v8_lvt w={rep_w} l={rep_l} nf={rep_nf} ad={rep_ad} as={rep_as} pd={rep_pd} ps={rep_ps} $ one finger of M1
 XMRB vb vb rs vss sky130_fd_pr__nfet_01v8_lvt w={rep_w} l={rep_l} nf={rep_nf} ad={rep_ad} as={rep_as} pd={rep_pd} ps={rep_ps} $ one finger of M2
-XMRS rs vdd vss vss sky130_fd_pr__nfet_01v8 w={rsw_w} l={rsw_l} nf={rsw_nf} ad={rsw_ad} as={rsw_as} pd={rsw_pd} ps={rsw_ps} $ one finger of the source switch, held on
+XMRS rs vdd vss vss sky130_fd_pr__nfet_01v8 w={rsw_w} l={rsw_l} nf={rsw_nf} ad={rsw_ad} as={rsw_as} pd={rsw_pd} ps={rsw_ps} $ the replica's share of the source switch, held on
 
 * Gate resistors
 XRGP vb g_p vss sky130_fd_pr__res_high_po w=0.35 l=1500 $ 1.5 Mohm keeps the gate-network noise term near 1.7 at 1 MHz

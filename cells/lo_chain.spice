@@ -16,5 +16,5 @@ XMDD drive lo stack vdd sky130_fd_pr__pfet_01v8 w={drv_p_w} l={drv_p_l} nf={drv_
 
 * Source switch inverter
 XMSN cs drive vss vss sky130_fd_pr__nfet_01v8 w={sw_n_w} l={sw_n_l} nf={sw_n_nf} ad={sw_n_ad} as={sw_n_as} pd={sw_n_pd} ps={sw_n_ps} $ Ro at most 10 ohm with the pair's 6 mA
-XMSP cs drive vdd vdd sky130_fd_pr__pfet_01v8 w={sw_p_w} l={sw_p_l} nf={sw_p_nf} ad={sw_p_ad} as={sw_p_as} pd={sw_p_pd} ps={sw_p_ps} $ 5/16 of the NMOS, so cs rises late and the pairs overlap about 12 % of the period at tt
+XMSP cs drive vdd vdd sky130_fd_pr__pfet_01v8 w={sw_p_w} l={sw_p_l} nf={sw_p_nf} ad={sw_p_ad} as={sw_p_as} pd={sw_p_pd} ps={sw_p_ps} $ 3/8 of the NMOS, so cs rises late and the pairs overlap about 12 % of the period at tt
 .ends lo_chain

@@ -23,8 +23,9 @@ FINGER_STEP = 0.25
 QUAD_DEVICE = "nfet_lvt"
 QUAD_GM = 20e-3
 QUAD_CURRENT = 3.0e-3
-QUAD_L = 0.35
-QUAD_FINGERS = 32
+# A long channel keeps the drain side linear at ff_1v98_n40C, where the gain and the drain swing are largest
+QUAD_L = 0.6
+QUAD_FINGERS = 48
 QUAD_AREA_MIN = 40.0
 QUAD_RDS_MIN = 1.5e3
 QUAD_VOV_MIN = 0.24
@@ -35,14 +36,14 @@ SWITCH_FINGERS = 32
 SWITCH_CURRENT = 6e-3
 SWITCH_RO_MAX = 10.0
 SWITCH_FINGER_WIDTHS = np.arange(0.5, 6.0 + FINGER_STEP / 2, FINGER_STEP)
-SWITCH_P_FRACTION = 5 / 16
+SWITCH_P_FRACTION = 3 / 8
 
 DRIVER_L = 0.15
-DRIVER_FANOUT = 3.6
+DRIVER_FANOUT = 3.7
 LO_INPUT_MAX = 60e-15
 # The pair overlap sets these ratios: about 12 % at tt with make-before-break kept at ss_1v62_n40C, where the
 # NOR's series PMOS is slowest, so the enable PMOS is four times the lo device
-DRIVER_N_FRACTION = 0.237
+DRIVER_N_FRACTION = 0.263
 ENABLE_P_FRACTION = 4.1
 DRIVER_FINGERS = {"drv_n": 2, "drv_p": 8, "drv_e": 24}
 
@@ -353,14 +354,17 @@ def size_drivers(tables, switch_width):
 
 # replica
 def size_replica(quad, switch):
-    replica = quad["quad_w"] / quad["quad_nf"]
-    switch_finger = switch["sw_n_w"] / switch["sw_n_nf"]
+    # The switch copy takes the same share of the switch as the replica takes of the pair, so the
+    # replica's source carries the pair's full 2*I*Ro.
+    fingers = int(quad["quad_nf"])
+    replica = quad["quad_w"] / fingers
+    switch_share = switch["sw_n_w"] / fingers
     log(
-        f"replica: rep_w {replica:g} um (one quad finger, L {quad['quad_l']:g} um), rsw_w {switch_finger:g} um "
-        f"(one switch finger), 1/32 of a conducting pair on 1/32 of its switch"
+        f"replica: rep_w {replica:g} um (one quad finger, L {quad['quad_l']:g} um), rsw_w {switch_share:g} um, "
+        f"1/{fingers} of a conducting pair on 1/{fingers} of its switch"
     )
     values = device("rep", replica, quad["quad_l"], 1)
-    values.update(device("rsw", switch_finger, switch["sw_n_l"], 1))
+    values.update(device("rsw", switch_share, switch["sw_n_l"], 1))
     return values
 
 

@@ -24,7 +24,7 @@ CORNERS = {
 DEVICES = {
     "nfet": ("nfet_01v8", "xn", (0.15, 0.25, 0.35, 0.5)),
     "pfet": ("pfet_01v8", "xp", (0.15, 0.25, 0.35, 0.5)),
-    "nfet_lvt": ("nfet_01v8_lvt", "xv", (0.35, 0.5)),
+    "nfet_lvt": ("nfet_01v8_lvt", "xv", (0.35, 0.5, 0.6, 0.75)),
 }
 TABLE_WIDTH = 10.0
 GATE_STEP = 0.01
