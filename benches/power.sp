@@ -8,14 +8,15 @@
 * Supply power in mW
 BPOWER power 0 V={-i(VDD)*vdd*1e3}
 
-.save v(power) i(VDD) v(xdut.xc.cs_a) v(xdut.xc.cs_a_drive) v(xdut.xb.rs)
+.save v(power) i(VDD) v(xdut.xc.cs_a) v(xdut.xb.rs) i(l.xdut.xl.l1)
 
 .control
 set num_threads=1
 
 * Operating point with pair A held on by the LO's first level
 op
-let quad_on_ma = (v(xdut.xc.cs_a)-v(xdut.xc.cs_a_drive))/0.3/2*1e3
+* The coil's out_p half carries M1's drain current alone while pair A is on
+let quad_on_ma = abs(i(l.xdut.xl.l1))*1e3
 let cs_low_mv = v(xdut.xc.cs_a)*1e3
 let replica_rs_mv = v(xdut.xb.rs)*1e3
 print quad_on_ma cs_low_mv replica_rs_mv
