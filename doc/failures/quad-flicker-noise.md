@@ -10,4 +10,4 @@ The quad's flicker noise sits at the baseband offset and is converted like the s
 
 ## Fix
 
-The quad and its bias replica are now the kit's nfet_01v8_lvt, whose flicker noise at 1 MHz and 3 mA is about a fifth of nfet_01v8's in amplitude (1.5 against 7.8 nV/√Hz input-referred for one device near 112/0.35 um, from a `.noise` probe at tt). The width went to 120 um at 0.35 um so that W·L stays at 42 um², above the 40 um² that matching and flicker need. The model bench then gave 11.8 dB at tt and 13.5 dB at ss_1v62_85C, the worst corner, with the flicker term at 1 MHz down to 1.3.
+The quad and its bias replica are now the kit's nfet_01v8_lvt, whose flicker noise at 1 MHz and 3 mA is about a fifth of nfet_01v8's in amplitude (1.5 against 7.8 nV/√Hz input-referred for one device near 112/0.35 um, from a `.noise` probe at tt). The width went to 120 um at 0.35 um so that W·L stays at 42 um², above the 40 um² that matching and flicker need, and the model bench then gave 11.8 dB at tt and 13.5 dB at ss_1v62_85C. The quad was later lengthened to 168/0.6 um for linearity (see the note on IIP3 at the fast cold corner), which brought W·L to 101 um². The model bench on that design gives 12.2 dB at tt and 14.0 dB at ss_1v62_85C, the worst corner, with the flicker term at 1 MHz near 1.
