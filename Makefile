@@ -5,7 +5,7 @@ CORNER ?= tt_1v80_27C
 BENCHES = startup conversion power feedthrough
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: venv tables size bench test check
+.PHONY: venv tables size bench test check two-tone core
 
 venv: .venv/bin/python
 
@@ -33,3 +33,10 @@ check: venv
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done
+
+two-tone: venv
+	$(PYTHON) -m sacupmixer.two_tone
+
+core: venv
+	$(PYTHON) -m sacupmixer.layout
+	signoff run signoff/core.toml
