@@ -45,16 +45,20 @@ def trim_header(header_text):
     return text
 
 
+def cell_includes(header, netlist, load=True):
+    """Model, cell and top-level includes; the core's schematic only while the netlist lacks one."""
+    lines = [".include %s" % header, ".include %s" % netlist]
+    if not re.search(r"^\s*\.subckt\s+core\s", Path(netlist).read_text(errors="replace"), re.I | re.M):
+        lines.append(".include %s" % (ROOT / "cells" / "core.spice"))
+    lines.append(".include %s" % (ROOT / "cells" / "sacupmixer.spice"))
+    if load:
+        lines.append(".include %s" % (ROOT / "benches" / "pa_load.spice"))
+    return lines
+
+
 def fixture(header, netlist):
     """Return the mixer in the benches' fixture, with its sources, loads and trim pins."""
-    return "\n".join([
-        ".include %s" % header,
-        ".include %s" % netlist,
-        ".include %s" % (ROOT / "cells" / "core.spice"),
-        ".include %s" % (ROOT / "cells" / "sacupmixer.spice"),
-        ".include %s" % (ROOT / "benches" / "pa_load.spice"),
-        ".include %s" % (ROOT / "benches" / "fixture.spice"),
-    ])
+    return "\n".join(cell_includes(header, netlist) + [".include %s" % (ROOT / "benches" / "fixture.spice")])
 
 
 def search_deck(header, netlist):

@@ -258,22 +258,11 @@ def quad_instance():
     raise ValueError(f"{path}: no XM1 card")
 
 
-def includes(header, netlist, load):
-    """Model, cell and top-level includes; the core's schematic only while the netlist lacks one."""
-    lines = [f".include {header}", f".include {netlist}"]
-    if not re.search(r"^\s*\.subckt\s+core\s", Path(netlist).read_text(errors="replace"), re.I | re.M):
-        lines.append(f".include {ROOT / 'cells' / 'core.spice'}")
-    lines.append(f".include {ROOT / 'cells' / 'sacupmixer.spice'}")
-    if load:
-        lines.append(f".include {ROOT / 'benches' / 'pa_load.spice'}")
-    return lines
-
-
 def frozen_deck(header, netlist, pair, code, offsets, tank):
     """LO held with one pair on; held outputs for baseband noise, or the tank at RF."""
     low, high = ("0", "{vdd}") if pair == "a" else ("{vdd}", "0")
     bits = [(code >> bit) & 1 for bit in range(3)]
-    lines = [f"* sacupmixer frozen LO, pair {pair} on"] + includes(header, netlist, tank) + [
+    lines = [f"* sacupmixer frozen LO, pair {pair} on"] + conversion.cell_includes(header, netlist, tank) + [
         "",
         "* Supply, enable and trim",
         "VDD vdd 0 {vdd}",
@@ -361,7 +350,7 @@ def waveform_deck(header, netlist, code):
     stop = (SETTLE_CYCLES + WINDOW_CYCLES) / F_LO + 10 * MAX_STEP
     return "\n".join(
         [f"* sacupmixer source rails, code {code}"]
-        + includes(header, netlist, True)
+        + conversion.cell_includes(header, netlist)
         + [
             f".include {ROOT / 'benches' / 'fixture.spice'}",
             "",
