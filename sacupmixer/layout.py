@@ -193,6 +193,10 @@ def size_values(path):
     return values
 
 
+def terminals(instance):
+    return dict(zip(("drain", "gate", "source", "body"), instance[0]))
+
+
 def even_split(fingers, parts, name):
     if fingers % parts or (fingers // parts) % 2:
         raise ValueError(f"{name}: {fingers} fingers do not split into {parts} parts of an even count")
@@ -213,7 +217,6 @@ class Device:
     plate: tuple = None
     capm: tuple = None
     top_plate: tuple = None
-    bottom_contact: tuple = None
 
 
 def generate(name, device, parameters, folder=DEVICES):
@@ -344,6 +347,14 @@ class Block:
         return outer
 
 
+def moved(placed_x, placed_y, mirror, box):
+    """A box placed at (placed_x, placed_y), reflected about its own x-axis first if mirror."""
+    x0, y0, x1, y1 = box
+    if mirror:
+        y0, y1 = -y1, -y0
+    return rect(x0 + placed_x, y0 + placed_y, x1 + placed_x, y1 + placed_y)
+
+
 @dataclass
 class Placed:
     device: Device
@@ -352,10 +363,7 @@ class Placed:
     mirror: bool
 
     def map(self, box):
-        x0, y0, x1, y1 = box
-        if self.mirror:
-            y0, y1 = -y1, -y0
-        return rect(x0 + self.x, y0 + self.y, x1 + self.x, y1 + self.y)
+        return moved(self.x, self.y, self.mirror, box)
 
     @property
     def box(self):
@@ -805,6 +813,15 @@ def ring_body(block, placed, trunk):
     block.cuts("m1", overlap(extension, trunk), trunk)
 
 
+def channel(block, layout, start, sign, x0, x1):
+    """m2 trunks stacked from start, upward for a sign of 1, and the far edge of the last space."""
+    trunks, y = {}, start
+    for net, size in layout:
+        trunks[net] = block.box("m2", (x0, y, x1, y + sign * size))
+        y += sign * (size + CHANNEL_SPACE)
+    return trunks, y
+
+
 def draw_chain(sizes, models, quarter):
     block = Block("lo_chain")
     devices = {name: chain_device(name, models[name], sizes) for name in CHAIN_LEFT + CHAIN_RIGHT + (CHAIN_PULL_UP,)}
@@ -838,18 +855,12 @@ def draw_chain(sizes, models, quarter):
     row = union(item.box for item in placed.values())
 
     # run the channel trunks below the row
-    trunks = {}
-    y = row[1] - CHANNEL_GAP
-    for net, size in CHANNEL:
-        trunks[net] = block.box("m2", (row[0] - 1.0, y - size, row[2] + 1.0, y))
-        y -= size + CHANNEL_SPACE
+    trunks, _ = channel(block, CHANNEL, row[1] - CHANNEL_GAP, -1, row[0] - 1.0, row[2] + 1.0)
 
     # wire every device
     cs_patches, stacks = [], []
     for name, item in placed.items():
-        instance = models[name.split("_")[0]]
-        drain, gate, source, body = instance[0]
-        nets = {"drain": drain, "gate": gate, "source": source, "body": body}
+        nets = terminals(models[name.split("_")[0]])
         cx = centre(item.box)[0]
         if name.startswith(CHAIN_SWITCH) or name == CHAIN_PULL_UP:
             straps, counts = wire_mos(block, item, nets, {"gate": cx, "source": cx, "drain": cx}, trunks,
@@ -865,7 +876,7 @@ def draw_chain(sizes, models, quarter):
                 block.box("m4", patch)
                 stack["via3"] += block.cuts("m3", patch, patch)
                 cs_patches.append(patch)
-                trunk = trunks[source]
+                trunk = trunks[nets["source"]]
                 plate = block.box("m3", (x0, trunk[1], x1, straps["source"][3] - 0.15))
                 block.cuts("m2", straps["source"], plate)
                 block.cuts("m2", trunk, plate)
@@ -887,6 +898,8 @@ def draw_chain(sizes, models, quarter):
 RESISTOR_CELLS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 SEGMENT_MAX = 5.0
 BANK_ORDER = ("2A", "2B", "2C", "2D", "1A", "1B", "0A")
+# Capacitor suffix, top-plate net, side of the band, switch terminal and body trunk of each row
+BANK_SIDES = (("P", "out_p", 1, "drain", "vss"), ("N", "out_n", -1, "source", "vss_low"))
 SLOT_GAP = 0.6
 CAPM_CLEAR = 1.45
 PLATE_CLEAR = 1.4
@@ -918,8 +931,7 @@ def mim(name, instance, sizes):
     device = Device(name, cell, rect(*cell.bounding_box()[0], *cell.bounding_box()[1]))
     device.plate = max(boxes(cell, "m3"), key=lambda box: width(box) * height(box))
     device.capm = boxes(cell, "capm")[0]
-    metal4 = sorted(boxes(cell, "m4"), key=lambda box: width(box) * height(box))
-    device.top_plate, device.bottom_contact = metal4[-1], metal4[0]
+    device.top_plate = max(boxes(cell, "m4"), key=lambda box: width(box) * height(box))
     return device
 
 
@@ -968,15 +980,6 @@ def series(block, placed):
     return stacks
 
 
-def bottom_pad(contact):
-    """An m4 tab below a capacitor's bottom-plate contact, and its via4 landing.
-
-    Magic cannot hold via3 and via4 in one place, so the landing stays clear of the contact's via3.
-    """
-    return (rect(contact[0] - 0.2, contact[1] - TAB, contact[0] + 1.0, contact[1] + 0.3),
-            rect(contact[0] - 0.2, contact[1] - TAB, contact[0] + 1.0, contact[1]))
-
-
 def top_tab(plate):
     """An m4 tab above a capacitor's top plate, and its via4 landing clear of the plate's via3."""
     return (rect(plate[0], plate[3] - 0.3, plate[2], plate[3] + TAB),
@@ -984,16 +987,28 @@ def top_tab(plate):
 
 
 def check_units(models):
+    """The bank's schematic against the floorplan: its units, their sizes and each capacitor's plates."""
     units = sorted({name[2:] for name in models if re.fullmatch(r"XS\d[A-Z]", name)})
     if units != sorted(BANK_ORDER):
         raise ValueError(f"trim_bank: units {units} differ from the floorplan's {BANK_ORDER}")
+    for name in models:
+        if name.startswith(("XC", "XS", "XR")):
+            reference = {"XC": "XC0AP", "XS": "XS0A", "XR": "XRA0A"}[name[:2]]
+            if models[name][1:] != models[reference][1:]:
+                raise ValueError(f"trim_bank: {name} is not sized as {reference}")
+    for unit in units:
+        nets = terminals(models[f"XS{unit}"])
+        for side, net, _, role, _ in BANK_SIDES:
+            plates = models[f"XC{unit}{side}"][0]
+            if plates != [net, nets[role]]:
+                raise ValueError(f"trim_bank: XC{unit}{side} has {plates[0]} on its top plate and {plates[1]} on "
+                                 f"its bottom plate, the floorplan needs {net} and {nets[role]}")
 
 
 def draw_bank(sizes, models):
     block = Block("trim_bank")
     check_units(models)
     unit_cap = mim("trim_mim", models["XC0AP"], sizes)
-    fixed_cap = mim("trim_fix", models["XCF"], sizes)
     res, count, segment = resistor("trim_res", models["XRA0A"], sizes)
     log(f"trim_bank: res_high_po of {count} segments of {segment:g} um in series")
     switch = chain_device("XS0A", models["XS0A"], sizes)
@@ -1002,104 +1017,61 @@ def draw_bank(sizes, models):
                  ("XMI0N", "XMI0P", "XMI1N", "XMI1P", "XMI2N", "XMI2P")}
     for name, device in inverters.items():
         device.cell.name = device.name = "trim_" + name.lower()
-    for name in models:
-        if name.startswith(("XC", "XS", "XR")) and name != "XCF":
-            reference = {"XC": "XC0AP", "XS": "XS0A", "XR": "XRA0A"}[name[:2]]
-            if models[name][1:] != models[reference][1:]:
-                raise ValueError(f"trim_bank: {name} is not sized as {reference}")
 
-    # set the columns, the fixed capacitor first
+    # set the columns
     plate, capm = unit_cap.plate, unit_cap.capm
     pitch = max(width(plate) + SLOT_GAP, width(res.box) + SLOT_GAP, plate[2] - capm[0] + CAPM_CLEAR,
                 capm[2] - plate[0] + CAPM_CLEAR)
-    fixed_width = width(fixed_cap.plate) + SLOT_GAP
-    x_fixed = fixed_width / 2
-    columns = {unit: fixed_width + pitch * (index + 0.5) for index, unit in enumerate(BANK_ORDER)}
+    columns = {unit: pitch * (index + 0.5) for index, unit in enumerate(BANK_ORDER)}
 
     # lay the band: switch row on the axis, channels above and below
     switch_half = height(switch.box) / 2
-    trunks = {}
     inverter_row = sum(max(width(inverters[f"XMI{bit}N"].box), width(inverters[f"XMI{bit}P"].box)) + DEVICE_GAP
                        for bit in "012")
-    right = fixed_width + pitch * len(BANK_ORDER) + DEVICE_GAP + inverter_row + 2.4
-    left = fixed_width
-    y = switch_half + BANK_CHANNEL_GAP
-    for net, size in UPPER_CHANNEL:
-        trunks[net] = block.box("m2", (left, y, right, y + size))
-        y += size + CHANNEL_SPACE
-    upper = y
-    y = -switch_half - BANK_CHANNEL_GAP
-    for net, size in LOWER_CHANNEL:
-        trunks[net] = block.box("m2", (left, y - size, right, y))
-        y -= size + CHANNEL_SPACE
-    slot_edge = max(upper, -y) + BANK_CHANNEL_GAP
+    right = pitch * len(BANK_ORDER) + DEVICE_GAP + inverter_row + 2.4
+    trunks, upper = channel(block, UPPER_CHANNEL, switch_half + BANK_CHANNEL_GAP, 1, 0, right)
+    lower_trunks, lower = channel(block, LOWER_CHANNEL, -switch_half - BANK_CHANNEL_GAP, -1, 0, right)
+    trunks.update(lower_trunks)
+    slot_edge = max(upper, -lower) + BANK_CHANNEL_GAP
 
-    # place a capacitor over a resistor in each slot, the lower slots mirrored
+    # place a capacitor over a resistor in each slot, out_p above the band and out_n mirrored below it
     res_y = slot_edge - res.box[1]
     stack_top = res.segments[0][0][1] + STACK[1]
     capm_bottom = stack_top + PLATE_CLEAR
     mim_x = -centre(unit_cap.capm)[0]
     mim_y = capm_bottom - unit_cap.capm[1]
+    tab, landing = top_tab(unit_cap.top_plate)
     via_boxes = {"out_p": [], "out_n": []}
     for unit in BANK_ORDER:
         x = columns[unit]
-        bit = unit[0]
-        rows = {}
-        for side, sign, mirror in (("P", 1, False), ("N", -1, True)):
-            resistor_placed = block.place(res, x, sign * res_y, mirror)
-            cap = block.place(unit_cap, x + mim_x, sign * (res_y + mim_y), mirror)
-            stacks = series(block, resistor_placed)
-            ring_body(block, resistor_placed, trunks["vss" if side == "P" else "vss_low"])
-            rows[side] = (resistor_placed, cap, stacks)
-
-        # place the switch in the band
         placed = block.place(switch, x - centre(switch.box)[0], 0.0)
-        nets = dict(zip(("drain", "gate", "source", "body"), models[f"XS{unit}"][0]))
-        a_x = centre(rows["P"][2][0])[0]
-        straps, _ = wire_mos(block, placed, nets, {"gate": x, "drain": a_x, "source": a_x}, trunks,
+        nets = terminals(models[f"XS{unit}"])
+        node_x = x + centre(res.segments[0][0])[0]
+        straps, _ = wire_mos(block, placed, nets, {"gate": x, "drain": node_x, "source": node_x}, trunks,
                              skip=("source", "drain"))
+        for side, net, sign, role, body in BANK_SIDES:
+            resistor_placed = block.place(res, x, sign * res_y, sign < 0)
+            cap = block.place(unit_cap, x + mim_x, sign * (res_y + mim_y), sign < 0)
+            stacks = series(block, resistor_placed)
+            ring_body(block, resistor_placed, trunks[body])
 
-        # join a: the upper capacitor's bottom plate, its resistor and the switch drain
-        plate = rows["P"][1].map(unit_cap.plate)
-        track = block.box("m3", (a_x - TRACK / 2, straps["drain"][1] + TRACK_SPACE / 2, a_x + TRACK / 2,
-                                 plate[1] + 0.5))
-        block.cuts("m2", straps["drain"], track)
+            # join the bottom plate, the near end of the resistor and the switch
+            near_plate = cap.map(unit_cap.plate)[1 if sign > 0 else 3] + sign * 0.5
+            near_strap = straps[role][1 if sign > 0 else 3] + sign * TRACK_SPACE / 2
+            track = block.box("m3", (node_x - TRACK / 2, near_strap, node_x + TRACK / 2, near_plate))
+            block.cuts("m2", straps[role], track)
 
-        # join b: the lower capacitor's top plate, its resistor and the switch source
-        b_stack = rows["N"][2][0]
-        track = block.box("m3", (a_x - TRACK / 2, b_stack[1], a_x + TRACK / 2, straps["source"][3] - TRACK_SPACE / 2))
-        block.cuts("m2", straps["source"], track)
-        top_plate = rows["N"][1].map(unit_cap.top_plate)
-        block.box("m4", b_stack)
-        block.cuts("m3", b_stack, b_stack)
-        block.box("m4", (b_stack[0], top_plate[3] - 0.5, b_stack[0] + 2 * STACK[0], b_stack[3]))
-
-        # take the far ends of both resistors to the bit's off trunk
-        off_trunk = trunks[f"off{bit}"]
-        for side in ("P", "N"):
-            stack = rows[side][2][1]
-            span = union([stack, off_trunk])
-            track = block.box("m3", (stack[0], span[1], stack[2], span[3]))
+            # take the far end of the resistor to the bit's off trunk
+            off_trunk = trunks[f"off{unit[0]}"]
+            span = union([stacks[1], off_trunk])
+            track = block.box("m3", (stacks[1][0], span[1], stacks[1][2], span[3]))
             block.cuts("m2", off_trunk, track)
 
-        # tie the upper top plate and the lower bottom plate to the m5 planes
-        tab, landing = top_tab(rows["P"][1].map(unit_cap.top_plate))
-        block.box("m4", tab)
-        via_boxes["out_p"].append(landing)
-        tab, landing = bottom_pad(rows["N"][1].map(unit_cap.bottom_contact))
-        block.box("m4", tab)
-        via_boxes["out_n"].append(landing)
+            # tab the top plate out to the strip
+            block.box("m4", cap.map(tab))
+            via_boxes[net].append(cap.map(landing))
 
-    # place the fixed capacitor across the band
-    fixed = block.place(fixed_cap, x_fixed - centre(fixed_cap.capm)[0], -centre(fixed_cap.capm)[1])
-    fixed_top = fixed.map(fixed_cap.top_plate)
-    fixed_landings = {}
-    for net, (tab, landing) in (("out_p", top_tab(fixed_top)),
-                                ("out_n", bottom_pad(fixed.map(fixed_cap.bottom_contact)))):
-        block.box("m4", tab)
-        fixed_landings[net] = landing
-
-    # gather the outputs on m5 strips along the far edges, fed by a leg from the quad's trunks
+    # gather the outputs on m5 strips along the far edges, each fed by a leg from the quad's trunk
     # The strips stay off the capacitors and the band, which keeps the outputs' coupling to a, b and off low.
     entry_x = -ENTRY
     planes, entries, entry_vias = {}, {}, {}
@@ -1109,26 +1081,21 @@ def draw_bank(sizes, models):
         strip = block.box("m5", (entry_x, row[1] - STRIP_MARGIN, right, row[3] + STRIP_MARGIN))
         near = strip[1] if sign > 0 else strip[3]
         leg = block.box("m5", (entry_x, sign * PLANE_GAP / 2, entry_x + LEG, near))
-        landing = fixed_landings[net]
-        stub = block.box("m5", (entry_x, landing[1] - STRIP_MARGIN, landing[2] + STRIP_MARGIN,
-                                landing[3] + STRIP_MARGIN))
         for box in via_boxes[net]:
             block.cuts("m4", box, strip)
-        block.cuts("m4", landing, stub)
         planes[net] = strip
-        entries[net] = block.box("m4", (entry_x, spans[net][0], fixed_top[0] - 0.6, spans[net][1]))
+        entries[net] = block.box("m4", (entry_x, spans[net][0], entry_x + LEG, spans[net][1]))
         entry_vias[net] = (overlap(entries[net], leg), block.cuts("m4", entries[net], leg))
 
     # place the inverters at the right end: NMOS above the band, PMOS below it, one column a bit
-    x = fixed_width + pitch * len(BANK_ORDER) + DEVICE_GAP
+    x = pitch * len(BANK_ORDER) + DEVICE_GAP
     for bit in "012":
         step = max(width(inverters[f"XMI{bit}{kind}"].box) for kind in "NP")
         for kind, sign in (("N", 1), ("P", -1)):
             device = inverters[f"XMI{bit}{kind}"]
             y = sign * (slot_edge + height(device.box) / 2)
             placed = block.place(device, x + step / 2 - centre(device.box)[0], y - centre(device.box)[1])
-            drain, gate, source, body = models[f"XMI{bit}{kind}"][0]
-            nets = {"drain": drain, "gate": gate, "source": source, "body": body}
+            nets = terminals(models[f"XMI{bit}{kind}"])
             cx = centre(placed.box)[0]
             wire_mos(block, placed, nets, {"gate": cx, "source": cx - TRACK_PITCH, "drain": cx + TRACK_PITCH},
                      trunks)
@@ -1172,14 +1139,6 @@ class Core:
     chains: dict
     bank_x: float
     routes: dict
-
-
-def moved(placed_x, placed_y, mirror, box):
-    """A box of a block as seen in the core, the block reflected about its own x-axis if mirror."""
-    x0, y0, x1, y1 = box
-    if mirror:
-        y0, y1 = -y1, -y0
-    return rect(x0 + placed_x, y0 + placed_y, x1 + placed_x, y1 + placed_y)
 
 
 def draw_core(sizes, cells):
@@ -1480,8 +1439,8 @@ def report(core):
             failures.append(f"rail {net} is {worst:.3f} ohm")
     routes = route_resistance(core, values)
     for net, (mean, worst) in routes.items():
-        log(f"route {net}: {mean:.3f} ohm mean, {worst:.3f} ohm worst, from the quad's drains to the trim bank's "
-            f"m5 plane")
+        log(f"route {net}: {mean:.3f} ohm mean, {worst:.3f} ohm worst, from the quad's drains to the via4 onto the "
+            f"trim bank's m5 leg")
     lengths = {net: sum(width(box) for box in core.quad.out[net]) for net in ("out_p", "out_n")}
     vias = {net: core.bank.entry_vias[net][1] for net in ("out_p", "out_n")}
     if abs(lengths["out_p"] - lengths["out_n"]) > 2 * TWIST_HALF or vias["out_p"] != vias["out_n"]:

@@ -3,8 +3,8 @@
 import pytest
 
 from sacupmixer import layout
-from sacupmixer.layout import (chain_along, cut_grid, drop, even_split, extraction_values, instances, line, parameter,
-                               solve)
+from sacupmixer.layout import (CELLS, chain_along, check_units, cut_grid, drop, even_split, extraction_values,
+                               instances, line, parameter, solve)
 
 
 # resistor networks
@@ -93,6 +93,16 @@ def test_a_region_smaller_than_a_cut_fails():
         cut_grid((0.0, 0.0, 0.1, 1.0), 0.15, 0.17)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_channel_trunks_stack_away_from_the_start(sign):
+    block = layout.Block("channel_test")
+    trunks, edge = layout.channel(block, (("first", 0.5), ("second", 0.8)), 1.0, sign, 0.0, 10.0)
+    spans = [(trunks[net][1], trunks[net][3]) for net in ("first", "second")]
+    expected = [(1.0, 1.5), (1.9, 2.7)] if sign > 0 else [(0.5, 1.0), (-0.7, 0.1)]
+    assert spans == [pytest.approx(span) for span in expected]
+    assert edge == pytest.approx(1.0 + sign * (0.5 + 0.8 + 2 * layout.CHANNEL_SPACE))
+
+
 # kit values
 TECH = """tech
 end
@@ -179,3 +189,43 @@ def test_fingers_split_into_even_parts(fingers, parts, expected):
 def test_fingers_that_do_not_split_evenly_fail(fingers, parts):
     with pytest.raises(ValueError):
         even_split(fingers, parts, "test")
+
+
+# trim bank schematic
+def bank_with(tmp_path, old, new):
+    text = (CELLS / "trim_bank.spice").read_text()
+    assert old in text
+    path = tmp_path / "trim_bank.spice"
+    path.write_text(text.replace(old, new))
+    return instances(path)
+
+
+def test_the_project_bank_fits_the_floorplan():
+    check_units(instances(CELLS / "trim_bank.spice"))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XC1bN out_n b1b", "XC1bN b1b out_n"),
+    ("XC2cP out_p a2c", "XC2cP a2c out_p"),
+    ("XC0aN out_n b0a", "XC0aN out_p b0a"),
+])
+def test_a_capacitor_with_the_wrong_plates_fails(tmp_path, old, new):
+    with pytest.raises(ValueError, match="top plate"):
+        check_units(bank_with(tmp_path, old, new))
+
+
+def test_a_fixed_capacitor_fails(tmp_path):
+    fixed = "XCF out_p out_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8\n"
+    with pytest.raises(ValueError, match="XCF is not sized"):
+        check_units(bank_with(tmp_path, "* Bit 0 level shift\n", fixed + "* Bit 0 level shift\n"))
+
+
+def test_a_unit_of_another_size_fails(tmp_path):
+    with pytest.raises(ValueError, match="XRB2D is not sized"):
+        check_units(bank_with(tmp_path, "XRB2d b2d off2 vss sky130_fd_pr__res_high_po w=0.35 l={trim_rb_l}",
+                              "XRB2d b2d off2 vss sky130_fd_pr__res_high_po w=0.35 l=40"))
+
+
+def test_a_missing_unit_fails(tmp_path):
+    with pytest.raises(ValueError, match="differ from the floorplan"):
+        check_units(bank_with(tmp_path, "XS2d a2d trim2 b2d vss", "XT2d a2d trim2 b2d vss"))
