@@ -24,7 +24,7 @@ print quad_on_ma cs_low_mv replica_rs_mv
 * LO running, then en low from 30 ns
 alterparam en_off=30n
 reset
-tran 2p 70n 0 2p
+tran 5p 70n 0 5p
 meas tran power_mw avg v(power) from=10n to=18.1967n
 meas tran en_low_current avg i(VDD) from=50n to=58.1967n
 let en_low_ua = -en_low_current*1e6
