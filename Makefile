@@ -5,7 +5,7 @@ CORNER ?= tt_1v80_27C
 BENCHES = startup conversion power feedthrough
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: venv tables size bench test check two-tone core
+.PHONY: venv tables size bench test check two-tone core crossing
 
 venv: .venv/bin/python
 
@@ -30,6 +30,7 @@ test: venv
 	$(PYTHON) -m pytest -q
 
 check: venv
+	$(PYTHON) -m sacupmixer.layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done
@@ -40,3 +41,6 @@ two-tone: venv
 core: venv
 	$(PYTHON) -m sacupmixer.layout
 	signoff run signoff/core.toml
+
+crossing: venv
+	$(PYTHON) -m sacupmixer.crossing
