@@ -2,7 +2,9 @@
 
 PYTHON ?= .venv/bin/python
 CORNER ?= tt_1v80_27C
-BENCHES = startup conversion power feedthrough
+BENCHES = startup conversion power feedthrough model
+GDS = build/core/core.gds
+LAYOUT_INPUTS = sacupmixer/layout.py $(wildcard cells/*.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
 .PHONY: venv tables size bench test check two-tone core crossing
@@ -20,7 +22,7 @@ tables: venv
 size: venv
 	$(PYTHON) -m sacupmixer.size
 
-bench: venv
+bench: venv $(GDS)
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim signoff/sacupmixer.toml $$bench --corner $(CORNER) || exit 1; \
@@ -29,8 +31,7 @@ bench: venv
 test: venv
 	$(PYTHON) -m pytest -q
 
-check: venv
-	$(PYTHON) -m sacupmixer.layout
+check: venv $(GDS)
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done
@@ -38,9 +39,12 @@ check: venv
 two-tone: venv
 	$(PYTHON) -m sacupmixer.two_tone
 
-core: venv
+# The drawn core, which the benches simulate as extracted
+$(GDS): $(LAYOUT_INPUTS) | venv
 	$(PYTHON) -m sacupmixer.layout
+
+core: venv $(GDS)
 	signoff run signoff/core.toml
 
-crossing: venv
+crossing: venv $(GDS)
 	$(PYTHON) -m sacupmixer.crossing
