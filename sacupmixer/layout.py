@@ -1,6 +1,7 @@
 # Core layout
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -1426,6 +1427,7 @@ def report(core):
         f"via2 {values['via2']:g}, via3 {values['via3']:g}, via4 {values['via4']:g}")
     gates, _, _ = gate_resistance(core, values)
     failures = []
+    figures = {"r_gate_ohm": dict(gates), "rail_ohm": {}, "route_ohm": {}}
     for device, value in gates.items():
         product = value * QUAD_GM
         log(f"r_g {device}: {value:.2f} ohm from its gate port through trunks, bars, heads and fingers; "
@@ -1433,19 +1435,21 @@ def report(core):
         if product >= RG_GM_MAX:
             failures.append(f"r_g*gm of {device} is {product:.3f}")
     for net, (mean, worst) in rail_resistance(core, values).items():
+        figures["rail_ohm"][net] = {"mean": mean, "worst": worst}
         log(f"rail {net}: {mean:.3f} ohm mean, {worst:.3f} ohm worst, from the switch NMOS drain to its pair's "
             f"source fingers (limit {RAIL_MAX:g})")
         if worst >= RAIL_MAX:
             failures.append(f"rail {net} is {worst:.3f} ohm")
     routes = route_resistance(core, values)
     for net, (mean, worst) in routes.items():
+        figures["route_ohm"][net] = {"mean": mean, "worst": worst}
         log(f"route {net}: {mean:.3f} ohm mean, {worst:.3f} ohm worst, from the quad's drains to the via4 onto the "
             f"trim bank's m5 leg")
     lengths = {net: sum(width(box) for box in core.quad.out[net]) for net in ("out_p", "out_n")}
     vias = {net: core.bank.entry_vias[net][1] for net in ("out_p", "out_n")}
     if abs(lengths["out_p"] - lengths["out_n"]) > 2 * TWIST_HALF or vias["out_p"] != vias["out_n"]:
         failures.append(f"out_p and out_n routes differ: trunks {lengths}, entry vias {vias}")
-    return failures
+    return failures, figures
 
 
 # Picture
@@ -1500,7 +1504,11 @@ def main(argv=None):
     log(f"core: {width(core.box):.1f} x {height(core.box):.1f} um, written to {arguments.gds}")
     draw_picture(core, arguments.picture)
     log(f"picture written to {arguments.picture} ({arguments.picture.stat().st_size / 1000:.0f} kB)")
-    failures = report(core)
+    failures, figures = report(core)
+    # The model takes the drawn gate resistance from this file, written beside the GDS.
+    resistance = arguments.gds.with_name(arguments.gds.stem + "_resistance.json")
+    resistance.write_text(json.dumps(figures, indent=1) + "\n")
+    log(f"drawn resistances written to {resistance}")
     if failures:
         log("layout: " + "; ".join(failures))
         return 1

@@ -1,5 +1,6 @@
 # Behavioural model
 
+import json
 import math
 import os
 import re
@@ -210,6 +211,21 @@ def gate_resistance(width, length, fingers, sheet=POLY_SHEET_OHMS, ends=1):
         raise ValueError(f"bad gate: W {width}, L {length}, {fingers} fingers, {ends} ends")
     finger = sheet * (width / fingers) / length
     return finger / (3 if ends == 1 else 12) / fingers
+
+
+def drawn_gate_resistance(path=ROOT / "build" / "core" / "core_resistance.json"):
+    """The worst quad device's gate resistance, as the layout script measured it on the drawn core."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file, draw the core first (make core)")
+    try:
+        gates = json.loads(path.read_text())["r_gate_ohm"]
+        values = [float(gates[device]) for device in ("XM1", "XM2", "XM3", "XM4")]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no gate resistance of each quad device ({error})") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"{path}: gate resistances {values} must be positive")
+    return max(values)
 
 
 # noise factor
@@ -455,9 +471,10 @@ def main():
     a, b = pair_waveforms(time, cs_a, cs_b, source_volts, gm, gm_on, F_LO, SETTLE_CYCLES / F_LO, WINDOW_CYCLES)
     switch = switching_terms(a, b, WINDOW_CYCLES)
 
-    # Gate resistance from the finger geometry
+    # Gate resistance from the drawn core, with the fingers' poly alone beside it
+    r_gate = drawn_gate_resistance()
     sizes = {name: float(value) for group in read_sizes(ROOT / "cells" / "sizes.spice") for name, value in group}
-    r_gate = gate_resistance(sizes["quad_w"], sizes["quad_l"], int(sizes["quad_nf"]))
+    r_fingers = gate_resistance(sizes["quad_w"], sizes["quad_l"], int(sizes["quad_nf"]), ends=2)
     gate_share = 2 * r_gate / SOURCE_OHMS
 
     # Combine the terms at each offset
@@ -488,6 +505,7 @@ def main():
     print(f"overlap_pct = {switch['overlap'] * 100:.2f}")
     print(f"gap_pct = {switch['gap'] * 100:.2f}")
     print(f"r_gate_ohm = {r_gate:.3f}")
+    print(f"r_gate_fingers_ohm = {r_fingers:.3f}")
     print(f"r_gate_gm = {r_gate * gm_on:.4f}")
     for name, (factor, terms, offset_shares, gain) in figures.items():
         print(f"ssb_gain_{name}_db = {20 * math.log10(gain):.3f}")

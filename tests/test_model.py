@@ -7,6 +7,7 @@ import pytest
 
 from sacupmixer.model import (
     BOLTZMANN,
+    drawn_gate_resistance,
     REFERENCE_KELVIN,
     SOURCE_OHMS,
     gate_resistance,
@@ -247,3 +248,23 @@ def test_read_raw_refuses_garbled_files(tmp_path, text, message):
 def test_read_raw_missing_file(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         read_raw(tmp_path / "absent.raw")
+
+
+# drawn gate resistance
+def test_drawn_gate_resistance_takes_the_worst_device(tmp_path):
+    path = tmp_path / "core_resistance.json"
+    path.write_text('{"r_gate_ohm": {"XM1": 5.1, "XM2": 5.4, "XM3": 5.0, "XM4": 5.2}}')
+    assert drawn_gate_resistance(path) == pytest.approx(5.4)
+
+
+@pytest.mark.parametrize("text", ['{"r_gate_ohm": {"XM1": 5.1}}', "not json", '{"r_gate_ohm": {"XM1": 1, "XM2": 1, "XM3": 1, "XM4": -1}}'])
+def test_drawn_gate_resistance_refuses_a_bad_file(tmp_path, text):
+    path = tmp_path / "core_resistance.json"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        drawn_gate_resistance(path)
+
+
+def test_drawn_gate_resistance_needs_the_layout(tmp_path):
+    with pytest.raises(ValueError, match="draw the core"):
+        drawn_gate_resistance(tmp_path / "absent.json")
