@@ -7,8 +7,10 @@ was, what changed, and the run that now covers it. Rows found while building the
 last. Runs that do not exist yet are listed in ``signoff/pending`` with the reason.
 
 Figures in the failing-case column of R1 to R6 are the review's hand calculations on the plan,
-not simulations. Figures in the covered-by column are from the schematic, in the ``signoff run``
-of 2026-12-24, unless the row names another run. Nothing is extracted yet.
+not simulations; R7 to R15 came from a review of the first cut, which measured its figures with
+its own runs. Figures in the covered-by column are from the ``signoff run`` of 2026-12-25, on the
+extracted core with the bias block and the coil as schematics, unless the row names another run.
+NF figures are estimates from the model bench, as the specification defines them.
 
 .. list-table::
    :header-rows: 1
@@ -30,45 +32,45 @@ of 2026-12-24, unless the row names another run. Nothing is extracted yet.
        res_high_po gate resistors, which bring the term to about 1.7 at 1 MHz. A bypass across
        each gate resistor keeps start-up short. The model is to add the gate-network noise from
        ``.noise`` at each baseband offset and report the worst of 1, 10 and 40 MHz.
-     - The sizes are in the bias cell now. The model bench, with NF at 1, 10 and 40 MHz at every
-       corner, is not built yet and is listed in ``signoff/pending`` (nf_ssb). The startup bench
-       covers the bypass.
+     - The model bench keeps the gate network apart at 1, 10 and 40 MHz at every corner: its
+       term is 1.71 at 1 MHz and 0.02 at 10 MHz at tt. The startup bench covers the bypass.
    * - R2
      - A replica of one device on 1/16 of the switch copies only half of the pair's I·Ro,
        because the real switch carries both devices. The quad's Vgs comes out 35 mV short, each
        device runs 14 % low and the gain drops 0.65 dB at tt and about 1 dB at the slow, hot
        corner.
      - medium
-     - The replica is a conducting pair in miniature: two single fingers of the quad device on
-       one finger of the 32-finger switch (1/32 of each).
-     - The power bench prints the quad's on-current (2.95 mA at tt), the cs low level (40.3 mV)
-       and the replica's source (36.9 mV). The crossing run at the slow, hot, low-supply corner
-       comes with the corner work.
+     - The replica is a conducting pair in miniature: one finger of each quad device on the
+       same share of the switch (1/48 of each since the quad has 48 fingers).
+     - The power bench prints the quad's on-current (2.98 mA at tt), the cs low level (39.0 mV)
+       and the replica's source (37.1 mV). The crossing runs (``doc/crossing.md``) print the
+       same three at four more corners.
    * - R3
      - The diode-connected replica sits at about 0.9 V of Vds, while the quad's drains sit near
        1.77 V. With 770 ohm of rds each quad device draws about 1.1 mA more than the ratio says,
        and total power reaches 23.7 mW before the LO chains' crossover current.
      - medium
-     - Quad L of 0.35 um, so rds is 2.8 kohm at 0.9 V in the on state. R_ref is fitted by a
-       bisection on the quad's simulated on-current at tt (3.0 mA within 1 %), not the
-       replica's. The power budget counts the chains.
-     - The power row at tt (17.4 mW) and the quad's on-current printed by the power bench.
+     - Quad L of 0.6 um (first 0.35 um, see R15), so rds is 4.6 kohm in the on state. R_ref is
+       fitted by a bisection on the quad's simulated on-current at tt (3.0 mA within 1 %), not
+       the replica's. The power budget counts the chains.
+     - The power row at tt (22.3 mW, the extracted wiring adds 2.7 mW to the chains) and the
+       quad's on-current printed by the power bench.
    * - R4
      - en only turned off the bias. With the LO still running, both chains kept switching and
        drew 5 to 8 mW, while the port table promised leakage only.
      - medium
      - The first stage of each chain is a NOR of lo and the inverted en, so with en low both
        source rails park at vdd and both pairs are off.
-     - The power bench's second half (en low, LO running) prints 0.31 uA at tt.
+     - The power bench's second half (en low, LO running) prints 0.82 uA at tt.
    * - R5
      - A 35 fF LSB centred on code 4 moves the resonance only -8.6 % at code 7, against the
        ±12 % that the plan states. A high-capacitance corner with extracted routing could not be
        trimmed back.
      - medium
      - LSB of 54 fF differential (two 7.5 um square MIMs in series with the switch on, 10.5 fF
-       a side from the switch when off), with the fixed MIM reduced to match.
+       a side from the switch when off). The fixed MIM went once the core was drawn (row S8).
      - The conversion bench prints the code 0, 4 and 7 resonances at every corner. At tt they
-       are 3.13, 2.42 and 2.12 GHz, which is +29 % and -12 % from code 4.
+       are 3.19, 2.47 and 2.17 GHz, which is +29 % and -12 % from code 4.
    * - R6
      - The plan named the slow, cold corner as the worst for gain. With the bias set by R_ref,
        falling mobility and the highest Ro when hot, gm is lowest at ss, 1.62 V, 85 C.
@@ -76,6 +78,90 @@ of 2026-12-24, unless the row names another run. Nothing is extracted yet.
      - The budget names ss, 1.62 V, 85 C as the worst gain corner. Both slow corners are locked
        corners, so both are run.
      - The conversion rows at every corner.
+   * - R7
+     - In a frozen-LO ``.noise`` of the first cut the quad's flicker noise was 96 % of the noise
+       at 1 MHz. It sits at the baseband offset and is converted like the signal, so the SSB
+       estimate was about 19.5 dB at 1 MHz against 15 dB. The model bench run on the first
+       cut's cells gave 19.7 dB at tt and 20.3 dB at ss_1v62_85C.
+     - high
+     - The quad and its replica are nfet_01v8_lvt, whose flicker at 1 MHz is about a fifth of
+       nfet_01v8's in amplitude. The model keeps the quad's flicker, its white noise and the
+       gate network apart (``doc/failures/quad-flicker-noise.md``).
+     - nf_ssb at every corner: worst 14.4 dB at ss_1v62_85C, 12.5 dB at tt, where the flicker
+       term at 1 MHz is 1.15 of a noise factor near 18. The 12 dB stretch is missed and listed.
+   * - R8
+     - At tt the cs nodes crossed at 0.11 V, so both pairs conducted for about 26 % of the
+       period: the device-noise weight grows, the gain falls and the supply current peaks.
+     - medium
+     - The LO chain was resized (en PMOS four times the lo PMOS, switch PMOS 3/8 of the NMOS).
+       The model takes α and c from the simulated cs waveforms with the overlap included, and
+       prints the overlap and the gap where neither pair conducts.
+     - The model bench at every corner: overlap 15.6 % at tt, 23.4 % at ss_1v62_85C and 7.8 %
+       at ff_1v98_n40C, and a 5.5 % gap at ss_1v62_n40C. The plan's 10 % with make-before-break
+       at every corner is not reached (row S6), and ``signoff/pending`` lists it
+       (lo-chain-overlap).
+   * - R9
+     - A 0.1 V peak tone swings the drains well above the supply, beyond the 1.8 V devices'
+       rating, and no row checks device voltages.
+     - medium
+     - The device-voltage record (``benches/stress.sp`` in ``make crossing``) prints the peak
+       drain-source, drain-gate and gate-source voltages of the quad and the switch devices.
+     - ``doc/crossing.md``: at ff_1v98_n40C and 0.1 V peak the quad's drain-source reaches
+       2.31 V and its drain-gate 1.53 V, against 1.95 V in the kit's device pages, and the
+       switch devices reach 2.0 V with the LO alone. The datasheet is to state them with the
+       input level at which the rating is reached (pending, datasheet).
+   * - R10
+     - The tank's noise term was taken from the frozen run at the baseband offset, where the
+       coil is nearly a short, and without the conversion gain.
+     - high
+     - T is the tank's, load's and bank's noise at the output at f_LO plus the offset, from a
+       frozen ``.noise`` at RF with the tank trimmed, over the SSB gain squared and the source's
+       noise at 290 K.
+     - The model bench prints T at every corner and offset: 1.12 at tt and 2.58 at
+       ss_1v62_85C, at 1 MHz.
+   * - R11
+     - The kit's model has no gate resistance and the extraction is capacitance only, so a
+       poorly contacted quad gate would add white noise that nothing sees. The same holds for
+       the source rails.
+     - medium
+     - Quad fingers of 3.5 um contacted at both ends. The layout script prints r_g and the rail
+       and route resistances from the drawn geometry and writes them beside the GDS, and the
+       model adds the worst r_g to the quad's white noise.
+     - ``make core``: r_g 5.06 to 5.43 ohm (r_g·gm 0.08 at 14.8 mS, 0.15 at 27.8 mS), rails
+       0.21 ohm worst. The model bench prints r_gate_ohm and its term at every corner.
+   * - R12
+     - The quad's W·L floor of 15 um² was set for nfet_01v8. With nfet_01v8_lvt the flicker and
+       the Vt mismatch both rise at that floor.
+     - medium
+     - W·L at least 40 um²; the quad is now 168/0.6 um, 101 um² a device.
+     - lo_feedthrough at tt, 20 samples on the extracted core: worst -34.3 dBc. A run of the
+       same bench on the core's schematic (``signoff sim --schematic``, no wiring) gave
+       -30.9 dBc.
+   * - R13
+     - A switching function of only 0 and 1 carries no edge loss, so the model would read its
+       gain high and its 1/c² terms low.
+     - medium
+     - a(t) is gm_A(t)/gm_on from the quad's DC gm against its source voltage, applied to the
+       simulated cs waveform; α_d = mean(a) + mean(b).
+     - ``tests/test_model.py`` (finite edges, overlap, gap) and the model bench's printed
+       switching terms. model_agreement comes with the rest of the model (pending).
+   * - R14
+     - With en tied to vdd and a slow ramp, the bypass pulse is spent before the bias is alive.
+     - low
+     - The port rule stands (en low until vdd has settled). The datasheet is to state the
+       longest ramp for which en may be tied to vdd.
+     - The startup bench's two sequences at every corner; the ramp limit is pending with the
+       datasheet.
+   * - R15
+     - With an lvt quad at 120/0.35 um the two-tone IIP3 at ff_1v98_n40C was +6.9 dBm
+       (``make two-tone``, schematic), 1.9 dB over the row, while the DC-sweep expression read
+       about 7 dB higher. The drain side adds third order where the gain and swing are largest.
+     - high
+     - The quad is 168/0.6 um in 48 fingers. A constant-gm bias was tried and gained only
+       0.3 dB (``doc/failures/iip3-at-fast-cold.md``).
+     - ``make two-tone`` (schematic core): +11.9 dBm at ff_1v98_n40C and +13.0 dBm at tt at
+       -16 dBm per tone, IM3 slopes 2.9 to 3.0. The model's IIP3 row comes with the rest of the
+       model (pending).
    * - S1
      - With en tied to vdd and vdd ramped over 20 us, the delayed copy of en tracks en, so the
        bypass pulse is spent before the bias is alive. The gates then charge through 1.5 Mohm
@@ -88,8 +174,8 @@ of 2026-12-24, unless the row names another run. Nothing is extracted yet.
        supply, beside a fast ramp with en tied to vdd, and takes the final value from a copy
        that holds its operating point.
      - The startup bench at every corner (bias_startup). At tt the sequenced slow ramp settles
-       in 2.79 us and the fast ramp in 0.23 us (startup runs through ``signoff sim``, schematic).
-       The worst, in the ``signoff run`` of 2026-12-24, is 3.05 us at ss_1v62_n40C.
+       in 2.79 us and the fast ramp in 0.23 us (startup runs through ``signoff sim``, schematic,
+       before the quad changed). The worst is now 3.24 us at ss_1v62_n40C.
    * - S2
      - One symbol c stands for two things. In the gain, gm·R_diff·c/π, c is an edge factor of at
        most 1 (about 0.9). The noise split α/c² ≈ 3 and 2γ/(c²·gm·Rs) ≈ 7 needs c near 0.57,
@@ -100,8 +186,9 @@ of 2026-12-24, unless the row names another run. Nothing is extracted yet.
      - The model is to use an edge factor e in the gain, gm·R_diff·e/π, and c = 2e/π in the
        noise terms, and is to be tested on an ideal square LO, for which α/c² must be π²/4,
        2.47.
-     - The model is not built yet. The rule and its test stand in ``signoff/pending``
-       (model-noise-edge-factor).
+     - The model bench prints c and e apart at every corner (c 0.609 and e 0.956 at tt), and
+       ``tests/test_model.py`` holds a square LO to α_s/c² = π²/4 and e = 1, a three-level
+       waveform with overlap and one with finite edges to their hand values.
    * - S3
      - The sizing runs read the quad's on-current 7 % higher than signoff's benches did for the
        same sizes, so an R_ref fitted in them would leave the quad short of 3.0 mA.
@@ -127,3 +214,37 @@ of 2026-12-24, unless the row names another run. Nothing is extracted yet.
      - 8 um bypass devices in two fingers, the PMOS the kit's low-threshold pfet_01v8_lvt at
        0.35 um. Charge injection stays under 0.5 mV on 20 pF.
      - The startup bench at every corner (bias_startup).
+   * - S6
+     - With the lvt quad the first-cut chain overlapped 16 % at tt and 23 % at ss_1v62_85C, and
+       at ss_1v62_n40C broke before it made: for 8.6 % of the period neither pair conducted.
+       The NOR's series PMOS slows most at 1.62 V and -40 C. On the extracted core the skew
+       still moves by about a quarter of the period between -40 and 85 C at the slow corner.
+     - medium
+     - The en PMOS is four times the lo PMOS and the lo-side devices were widened within the
+       lo input's gates (``doc/failures/lo-chain-gap-at-slow-cold.md``). No sizing of the
+       two-inverter chain holds both the overlap and make-before-break at every corner. A chain
+       interlocked with the other rail is the next step and needs its own review.
+     - The model bench's overlap and gap at every corner; ``signoff/pending`` (lo-chain-overlap).
+   * - S7
+     - With out_p and out_n drawn as plain mirror images, each source rail coupled about 3 fF
+       more to the output on its own side, 5.9 fF of LO imbalance in all.
+     - medium
+     - The output trunks swap sides once at the quad's centre (out_p on an m5 jumper, out_n on
+       an m4 link), so the imbalance is -0.16 fF by extraction. The routes keep their length and
+       via count, but the crossing uses two layers.
+     - lo_feedthrough on the extracted core (-34.3 dBc worst of 20).
+   * - S8
+     - The extracted drains and wiring put code 4 at 2.18 GHz, 11 % low, and the lower row of
+       the bank carried out_n on bottom plates, 26 fF more to vss than out_p.
+     - medium
+     - The bank's fixed MIM was removed and both outputs take top plates. out_p and out_n now
+       carry 168.0 and 168.2 fF of extracted wiring.
+     - The conversion bench's code resonances at every corner: code 4 at 2.47 GHz at tt, with
+       codes 0 and 7 at +29 % and -12 %.
+   * - S9
+     - The extracted lo input carries 28.5 fF of wiring beside 57.8 fF of gate, 86 fF against
+       the 60 fF the plan gives the LO divider's buffer.
+     - low
+     - None yet: the lo-side devices set the chain's edges. ``signoff/pending`` lists it
+       (lo-input-load).
+     - ``signoff extract signoff/core.toml`` and ``make size``'s printed gate load.

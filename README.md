@@ -2,7 +2,7 @@
 
 sacupmixer is a double-balanced upconversion mixer for the transmit path of a 2.4 GHz radio in SKY130. It carries a 1 to 40 MHz differential baseband onto a 2.44 GHz LO. Four NMOS transconductors take the baseband on their gates and drive a tuned tank from their drains. Their sources have no tail. Each pair's common source is the output of a CMOS inverter chain driven by one LO phase, so a pair conducts while its chain output is low. Both devices of a pair switch together, which keeps the switching noise and glitches in common mode at the output.
 
-The circuit is transistor level on the sky130A kit, with the kit's MIM capacitors and poly resistors. The coil is a lumped model because the kit has no inductor, and it sits outside the core.
+The circuit is transistor level on the sky130A kit, with the kit's MIM capacitors and poly resistors. The quad is the kit's low-threshold nfet_01v8_lvt, 168/0.6 um in 48 fingers a device, chosen for its flicker noise and sized for linearity at the fast cold corner. The core (quad, both LO chains and the trim bank) is drawn, and every bench simulates its extracted netlist. The coil is a lumped model because the kit has no inductor, and it sits outside the core with the bias block.
 
 ```
                 bb_p   bb_n
@@ -16,28 +16,49 @@ The circuit is transistor level on the sky130A kit, with the kit's MIM capacitor
                                 |  quad  |              | trim   |
  lo_n -->[ lo_chain B ]--cs_b-->+--------+---out_n------+ bank   +--> out_n
                                                           trim[2:0]
-         core = quad + two lo_chain + trim_bank
+         core = quad + two lo_chain + trim_bank (drawn)
 ```
 
 ## Results
 
-Every figure below is from the schematic (kit transistors, estimated wire loads) in the `signoff run signoff/sacupmixer.toml` of 2026-12-24, unless the row says otherwise. Nothing is extracted yet and the model is not built, so rows that the specification takes on the extracted core or the model are marked as such.
+Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-25 on the extracted core (capacitance only), with the bias block and the coil as schematics, unless the row says otherwise. signoff's table marks every row 'on the schematic', while its notes name only the bias block and the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF.
 
 | Row | Specification's limit | Figure | Where | Source |
 |---|---|---|---|---|
-| cg_10m_typical | at least 5 dB | 10.30 dB | tt_1v80_27C | schematic |
-| cg_10m_corners | at least 2 dB, extracted core | 7.82 dB (worst, from 7.82 to 12.87) | ss_1v62_85C | schematic; the extracted core is pending |
-| cg_flatness | at most 1 dB, extracted core | 0.31 dB (worst, from 0.03 to 0.31) | ss_1v62_n40C | schematic; the extracted core is pending |
-| iip3 | at least +5 dBm | not built | | model, pending |
-| nf_ssb | at most 15 dB (12 dB stretch) | not built | | model, pending |
-| model_agreement | at most 1 dB | not built | | model, pending |
-| lo_feedthrough | at most -15 dBc (-25 dBc stretch) | -32.0 dBc (worst of 20 samples, from -56.6 to -32.0) | tt_1v80_27C | schematic |
-| power | at most 25 mW | 17.4 mW | tt_1v80_27C | schematic |
-| bias_startup | at most 5000 ns | 3046 ns (worst, from 2674 to 3046) | ss_1v62_n40C | schematic |
+| cg_10m_typical | at least 5 dB | 10.01 dB | tt_1v80_27C | extracted core |
+| cg_10m_corners | at least 2 dB | 7.19 dB (worst, from 7.19 to 12.70) | ss_1v62_85C | extracted core |
+| cg_flatness | at most 1 dB | 0.09 dB (worst, from 0.01 to 0.09) | ss_1v62_n40C | extracted core |
+| iip3 | at least +5 dBm, model | not built; +11.9 dBm by two-tone transient | ff_1v98_n40C | `make two-tone`, schematic core, pending |
+| nf_ssb | at most 15 dB | 14.4 dB (worst, from 10.6 to 14.4) | ss_1v62_85C | model on the extracted core |
+| nf_ssb_stretch | at most 12 dB, stretch | missed, 14.4 dB | ss_1v62_85C | model on the extracted core |
+| model_agreement | at most 1 dB | not built | | pending |
+| lo_feedthrough | at most -15 dBc | -34.3 dBc (worst of 20 samples, from -51.4 to -34.3) | tt_1v80_27C | extracted core |
+| lo_feedthrough_stretch | at most -25 dBc, stretch | met, -34.3 dBc | tt_1v80_27C | extracted core |
+| power | at most 25 mW | 22.3 mW | tt_1v80_27C | extracted core |
+| bias_startup | at most 5000 ns | 3245 ns (worst, from 2749 to 3245) | ss_1v62_n40C | extracted core |
 
-The power bench also prints, at tt, a quad on-current of 2.95 mA per device, a source-rail low level of 40.3 mV, a replica source of 36.9 mV and 0.31 uA of supply current with en low and the LO running. The conversion bench chose trim code 3 at tt and put the code 0, 4 and 7 resonances at 3.13, 2.42 and 2.12 GHz.
+The noise estimate at each offset, from the same run:
 
-Open rows and parts that are not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
+| Corner | 1 MHz | 10 MHz | 40 MHz | Overlap of the pairs | c |
+|---|---|---|---|---|---|
+| tt_1v80_27C | 12.5 dB | 11.7 dB | 11.7 dB | 15.6 % | 0.609 |
+| ss_1v62_85C | 14.4 dB | 14.0 dB | 14.0 dB | 23.4 % | 0.580 |
+| ss_1v62_n40C | 11.1 dB | 10.5 dB | 10.5 dB | none, 5.5 % gap | 0.505 |
+| ff_1v98_n40C | 10.6 dB | 9.3 dB | 9.3 dB | 7.8 % | 0.620 |
+
+At ss_1v62_85C and 1 MHz the quad's white noise is 20.5 of a noise factor near 28, the source 2.1, the tank 2.6, the gate network 1.4 and the quad's flicker 1.0. `make two-tone` (schematic core, tones at 9.5 and 10.5 MHz) gives an IIP3 of +11.9 dBm at ff_1v98_n40C and +13.0 dBm at tt_1v80_27C at -16 dBm per tone, with IM3 slopes of 2.9 to 3.0 dB/dB up to -10 dBm.
+
+The power bench also prints, at tt, a quad on-current of 2.98 mA per device, a source-rail low level of 39.0 mV beside the replica's 37.1 mV, and 0.82 uA of supply current with en low and the LO running. The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.19, 2.47 and 2.17 GHz at tt.
+
+The crossing runs (`make crossing`) put the short benches at four corners that the locked ones leave out, and record the device voltages at ff_1v98_n40C. Their figures and misses are in `doc/crossing.md`. Note that at 1.98 V and -40 C the quad's drain-source voltage reaches 2.31 V with a 0.1 V peak tone, against the 1.95 V of the kit's device pages.
+
+Open rows, the figures still off the plan and the parts not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
+
+## Layout
+
+![core layout](doc/core_layout.png)
+
+The core is 198 by 65 um (12,863 um², against the plan's 100 by 100 um). The quad's pairs are common centroid in two rows (A B B A over B A A B) with dummies at both ends, each chain's switch NMOS sits against its pair's source bus, and the outputs cross once at the quad's centre so that each source rail couples equally to both. `make core` prints the drawn gate resistance of each quad device (5.06 to 5.43 ohm), the source-rail resistance (0.21 ohm worst) and the output routes (2.3 ohm worst), and writes them beside the GDS, where the model reads the gate resistance. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS, extraction, the switch's Ro on the extracted core (6.55 ohm at tt, at most 10) and a planted layout fault.
 
 ## Ports
 
@@ -45,7 +66,7 @@ Open rows and parts that are not built yet are listed, each with its reason, in 
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, one domain |
 | bb_p, bb_n | input | baseband, 1 to 40 MHz, AC coupled on chip, from a 50 ohm differential source |
-| lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty, under 60 fF each |
+| lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty. Each input loads the LO buffer with 86 fF (58 fF of gate and 28 fF of extracted wiring) |
 | trim0, trim1, trim2 | input | static tank code at vdd levels, binary, code 4 is the untrimmed default |
 | en | input | static enable at vdd level. Low turns the bias off and parks both source rails at vdd, so only leakage flows with the LO running. en must stay low until vdd has settled (see below) |
 | out_p, out_n | output | RF output at vdd DC, for the PA driver (150 fF to vss on each side, 2 kohm across) |
@@ -59,9 +80,10 @@ You need these on the path:
 | Tool | Used for |
 |---|---|
 | ngspice (45) | every simulation |
-| the sky130A kit under `PDK_ROOT` | device models |
+| the sky130A kit under `PDK_ROOT` | device models and Magic's device generator |
+| Magic, netgen, KLayout | drawing the core's devices, DRC, extraction and LVS, through `signoff` |
 | `signoff` | the project's sign-off |
-| python3 (3.11 or newer) with venv | sizing, measurement and the benches' post-processing |
+| python3 (3.11 or newer) with venv | sizing, measurement, layout, the model and the benches' post-processing |
 
 `signoff` is the project's sign-off command. It runs the benches at every locked corner, holds each figure to the specification's limits and prints a verdict as its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -71,15 +93,18 @@ Run the targets from the project's root. Each one builds `.venv` first if it is 
 
 | Target | What it does |
 |---|---|
-| `make tables` | sweeps nfet_01v8 and pfet_01v8 at the four corners and writes gm/ID, fT and FO4 inverter-delay tables under `build/tables` |
+| `make tables` | sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the four corners and writes gm/ID, fT and FO4 inverter-delay tables under `build/tables` |
 | `make size` | sizes every device from the tables and rewrites `cells/sizes.spice` |
-| `make bench CORNER=ss_1v62_85C` | runs each bench at one corner through `signoff sim` |
+| `make core` | draws the core into `build/core/core.gds` and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, its row and its fault) |
+| `make bench CORNER=ss_1v62_85C` | runs each bench at one corner through `signoff sim`, drawing the core first if needed |
+| `make two-tone` | two-tone IIP3 transients at tt and ff_1v98_n40C, at -16 and -10 dBm per tone (about 10 CPU minutes a run) |
+| `make crossing` | the short benches and the device-voltage record at the crossing corners, written to `doc/crossing.md` |
 | `make test` | runs the tests (`.venv/bin/python -m pytest -q`) |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
 
-`make size` needs the tables, and takes a few minutes because R_ref is fitted by bisection on the quad's simulated on-current at tt. The generated `cells/sizes.spice` is committed, so you only need to run it after a change to the tables or the sizing rules. Both the simulation and signoff's view of the cells read that one file through `.include`.
+`make size` needs the tables, and takes a minute because R_ref is fitted by bisection on the quad's simulated on-current at tt. The generated `cells/sizes.spice` is committed, so you only need to run it after a change to the tables or the sizing rules. The simulation, the layout script and signoff's view of the cells all read that one file.
 
-The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its own venv, runs the tests, prints `signoff/pending` and then runs `signoff run` on each configuration.
+The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its own venv, runs the tests, draws the core, prints `signoff/pending` and then runs `signoff run` on each configuration.
 
 ### Corners
 
@@ -98,6 +123,8 @@ The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its o
 | feedthrough | 50 LO cycles with the baseband at bias and code 4, then a 10 MHz reference tone, in one mismatch sample | lo_feedthrough_dbc |
 | power | 20 LO cycles after settling, then en low with the LO running | power_mw, quad_on_ma, cs_low_mv, replica_rs_mv, en_low_ua |
 | startup | a 200 ns ramp with en tied to vdd, and a 20 us ramp with en raised 0.5 us after it, both timed from 90 % of supply against a copy held at its operating point; no settle_ns is printed if a gate ends the record outside 1 % | settle_ns |
+| model | trim search, frozen-LO `.noise` with each pair on at 1, 10 and 40 MHz and at RF with the tank, the quad's gm against its source voltage, and 20 LO cycles of the source rails | nf_ssb_db, nf at each offset, every term, c, e, α_s, α_d, the overlap and the gap |
+| ro (signoff/core.toml) | the extracted core alone with pair A held on and its gate bias swept | switch_ro_ohm |
 
 Every bench drives the LO through 100 ohm with 40 ps edges and the baseband through 25 ohm a leg, and loads the outputs with the PA driver's input.
 
@@ -105,10 +132,11 @@ Every bench drives the LO through 100 ohm with 40 ps edges and the baseband thro
 
 ```
 cells/       one block a file, with sizes.spice written by make size
-benches/     ngspice decks and the shared fixture and load
-sacupmixer/  tables, sizing, sideband measurement, conversion bench
-signoff/     configuration, locked limits, pending rows
-doc/         design review and failure notes
+benches/     ngspice decks, the shared fixture and load, the crossing configuration
+sacupmixer/  tables, sizing, layout, sideband measurement, model, conversion, two-tone and crossing runs
+signoff/     configurations, locked limits, pending rows
+doc/         design review, crossing record, layout picture and failure notes
+tests/       tests, their cases and the planted layout fault
 ```
 
 The design review is in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
