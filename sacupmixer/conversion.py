@@ -139,6 +139,18 @@ def choose_code(responses):
     return index
 
 
+def trim_search(folder, header, netlist):
+    """Sweep every code at 1.8 V and 27 C; return the chosen code, each response and each sweep."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    trimmed = folder / "header.spice"
+    trimmed.write_text(trim_header(Path(header).read_text()))
+    run(search_deck(trimmed, netlist), folder, name="search")
+    sweeps = [read_sweep(folder / ("code%d.txt" % code)) for code in range(8)]
+    responses = [response_at(frequency, magnitude, F_TRIM) for frequency, magnitude in sweeps]
+    return choose_code(responses), responses, sweeps
+
+
 def main():
     env = environment()
     work = Path(env["SIGNOFF_DIR"])
@@ -146,21 +158,11 @@ def main():
     netlist = Path(env["SIGNOFF_NETLIST"])
 
     # Search the trim at 1.8 V and 27 C
-    search = work / "trim"
-    search.mkdir(parents=True, exist_ok=True)
-    trimmed = search / "header.spice"
-    trimmed.write_text(trim_header(header.read_text()))
     log("conversion: trim search at %g V, %g C" % (TRIM_VDD, TRIM_TEMP))
-    run(search_deck(trimmed, netlist), search, name="search")
-    responses = []
-    resonance = []
-    for code in range(8):
-        frequency, magnitude = read_sweep(search / ("code%d.txt" % code))
-        responses.append(response_at(frequency, magnitude, F_TRIM))
-        resonance.append(peak_frequency(frequency, magnitude))
-        log("conversion: code %d, %.0f ohm at 2.45 GHz, peak at %.3f GHz"
-            % (code, responses[-1], resonance[-1] / 1e9))
-    code = choose_code(responses)
+    code, responses, sweeps = trim_search(work / "trim", header, netlist)
+    resonance = [peak_frequency(frequency, magnitude) for frequency, magnitude in sweeps]
+    for index, (response, peak) in enumerate(zip(responses, resonance)):
+        log("conversion: code %d, %.0f ohm at 2.45 GHz, peak at %.3f GHz" % (index, response, peak / 1e9))
 
     # Convert each tone at the corner
     gains = {}

@@ -387,19 +387,6 @@ def waveform_deck(header, netlist, code):
 
 
 # bench steps
-def trim_code(work, header, netlist):
-    folder = work / "trim"
-    folder.mkdir(parents=True, exist_ok=True)
-    trimmed = folder / "header.spice"
-    trimmed.write_text(conversion.trim_header(Path(header).read_text()))
-    run(conversion.search_deck(trimmed, netlist), folder, name="search")
-    responses = []
-    for code in range(8):
-        frequency, magnitude = conversion.read_sweep(folder / f"code{code}.txt")
-        responses.append(conversion.response_at(frequency, magnitude, conversion.F_TRIM))
-    return conversion.choose_code(responses)
-
-
 def frozen_run(work, header, netlist, pair, code, offsets, tank):
     folder = work / (f"rf_{pair}" if tank else f"baseband_{pair}")
     deck, core, bias = frozen_deck(header, netlist, pair, code, offsets, tank)
@@ -449,7 +436,7 @@ def main():
 
     # Choose the trim as the conversion bench does
     log("model: trim search at 1.8 V and 27 C")
-    code = trim_code(work, header, netlist)
+    code, _, _ = conversion.trim_search(work / "trim", header, netlist)
 
     # Run the frozen-LO noise at each baseband offset, pair A on, then pair B as a check
     log(f"model: frozen-LO noise at the baseband offsets, code {code}")

@@ -249,20 +249,11 @@ def measure_corner(name, levels, work, cells, shared):
     netlist.write_text(cells_text(cells))
 
     # search the trim at 1.8 V and 27 C
-    search = folder / "trim"
-    search.mkdir(parents=True, exist_ok=True)
-    trimmed = search / "header.spice"
-    trimmed.write_text(conversion.trim_header(header.read_text()))
     log(f"{name}: trim search at {conversion.TRIM_VDD:g} V, {conversion.TRIM_TEMP:g} C")
     before = child_cpu()
-    run(conversion.search_deck(trimmed, netlist), search, name="search")
+    code, responses, _ = conversion.trim_search(folder / "trim", header, netlist)
     search_cpu = child_cpu() - before
     check_unchanged(shared)
-    responses = []
-    for code in range(8):
-        frequency, magnitude = conversion.read_sweep(search / f"code{code}.txt")
-        responses.append(conversion.response_at(frequency, magnitude, conversion.F_TRIM))
-    code = conversion.choose_code(responses)
     log(f"{name}: trim code {code}, {responses[code]:.0f} ohm at {conversion.F_TRIM / 1e9:g} GHz "
         f"({search_cpu:.0f} s CPU)")
 
