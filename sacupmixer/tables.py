@@ -9,17 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from sacupmixer import sideband, spice
+from sacupmixer import kit, sideband, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
 
-CORNERS = {
-    "tt_1v80_27C": ("tt", 1.8, 27),
-    "ss_1v62_85C": ("ss", 1.62, 85),
-    "ss_1v62_n40C": ("ss", 1.62, -40),
-    "ff_1v98_n40C": ("ff", 1.98, -40),
-}
+# Process, supply and temperature of each locked corner
+CORNERS = {name: (corner.process, corner.vdd, corner.temp) for name, corner in kit.corners().items()}
 # Table key, kit model, instance prefix and swept lengths of each device
 DEVICES = {
     "nfet": ("nfet_01v8", "xn", (0.15, 0.25, 0.35, 0.5)),
