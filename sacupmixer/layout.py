@@ -13,7 +13,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from sacupmixer.size import read_sizes
+from sacupmixer.size import size_values
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -182,16 +182,6 @@ def parameter(instance, key, sizes, default=None):
     except ValueError:
         raise ValueError(f"{key}={text} is neither a number nor a size in the sizes file") from None
 
-
-def size_values(path):
-    values = {}
-    for group in read_sizes(path):
-        for name, text in group:
-            try:
-                values[name] = float(text)
-            except ValueError:
-                raise ValueError(f"{path}: {name}={text} is not a number") from None
-    return values
 
 
 def terminals(instance):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from sacupmixer import conversion, sideband
-from sacupmixer.size import read_sizes
+from sacupmixer.size import size_values
 from sacupmixer.spice import run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -460,7 +460,7 @@ def main():
 
     # Gate resistance from the drawn core, with the fingers' poly alone beside it
     r_gate = drawn_gate_resistance()
-    sizes = {name: float(value) for group in read_sizes(ROOT / "cells" / "sizes.spice") for name, value in group}
+    sizes = size_values(ROOT / "cells" / "sizes.spice")
     r_fingers = gate_resistance(sizes["quad_w"], sizes["quad_l"], int(sizes["quad_nf"]), ends=2)
     gate_share = 2 * r_gate / SOURCE_OHMS
 

@@ -169,6 +169,17 @@ def read_sizes(path):
     return groups
 
 
+def size_values(path):
+    values = {}
+    for group in read_sizes(path):
+        for name, text in group:
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise ValueError(f"{path}: {name}={text} is not a number") from None
+    return values
+
+
 def format_sizes(groups, values, extra=None):
     lines = [
         "* Device sizes",
