@@ -159,7 +159,7 @@ NF figures are estimates from the model bench, as the specification defines them
      - high
      - The quad is 168/0.6 um in 48 fingers. A constant-gm bias was tried and gained only
        0.3 dB (``doc/failures/iip3-at-fast-cold.md``).
-     - ``make two-tone`` (schematic core): +11.9 dBm at ff_1v98_n40C and +13.0 dBm at tt at
+     - ``make two-tone`` (core schematic with no wiring): +11.9 dBm at ff_1v98_n40C and +13.0 dBm at tt at
        -16 dBm per tone, IM3 slopes 2.9 to 3.0. The model's IIP3 row comes with the rest of the
        model (pending).
    * - S1

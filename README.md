@@ -28,7 +28,7 @@ Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-
 | cg_10m_typical | at least 5 dB | 10.01 dB | tt_1v80_27C | extracted core |
 | cg_10m_corners | at least 2 dB | 7.19 dB (worst, from 7.19 to 12.70) | ss_1v62_85C | extracted core |
 | cg_flatness | at most 1 dB | 0.09 dB (worst, from 0.01 to 0.09) | ss_1v62_n40C | extracted core |
-| iip3 | at least +5 dBm, model | not built; +11.9 dBm by two-tone transient | ff_1v98_n40C | `make two-tone`, schematic core with estimated wire loads, pending |
+| iip3 | at least +5 dBm, model | not built; +11.9 dBm by two-tone transient | ff_1v98_n40C | `make two-tone`, core schematic with no wiring, pending |
 | nf_ssb | at most 15 dB | 14.4 dB (worst, from 10.6 to 14.4) | ss_1v62_85C | model on the extracted core |
 | nf_ssb_stretch | at most 12 dB, stretch | missed, 14.4 dB | ss_1v62_85C | model on the extracted core |
 | model_agreement | at most 1 dB | not built | | pending |
@@ -46,7 +46,7 @@ The noise estimate at each offset, from the same run:
 | ss_1v62_n40C | 11.1 dB | 10.5 dB | 10.5 dB | none, 5.5 % gap | 0.505 |
 | ff_1v98_n40C | 10.6 dB | 9.3 dB | 9.3 dB | 7.8 % | 0.620 |
 
-At ss_1v62_85C and 1 MHz the quad's white noise is 20.5 of a noise factor near 28, the source 2.1, the tank 2.6, the gate network 1.4 and the quad's flicker 1.0. `make two-tone` (tones at 9.5 and 10.5 MHz), run on the core's schematic with estimated wire loads before the core was drawn, gave an IIP3 of +11.9 dBm at ff_1v98_n40C and +13.0 dBm at tt_1v80_27C at -16 dBm per tone, with IM3 slopes of 2.9 to 3.0 dB/dB up to -10 dBm.
+At ss_1v62_85C and 1 MHz the quad's white noise is 20.5 of a noise factor near 28, the source 2.1, the tank 2.6, the gate network 1.4 and the quad's flicker 1.0. `make two-tone` (tones at 9.5 and 10.5 MHz), run on the core's schematic with no wiring and with the bank's fixed MIM still in place, gave an IIP3 of +11.9 dBm at ff_1v98_n40C and +13.0 dBm at tt_1v80_27C at -16 dBm per tone, with IM3 slopes of 2.9 to 3.0 dB/dB up to -10 dBm.
 
 The power bench also prints, at tt, a quad on-current of 2.98 mA per device, a source-rail low level of 39.0 mV beside the replica's 37.1 mV, and 0.82 uA of supply current with en low and the LO running. The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.19, 2.47 and 2.17 GHz at tt.
 

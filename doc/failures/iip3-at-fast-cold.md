@@ -24,4 +24,4 @@ The constant-gm bias barely helped, because res_high_po runs 15 % low at the fas
 
 ## Fix
 
-The quad is 168/0.6 um in 48 fingers of 3.5 um (gm 20 mS at 3 mA by the tables), and the replica's switch copy takes the same 1/48 share of the switch as the replica takes of the pair. The LO chain was retuned for the heavier source rails. `make two-tone` then gave +11.9 dBm at ff_1v98_n40C and +13.0 dBm at tt, with IM3 slopes of 2.9 to 3.0 dB/dB between -16 and -10 dBm.
+The quad is 168/0.6 um in 48 fingers of 3.5 um (gm 20 mS at 3 mA by the tables), and the replica's switch copy takes the same 1/48 share of the switch as the replica takes of the pair. The LO chain was retuned for the heavier source rails. `make two-tone`, on the core's schematic with no wiring, then gave +11.9 dBm at ff_1v98_n40C and +13.0 dBm at tt, with IM3 slopes of 2.9 to 3.0 dB/dB between -16 and -10 dBm.
