@@ -36,7 +36,9 @@ check: venv $(GDS)
 		signoff run $$config || exit 1; \
 	done
 
-two-tone: venv
+# The two-tone transients simulate the extracted core, so the core is drawn and extracted first
+two-tone: venv $(GDS)
+	signoff extract signoff/sacupmixer.toml core
 	$(PYTHON) -m sacupmixer.two_tone
 
 # The drawn core, which the benches simulate as extracted

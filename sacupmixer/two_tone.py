@@ -18,6 +18,10 @@ from sacupmixer.spice import run
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "two_tone"
 LEAF_CELLS = ("lo_chain", "quad", "trim_bank", "bias", "coil")
+# The extracted view takes the core from signoff's extraction, and the bias block and coil as schematics
+EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
+SCHEMATIC_CELLS = ("bias", "coil")
+VIEWS = ("extracted", "schematic")
 # The conversion bench's fixture includes these from the checkout itself, not from the run's copy
 SHARED_FILES = (
     ROOT / "cells" / "core.spice", ROOT / "cells" / "sacupmixer.spice",
@@ -183,9 +187,27 @@ def copy_cells(folder):
     return folder
 
 
-def cells_text(folder):
-    lines = ["* sacupmixer leaf cells"]
-    lines += [f".include {Path(folder) / f'{cell}.spice'}" for cell in LEAF_CELLS]
+def copy_extracted(folder, source=EXTRACTED):
+    """Copy the extracted core beside the cells, so that every run of one call simulates the same one."""
+    source = Path(source)
+    if not source.is_file():
+        raise RuntimeError(f"{source}: no extracted core, run signoff extract signoff/sacupmixer.toml core")
+    target = Path(folder) / "core_extracted.spice"
+    shutil.copy2(source, target)
+    return target
+
+
+def cells_text(folder, view="schematic"):
+    """The leaf cells of one view; the extracted core is written out in full, as signoff writes its netlist."""
+    if view not in VIEWS:
+        raise ValueError(f"unknown view {view!r}, expected {' or '.join(VIEWS)}")
+    if view == "schematic":
+        lines = ["* sacupmixer leaf cells, schematic"]
+        lines += [f".include {Path(folder) / f'{cell}.spice'}" for cell in LEAF_CELLS]
+        return "\n".join(lines) + "\n"
+    extracted = (Path(folder) / "core_extracted.spice").read_text()
+    lines = ["* sacupmixer, the core as extracted, the bias block and coil as schematics", extracted]
+    lines += [f".include {Path(folder) / f'{cell}.spice'}" for cell in SCHEMATIC_CELLS]
     return "\n".join(lines) + "\n"
 
 
@@ -237,7 +259,7 @@ def child_cpu():
 
 # One corner
 
-def measure_corner(name, levels, work, cells, shared):
+def measure_corner(name, levels, work, cells, shared, view):
     """Trim the tank for the corner's process, then run one transient per level."""
     corner = kit.corner(name)
     folder = Path(work) / name
@@ -246,7 +268,7 @@ def measure_corner(name, levels, work, cells, shared):
     folder.mkdir(parents=True)
     header = kit.write_header(corner, folder / "header.spice")
     netlist = folder / "cells.spice"
-    netlist.write_text(cells_text(cells))
+    netlist.write_text(cells_text(cells, view))
 
     # search the trim at 1.8 V and 27 C
     log(f"{name}: trim search at {conversion.TRIM_VDD:g} V, {conversion.TRIM_TEMP:g} C")
@@ -272,7 +294,7 @@ def measure_corner(name, levels, work, cells, shared):
         log(f"{name}: {level:g} dBm, IIP3 {figures['iip3_dbm']:+.2f} dBm, gain "
             f"{figures['gain_low_db']:.2f} dB, {cpu:.0f} s CPU")
         results.append(figures)
-    return {"corner": name, "trim_code": code, "search_cpu_s": search_cpu, "levels": results,
+    return {"corner": name, "view": view, "trim_code": code, "search_cpu_s": search_cpu, "levels": results,
             "slopes": slopes_between(results)}
 
 
@@ -309,11 +331,12 @@ def print_figures(result):
         print(f"{prefix}.im3_slope_{tag(2 * F_HIGH - F_LOW)} = {slopes['high']:.3f}")
 
 
-def print_summary(results, limit):
+def print_summary(results, limit, view):
     low, high = (f"{frequency / 1e6:g}" for frequency in (2 * F_LOW - F_HIGH, 2 * F_HIGH - F_LOW))
     first, second = (f"{frequency / 1e6:g}" for frequency in (F_LOW, F_HIGH))
     print()
-    print(f"Two-tone IIP3, schematic, tones at {first} and {second} MHz, LO {F_LO / 1e9:g} GHz.")
+    core = "the extracted core" if view == "extracted" else "the core's schematic"
+    print(f"Two-tone IIP3 on {core}, tones at {first} and {second} MHz, LO {F_LO / 1e9:g} GHz.")
     print("Input power is per tone at the bb pins into 50 ohm. Output levels are dBV of the differential")
     print("peak at the LO plus each frequency, not power into the load. The floor column is the smaller")
     print("margin of a third-order product over the bins half a tone spacing beside it.")
@@ -365,6 +388,8 @@ def main(argv=None):
                         + " and ".join(DEFAULT_CORNERS) + ")")
     parser.add_argument("--level", action="append", type=float, help="dBm per tone at the source "
                         "(repeatable; default: " + " and ".join(f"{level:g}" for level in DEFAULT_LEVELS) + ")")
+    parser.add_argument("--view", choices=VIEWS, default="extracted", help="the core as extracted by "
+                        "signoff extract (default) or its schematic")
     parser.add_argument("--work", type=Path, default=WORK, help="run folder (default: build/two_tone)")
     arguments = parser.parse_args(argv)
     names = arguments.corner or list(DEFAULT_CORNERS)
@@ -399,12 +424,14 @@ def main(argv=None):
     # copy the cells and note the shared files
     try:
         cells = copy_cells(work / "cells")
+        if arguments.view == "extracted":
+            copy_extracted(cells)
         shared = digest(SHARED_FILES)
     except (RuntimeError, OSError) as error:
         print(f"two_tone: {error}", file=sys.stderr)
         return 1
     devices = sorted(set(re.findall(r"sky130_fd_pr__\w+", (cells / "quad.spice").read_text())))
-    log(f"two_tone: cells copied to {cells}, quad device {', '.join(devices)}")
+    log(f"two_tone: cells copied to {cells}, quad device {', '.join(devices)}, core {arguments.view}")
 
     # run the corners two at a time, each in its own process
     # Each corner runs in a process of its own, so that the CPU time of its ngspice children
@@ -412,7 +439,7 @@ def main(argv=None):
     results = {}
     failures = []
     with ProcessPoolExecutor(max_workers=PARALLEL_CORNERS) as pool:
-        jobs = {pool.submit(measure_corner, name, levels, work, cells, shared): name for name in names}
+        jobs = {pool.submit(measure_corner, name, levels, work, cells, shared, arguments.view): name for name in names}
         for job in as_completed(jobs):
             name = jobs[job]
             try:
@@ -427,7 +454,7 @@ def main(argv=None):
     ordered = [results[name] for name in names if name in results]
     for result in ordered:
         print_figures(result)
-    print_summary(ordered, limit)
+    print_summary(ordered, limit, arguments.view)
     if failures:
         print(f"two_tone: {len(failures)} of {len(names)} corners failed: {', '.join(failures)}", file=sys.stderr)
         return 1
