@@ -151,6 +151,17 @@ def trim_search(folder, header, netlist):
     return choose_code(responses), responses, sweeps
 
 
+def tone_gain(folder, header, netlist, code, f_bb, window):
+    """Run one baseband tone at a code and return its conversion gain to the upper sideband in dB."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    run(tone_deck(header, netlist, code, f_bb, SETTLE + window), folder, name="tone")
+    time, columns = sideband.read_wrdata(folder / "tone.txt", ["v(out_p)", "v(out_n)", "v(bb_p)", "v(bb_n)"])
+    return sideband.conversion_gain_db(
+        time, columns["v(out_p)"], columns["v(out_n)"], columns["v(bb_p)"], columns["v(bb_n)"],
+        F_LO, f_bb, SETTLE, window)
+
+
 def main():
     env = environment()
     work = Path(env["SIGNOFF_DIR"])
@@ -167,15 +178,8 @@ def main():
     # Convert each tone at the corner
     gains = {}
     for name, (f_bb, window) in TONES.items():
-        folder = work / ("tone_" + name)
-        folder.mkdir(parents=True, exist_ok=True)
         log("conversion: %g MHz tone, code %d" % (f_bb / 1e6, code))
-        run(tone_deck(header, netlist, code, f_bb, SETTLE + window), folder, name="tone")
-        time, columns = sideband.read_wrdata(
-            folder / "tone.txt", ["v(out_p)", "v(out_n)", "v(bb_p)", "v(bb_n)"])
-        gains[name] = sideband.conversion_gain_db(
-            time, columns["v(out_p)"], columns["v(out_n)"], columns["v(bb_p)"], columns["v(bb_n)"],
-            F_LO, f_bb, SETTLE, window)
+        gains[name] = tone_gain(work / ("tone_" + name), header, netlist, code, f_bb, window)
 
     print("trim_code = %d" % code)
     print("f_code0_ghz = %.4f" % (resonance[0] / 1e9))

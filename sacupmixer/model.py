@@ -1,5 +1,6 @@
 # Behavioural model
 
+import argparse
 import json
 import math
 import os
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sacupmixer import conversion, sideband
+from sacupmixer import conversion, kit, sideband, two_tone
 from sacupmixer.size import size_values
 from sacupmixer.spice import run
 
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 F_LO = conversion.F_LO
 OFFSETS = {"1m": 1e6, "10m": 10e6, "40m": 40e6}
 SOURCE_OHMS = 50.0
+DEFAULT_LEVEL = -10.0
 REFERENCE_KELVIN = 290.0
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
@@ -33,6 +35,19 @@ SOURCE_STEP = 0.005
 # cs rings past both rails on its edges, so the sweep reaches beyond them
 SOURCE_MARGIN = 0.3
 CONDUCTING = 0.1
+
+# Device sweeps about the operating point
+GRID_GATE_SPAN = 0.1
+GRID_GATE_POINTS = 41
+GRID_DRAIN_SPAN = 0.6
+GRID_DRAIN_POINTS = 49
+RO_SPAN = 2.0
+RO_POINTS = 81
+
+# Tank across the band
+TANK_START = 2.2e9
+TANK_STOP = 2.7e9
+TANK_POINTS = 501
 
 # Contribution names in ngspice's noise plot: MOS parts end in .1overf, .id and the like,
 # resistor parts in _1overf or _thermal
@@ -261,17 +276,107 @@ def decibels(factor):
     return 10 * math.log10(factor)
 
 
+# linearity
+def taylor_grid(gate, drain, current, gate_degree=6, drain_degree=5):
+    """Taylor coefficients c[i][j] of current in gate**i * drain**j about the grid's centre, by a 2-D fit."""
+    gate = np.asarray(gate, dtype=float)
+    drain = np.asarray(drain, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if current.shape != (gate.size, drain.size):
+        raise ValueError(f"current grid {current.shape} does not match {gate.size} gate by {drain.size} drain values")
+    if not np.all(np.isfinite(current)):
+        raise ValueError("NaN or infinite value in a current sweep")
+    if gate.size <= gate_degree or drain.size <= drain_degree:
+        raise ValueError(f"{gate.size} by {drain.size} points are too few for degrees {gate_degree} and {drain_degree}")
+
+    # fit on scaled axes, then undo the scale
+    gate_centre, drain_centre = gate.mean(), drain.mean()
+    gate_span = np.max(np.abs(gate - gate_centre))
+    drain_span = np.max(np.abs(drain - drain_centre))
+    if not gate_span > 0 or not drain_span > 0:
+        raise ValueError("a sweep has no span")
+    x, y = np.meshgrid((gate - gate_centre) / gate_span, (drain - drain_centre) / drain_span, indexing="ij")
+    basis = np.polynomial.polynomial.polyvander2d(x.ravel(), y.ravel(), [gate_degree, drain_degree])
+    fit, *_ = np.linalg.lstsq(basis, current.ravel(), rcond=None)
+    fit = fit.reshape(gate_degree + 1, drain_degree + 1)
+    scale = np.outer(gate_span ** -np.arange(gate_degree + 1.0), drain_span ** -np.arange(drain_degree + 1.0))
+    return fit * scale
+
+
+def third_order(g1, g2, g3, ro):
+    """Third-order coefficient of the pair's differential current, the paper's Section II.C, equation (5)."""
+    if ro < 0:
+        raise ValueError(f"Ro {ro} must not be negative")
+    return g3 / 4 - g2 * g2 * ro / (1 + 2 * g1 * ro)
+
+
+def drain_third_order(coefficients, swing, p, q, cycles, tank_phase=0.0):
+    """Third order at the LO fundamental from the drains' swing, against the main term's phase.
+
+    The differential drain voltage is u = -swing * v * cos(LO + tank phase) for a gate voltage v, so
+    pair A adds p (c12 v u^2)/4 and both pairs add q (c21 v^2 u + c03 u^3)/4, with p = a - b and q = a + b.
+    """
+    p = np.asarray(p, dtype=float)
+    q = np.asarray(q, dtype=float)
+    main = fundamental(p, cycles)
+    if not abs(main) > 0:
+        raise ValueError("the switching function has no fundamental")
+    phase = np.angle(main) + tank_phase
+    carrier = np.cos(2 * np.pi * cycles * np.arange(p.size) / p.size + phase)
+    c12, c21, c03 = coefficients[1][2], coefficients[2][1], coefficients[0][3]
+    terms = {
+        "c12": p * c12 * swing ** 2 * carrier ** 2 / 4,
+        "c21": -q * c21 * swing * carrier / 4,
+        "c03": -q * c03 * swing ** 3 * carrier ** 3 / 4,
+    }
+    rotate = np.exp(-1j * np.angle(main)) / abs(main)
+    return {name: complex(fundamental(values, cycles) * rotate) for name, values in terms.items()}
+
+
+def intercept_volts(k1, k3):
+    """Per-tone peak input at which the two-tone IM3 product equals each tone, for i = k1 v + k3 v^3."""
+    if not abs(k1) > 0 or not abs(k3) > 0:
+        raise ValueError(f"no intercept for k1 {k1} and k3 {k3}")
+    return math.sqrt(4 * abs(k1) / (3 * abs(k3)))
+
+
+def power_dbm(peak, ohms=SOURCE_OHMS):
+    """Power of a differential peak voltage referred to 50 ohm, (peak)^2 / (2 * 50 ohm)."""
+    if not peak > 0:
+        raise ValueError(f"amplitude {peak} V must be positive")
+    return 10 * math.log10(peak * peak / (2 * ohms) / 1e-3)
+
+
+def peak_volts(level_dbm, ohms=SOURCE_OHMS):
+    return math.sqrt(2 * ohms * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def conversion_gain(transconductance, impedance, e):
+    """Conversion gain to one sideband, gm * R_diff * e / pi."""
+    return transconductance * impedance * e / math.pi
+
+
+def slope(x, y, at, degree=3):
+    """Derivative of y against x at one point, from a polynomial fit."""
+    fit = np.polynomial.Polynomial.fit(np.asarray(x, dtype=float), np.asarray(y, dtype=float), degree)
+    return float(fit.deriv()(at))
+
+
 # decks
-def quad_instance():
-    """Return the model and the size fields of the quad's M1 card."""
-    path = ROOT / "cells" / "quad.spice"
+def device_card(cell, name):
+    """Return the model and the size fields of one device card of a cell."""
+    path = ROOT / "cells" / f"{cell}.spice"
     for line in path.read_text().splitlines():
         fields = line.split("$")[0].split()
-        if fields and fields[0].upper() == "XM1":
+        if fields and fields[0].upper() == name:
             if len(fields) < 7 or not fields[5].startswith("sky130_fd_pr__"):
-                raise ValueError(f"{path}: unparsed XM1 card {line!r}")
+                raise ValueError(f"{path}: unparsed {name} card {line!r}")
             return fields[5], fields[6:]
-    raise ValueError(f"{path}: no XM1 card")
+    raise ValueError(f"{path}: no {name} card")
+
+
+def quad_instance():
+    return device_card("quad", "XM1")
 
 
 def frozen_deck(header, netlist, pair, code, offsets, tank):
@@ -306,7 +411,7 @@ def frozen_deck(header, netlist, pair, code, offsets, tank):
             "IAC out_n out_p DC 0 AC 0",
             "",
         ]
-        output = "v(out_p,out_n)"
+        output, probes = "v(out_p,out_n)", "v(out_p,out_n)"
     else:
         # The drains sit on 0 V sources, so the output is the pair's differential current.
         lines += [
@@ -319,21 +424,25 @@ def frozen_deck(header, netlist, pair, code, offsets, tank):
             "HN mid 0 VON -1",
             "",
         ]
-        output = "v(sense)"
+        output, probes = "v(sense)", "v(sense) v(g_p,g_n) v(bb_p,bb_n)"
     core = "xdut.xc" if tank else "xc"
     bias = "xdut.xb" if tank else "xb"
+    top = "xdut." if tank else ""
     lines += [".control", "set num_threads=1", "set filetype=ascii", "", "* Operating point", "op"]
-    lines.append(f"write op.raw v({core}.cs_a) v({core}.cs_b) v({'xdut.' if tank else ''}g_p)")
+    lines.append(f"write op.raw v({core}.cs_a) v({core}.cs_b) v({top}g_p)" + (" v(xdut.core_p)" if tank else ""))
     lines.append("destroy all")
     for name, frequency in offsets.items():
         lines += ["", f"* {name} offset, {frequency:g} Hz"]
         if tank:
             lines += ["alter VBP acmag=0", "alter VBN acmag=0", "alter IAC acmag=1"]
-        lines += [f"ac lin 1 {frequency:g} {frequency:g}", f"write ac_{name}.raw {output}", "destroy all"]
+        lines += [f"ac lin 1 {frequency:g} {frequency:g}", f"write ac_{name}.raw {probes}", "destroy all"]
         if tank:
             lines += ["alter VBP acmag=0.5", "alter VBN acmag=-0.5", "alter IAC acmag=0"]
         lines += [f"noise {output} VBP lin 1 {frequency:g} {frequency:g} 1", f"write noise_{name}.raw all",
                   "destroy all"]
+    if tank:
+        lines += ["", "* Tank across the band", "alter VBP acmag=0", "alter VBN acmag=0", "alter IAC acmag=1",
+                  f"ac lin {TANK_POINTS} {TANK_START:g} {TANK_STOP:g}", f"write tank.raw {probes}", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), core, bias
 
@@ -360,6 +469,61 @@ def gm_deck(header, gate_volts, vdd):
         ".end",
         "",
     ]), model
+
+
+def grid_volts(centre, span, points):
+    return centre + span * np.linspace(-1.0, 1.0, points)
+
+
+def grid_deck(header, gate_volts, drain_volts, source_volts):
+    """The quad device's drain current over gate and drain voltage about its operating point."""
+    model, sizes = quad_instance()
+    gates = grid_volts(gate_volts, GRID_GATE_SPAN, GRID_GATE_POINTS)
+    step = 2 * GRID_DRAIN_SPAN / (GRID_DRAIN_POINTS - 1)
+    lines = [
+        "* quad drain current about the operating point",
+        f".include {header}",
+        f".include {ROOT / 'cells' / 'sizes.spice'}",
+        f"VD drain 0 {drain_volts:.6g}",
+        f"VG gate 0 {gate_volts:.6g}",
+        f"VS source 0 {source_volts:.6g}",
+        " ".join(["XQ drain gate source 0", model] + sizes),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, gate in enumerate(gates):
+        lines += [
+            f"alter VG dc={gate:.9g}",
+            f"dc VD {drain_volts - GRID_DRAIN_SPAN:.9g} {drain_volts + GRID_DRAIN_SPAN + step / 2:.9g} {step:.9g}",
+            f"wrdata grid_{index}.txt i(vd)",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), gates
+
+
+def ro_deck(header, vdd, current):
+    """The source switch NMOS held on, with a current pushed into its drain."""
+    model, sizes = device_card("lo_chain", "XMSN")
+    step = RO_SPAN * current / (RO_POINTS - 1)
+    return "\n".join([
+        "* source switch on-resistance",
+        f".include {header}",
+        f".include {ROOT / 'cells' / 'sizes.spice'}",
+        f"VG gate 0 {vdd:.6g}",
+        "ISW 0 drain DC 0",
+        " ".join(["XS drain gate 0 0", model] + sizes),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc ISW 0 {RO_SPAN * current + step / 2:.9g} {step:.9g}",
+        "wrdata ro.txt v(drain)",
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
 def waveform_deck(header, netlist, code):
@@ -395,13 +559,24 @@ def frozen_run(work, header, netlist, pair, code, offsets, tank):
     results = {"op": {name: float(one_value(operating, name, folder / "op.raw").real) for name in operating}}
     model, _ = quad_instance()
     for name in offsets:
-        response = read_raw(folder / f"ac_{name}.raw")
-        vector = "v(out_p,out_n)" if tank else "v(sense)"
-        if vector not in response:
-            vector = next((key for key in response if key not in ("frequency",)), None)
-        results[f"ac_{name}"] = abs(complex(one_value(response, vector, folder / f"ac_{name}.raw")))
+        path = folder / f"ac_{name}.raw"
+        response = read_raw(path)
+        if tank:
+            results[f"ac_{name}"] = complex(one_value(response, "v(out_p,out_n)", path))
+        else:
+            results[f"ac_{name}"] = complex(one_value(response, "v(sense)", path))
+            pins = complex(one_value(response, "v(bb_p,bb_n)", path))
+            if not abs(pins) > 0:
+                raise ValueError(f"{path}: no signal at the bb pins")
+            results[f"gate_ratio_{name}"] = abs(complex(one_value(response, "v(g_p,g_n)", path)) / pins)
+            results[f"pin_ratio_{name}"] = abs(pins)
         results[f"noise_{name}"] = noise_groups(
             read_raw(folder / f"noise_{name}.raw"), core, bias, ("rbp", "rbn"), model)
+    if tank:
+        sweep = read_raw(folder / "tank.raw")
+        if "frequency" not in sweep or "v(out_p,out_n)" not in sweep:
+            raise ValueError(f"{folder / 'tank.raw'}: no tank response")
+        results["tank"] = (sweep["frequency"].real, sweep["v(out_p,out_n)"])
     return results
 
 
@@ -413,6 +588,27 @@ def gm_sweep(work, header, gate_volts, vdd):
     return source_volts, columns[f"@m.xq.m{model}[gm]"]
 
 
+def grid_sweep(work, header, gate_volts, drain_volts, source_volts):
+    """Return the gate and drain offsets and the drain current grid."""
+    folder = work / "grid"
+    deck, gates = grid_deck(header, gate_volts, drain_volts, source_volts)
+    run(deck, folder, name="grid")
+    rows = []
+    for index in range(len(gates)):
+        drains, columns = sideband.read_wrdata(folder / f"grid_{index}.txt", ["i(vd)"])
+        if len(drains) != GRID_DRAIN_POINTS:
+            raise ValueError(f"{folder / f'grid_{index}.txt'}: {len(drains)} drain points, expected {GRID_DRAIN_POINTS}")
+        rows.append(-columns["i(vd)"])
+    return gates - gate_volts, drains - drain_volts, np.array(rows)
+
+
+def ro_sweep(work, header, vdd, current):
+    folder = work / "ro"
+    run(ro_deck(header, vdd, current), folder, name="ro")
+    currents, columns = sideband.read_wrdata(folder / "ro.txt", ["v(drain)"])
+    return slope(currents, columns["v(drain)"], current)
+
+
 def rail_waveforms(work, header, netlist, code):
     folder = work / "rails"
     run(waveform_deck(header, netlist, code), folder, name="rails")
@@ -420,19 +616,18 @@ def rail_waveforms(work, header, netlist, code):
     return time, columns["v(xdut.xc.cs_a)"], columns["v(xdut.xc.cs_b)"]
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError("not run by signoff: %s unset" % ", ".join(missing))
-    return {name: os.environ[name] for name in names}
+def tank_at(tank, frequency):
+    """Complex tank impedance at one frequency, from the band sweep."""
+    frequencies, impedance = tank
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise ValueError(f"{frequency:.6g} Hz is outside the tank sweep")
+    return complex(np.interp(frequency, frequencies, impedance.real), np.interp(frequency, frequencies, impedance.imag))
 
 
-def main():
-    env = environment()
-    work = Path(env["SIGNOFF_DIR"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    temperature = float(env["SIGNOFF_TEMP"]) + CELSIUS
+# the model
+def estimate(work, header, netlist, temperature, vdd, tones=()):
+    """Every figure of the model at one corner; tones add the two-tone products at those frequencies."""
+    work = Path(work)
 
     # Choose the trim as the conversion bench does
     log("model: trim search at 1.8 V and 27 C")
@@ -444,19 +639,50 @@ def main():
     operating = frozen["a"]["op"]
     gate_volts, on_volts = operating["v(g_p)"], operating["v(xc.cs_a)"]
 
-    # Tank and load at f_LO plus each offset
+    # Tank and load at f_LO plus each offset, and across the band
     log("model: frozen-LO noise and tank impedance at RF")
     rf_offsets = {name: F_LO + frequency for name, frequency in OFFSETS.items()}
     tank = frozen_run(work, header, netlist, "a", code, rf_offsets, tank=True)
+    drain_volts = tank["op"]["v(xdut.core_p)"]
+    frequencies, impedance = tank["tank"]
+    resonance = conversion.peak_frequency(frequencies, np.abs(impedance))
+    r_diff = abs(tank_at(tank["tank"], resonance))
+    z_lo = tank_at(tank["tank"], F_LO)
 
     # Switching function from the quad's gm and the cs waveforms
     log(f"model: quad gm against source voltage, gate at {gate_volts:.4f} V")
-    source_volts, gm = gm_sweep(work, header, gate_volts, float(env["SIGNOFF_VDD"]))
+    source_volts, gm = gm_sweep(work, header, gate_volts, vdd)
     gm_on = float(np.interp(on_volts, source_volts, gm))
     log(f"model: cs waveforms over {WINDOW_CYCLES} LO cycles")
     time, cs_a, cs_b = rail_waveforms(work, header, netlist, code)
     a, b = pair_waveforms(time, cs_a, cs_b, source_volts, gm, gm_on, F_LO, SETTLE_CYCLES / F_LO, WINDOW_CYCLES)
     switch = switching_terms(a, b, WINDOW_CYCLES)
+
+    # Taylor coefficients of a quad device and the switch's Ro
+    log(f"model: quad drain current about gate {gate_volts:.4f} V, drain {drain_volts:.4f} V, "
+        f"source {on_volts * 1e3:.1f} mV")
+    gate_offsets, drain_offsets, current = grid_sweep(work, header, gate_volts, drain_volts, on_volts)
+    coefficients = taylor_grid(gate_offsets, drain_offsets, current)
+    drain_current = coefficients[0][0]
+    g1, g2, g3 = coefficients[1][0], coefficients[2][0], coefficients[3][0]
+    log(f"model: source switch with the pair's {2 * drain_current * 1e3:.2f} mA")
+    ro = ro_sweep(work, header, vdd, 2 * drain_current)
+
+    # Third order, the gate side by the paper's expression and the drain side from the swing
+    gate_ratio = frozen["a"]["gate_ratio_10m"]
+    fundamental_p = abs(fundamental(a - b, WINDOW_CYCLES))
+    swing = abs(z_lo) * g1 * fundamental_p / 2
+    k3_gate = third_order(g1, g2, g3, ro)
+    drain_terms = drain_third_order(coefficients, swing, a - b, a + b, WINDOW_CYCLES, np.angle(z_lo))
+    k3 = k3_gate + sum(drain_terms.values())
+    iip3_gate = power_dbm(intercept_volts(g1, k3_gate) / gate_ratio)
+    iip3 = power_dbm(intercept_volts(g1, k3) / gate_ratio)
+
+    # Conversion gain, gm * R_diff * e / pi at each offset
+    gains = {}
+    for name in OFFSETS:
+        transconductance = g1 * frozen["a"][f"gate_ratio_{name}"]
+        gains[name] = conversion_gain(transconductance, abs(tank[f"ac_{name}"]), switch["e"])
 
     # Gate resistance from the drawn core, with the fingers' poly alone beside it
     r_gate = drawn_gate_resistance()
@@ -464,50 +690,230 @@ def main():
     r_fingers = gate_resistance(sizes["quad_w"], sizes["quad_l"], int(sizes["quad_nf"]), ends=2)
     gate_share = 2 * r_gate / SOURCE_OHMS
 
-    # Combine the terms at each offset
-    figures = {}
-    for name, frequency in OFFSETS.items():
+    # Combine the noise terms at each offset
+    noise = {}
+    for name in OFFSETS:
         groups = frozen["a"][f"noise_{name}"]
-        transconductance = frozen["a"][f"ac_{name}"]
-        impedance = tank[f"ac_{name}"]
-        rf = tank[f"noise_{name}"]
-        tank_power = rf["other"]
-        gain = ssb_gain(transconductance, switch, impedance)
-        terms = noise_terms(switch, shares(groups), gate_share, tank_term(tank_power, gain), temperature)
-        factor = sum(terms.values())
-        figures[name] = (factor, terms, shares(groups), gain)
+        gain = ssb_gain(abs(frozen["a"][f"ac_{name}"]), switch, abs(tank[f"ac_{name}"]))
+        terms = noise_terms(switch, shares(groups), gate_share, tank_term(tank[f"noise_{name}"]["other"], gain),
+                            temperature)
+        noise[name] = {"factor": sum(terms.values()), "terms": terms, "shares": shares(groups), "gain": gain}
         check = shares(frozen["b"][f"noise_{name}"])
-        log(
-            f"model: {name} pair B check, white {check['quad_white']:.3f} and flicker {check['quad_flicker']:.3f} "
-            f"against pair A's {figures[name][2]['quad_white']:.3f} and {figures[name][2]['quad_flicker']:.3f}"
-        )
+        log(f"model: {name} pair B check, white {check['quad_white']:.3f} and flicker {check['quad_flicker']:.3f} "
+            f"against pair A's {noise[name]['shares']['quad_white']:.3f} and "
+            f"{noise[name]['shares']['quad_flicker']:.3f}")
 
-    # Report, the NF figures labelled as estimates
-    log("model: the NF figures are estimates from frozen-LO .noise and the simulated switching function")
-    print(f"trim_code = {code}")
-    print(f"gm_on_ms = {gm_on * 1e3:.3f}")
-    print(f"cs_on_mv = {on_volts * 1e3:.2f}")
+    # Two-tone products at the tones asked for
+    products = {}
+    for frequency in tones:
+        impedance_at = abs(tank_at(tank["tank"], F_LO + frequency))
+        products[frequency] = {"out_per_volt": g1 * gate_ratio * impedance_at * switch["e"] / math.pi}
+
+    return {
+        "code": code, "switch": switch, "gm_on": gm_on, "on_volts": on_volts, "gate_volts": gate_volts,
+        "drain_volts": drain_volts, "drain_current": drain_current, "g1": g1, "g2": g2, "g3": g3, "ro": ro,
+        "coefficients": coefficients, "gate_ratio": gate_ratio, "swing": swing, "k3_gate": k3_gate,
+        "drain_terms": drain_terms, "k3": k3, "iip3_gate": iip3_gate, "iip3": iip3, "resonance": resonance,
+        "r_diff": r_diff, "z_lo": z_lo, "gains": gains, "r_gate": r_gate, "r_fingers": r_fingers,
+        "noise": noise, "products": products, "fundamental_p": fundamental_p, "tank": tank["tank"],
+    }
+
+
+def report(figures):
+    """The model's figures as name = value lines, the NF labelled an estimate."""
+    switch = figures["switch"]
+    lines = {
+        "trim_code": f"{figures['code']}",
+        "gm_on_ms": f"{figures['gm_on'] * 1e3:.3f}",
+        "cs_on_mv": f"{figures['on_volts'] * 1e3:.2f}",
+    }
     for key in ("c", "e", "alpha_s", "alpha_d", "flicker_weight"):
-        print(f"{key} = {switch[key]:.4f}")
-    print(f"overlap_pct = {switch['overlap'] * 100:.2f}")
-    print(f"gap_pct = {switch['gap'] * 100:.2f}")
-    print(f"r_gate_ohm = {r_gate:.3f}")
-    print(f"r_gate_fingers_ohm = {r_fingers:.3f}")
-    print(f"r_gate_gm = {r_gate * gm_on:.4f}")
-    for name, (factor, terms, offset_shares, gain) in figures.items():
-        print(f"ssb_gain_{name}_db = {20 * math.log10(gain):.3f}")
-        for key, value in offset_shares.items():
-            print(f"share_{key}_{name} = {value:.4f}")
-        for key, value in terms.items():
-            print(f"term_{key}_{name} = {value:.4f}")
-        print(f"nf_{name}_db = {decibels(factor):.3f}")
-    worst = max(decibels(factor) for factor, _, _, _ in figures.values())
-    print(f"nf_ssb_db = {worst:.3f}")
+        lines[key] = f"{switch[key]:.4f}"
+    lines["overlap_pct"] = f"{switch['overlap'] * 100:.2f}"
+    lines["gap_pct"] = f"{switch['gap'] * 100:.2f}"
+    lines["r_gate_ohm"] = f"{figures['r_gate']:.3f}"
+    lines["r_gate_fingers_ohm"] = f"{figures['r_fingers']:.3f}"
+    lines["r_gate_gm"] = f"{figures['r_gate'] * figures['gm_on']:.4f}"
+
+    # linearity
+    lines["drain_current_ma"] = f"{figures['drain_current'] * 1e3:.4f}"
+    lines["drain_mv"] = f"{figures['drain_volts'] * 1e3:.1f}"
+    lines["g1_ms"] = f"{figures['g1'] * 1e3:.4f}"
+    lines["g2_ma_per_v2"] = f"{figures['g2'] * 1e3:.4f}"
+    lines["g3_ma_per_v3"] = f"{figures['g3'] * 1e3:.4f}"
+    lines["ro_ohm"] = f"{figures['ro']:.4f}"
+    lines["gate_ratio"] = f"{figures['gate_ratio']:.5f}"
+    lines["drain_swing_per_volt"] = f"{figures['swing']:.4f}"
+    lines["k3_gate_ma_per_v3"] = f"{figures['k3_gate'] * 1e3:.4f}"
+    for name, value in figures["drain_terms"].items():
+        lines[f"k3_{name}_ma_per_v3"] = f"{value.real * 1e3:.4f}"
+    lines["k3_ma_per_v3"] = f"{abs(figures['k3']) * 1e3:.4f}"
+    lines["iip3_gate_dbm"] = f"{figures['iip3_gate']:.3f}"
+    lines["iip3_dbm"] = f"{figures['iip3']:.3f}"
+
+    # tank and gain
+    lines["f_tank_ghz"] = f"{figures['resonance'] / 1e9:.4f}"
+    lines["r_diff_ohm"] = f"{figures['r_diff']:.1f}"
+    lines["z_lo_ohm"] = f"{abs(figures['z_lo']):.1f}"
+    for name, gain in figures["gains"].items():
+        lines[f"cg_model_{name}_db"] = f"{20 * math.log10(gain):.3f}"
+
+    # noise
+    for name, entry in figures["noise"].items():
+        lines[f"ssb_gain_{name}_db"] = f"{20 * math.log10(entry['gain']):.3f}"
+        for key, value in entry["shares"].items():
+            lines[f"share_{key}_{name}"] = f"{value:.4f}"
+        for key, value in entry["terms"].items():
+            lines[f"term_{key}_{name}"] = f"{value:.4f}"
+        lines[f"nf_{name}_db"] = f"{decibels(entry['factor']):.3f}"
+    lines["nf_ssb_db"] = f"{max(decibels(entry['factor']) for entry in figures['noise'].values()):.3f}"
+    return lines
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("not run by signoff: %s unset" % ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def bench():
+    env = environment()
+    work = Path(env["SIGNOFF_DIR"])
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    figures = estimate(work, header, netlist, float(env["SIGNOFF_TEMP"]) + CELSIUS, float(env["SIGNOFF_VDD"]))
+
+    # Set the transistors' gain beside the model's, same corner and code
+    log(f"model: transistors' conversion at 10 MHz, code {figures['code']}")
+    f_bb, window = conversion.TONES["10m"]
+    measured = conversion.tone_gain(work / "tone_10m", header, netlist, figures["code"], f_bb, window)
+    modelled = 20 * math.log10(figures["gains"]["10m"])
+
+    log("model: the NF figures are estimates from frozen-LO .noise and the simulated switching function")
+    for name, value in report(figures).items():
+        print(f"{name} = {value}")
+    print(f"cg_transistors_10m_db = {measured:.3f}")
+    print(f"cg_error_db = {abs(modelled - measured):.3f}")
+
+
+class UsageError(ValueError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    # argparse takes -9.5e6 for an option, so numbers with exponents are matched as negative numbers
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self._negative_number_matcher = re.compile(r"^-(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+    def error(self, message):
+        raise UsageError(message)
+
+
+def arguments(argv):
+    parser = Parser(
+        prog="python -m sacupmixer.model",
+        description="The mixer's behavioural model at one corner: gain, IIP3 and the NF estimate with its "
+                    "terms. Run with no arguments, it is signoff's model bench.",
+    )
+    parser.add_argument("--corner", required=True, help="a corner of the specification, or its process alone")
+    parser.add_argument("--two-tone", nargs="+", type=float, metavar="HZ", help="the two baseband tones")
+    parser.add_argument("--level", type=float, default=DEFAULT_LEVEL, help="dBm per tone at the bb pins into "
+                        f"50 ohm (default {DEFAULT_LEVEL:g})")
+    parser.add_argument("--view", choices=two_tone.VIEWS, default="extracted",
+                        help="the core as extracted by signoff extract (default) or its schematic")
+    parser.add_argument("--work", type=Path, help="run folder (default build/model/CORNER)")
+    options = parser.parse_args(argv)
+
+    # check the request before any run
+    tones = options.two_tone or []
+    if options.two_tone is not None and len(tones) != 2:
+        raise UsageError(f"--two-tone takes two frequencies, {len(tones)} given")
+    if not all(math.isfinite(tone) and tone > 0 for tone in tones):
+        raise UsageError("tone frequencies must be positive")
+    if len(tones) == 2 and not tones[0] != tones[1]:
+        raise UsageError("the two tones must differ")
+    if not math.isfinite(options.level):
+        raise UsageError("the level must be a finite number of dBm")
+    return options, sorted(tones)
+
+
+def products(figures, tones, level):
+    """Output tones and third-order products, in dBm of the differential peak referred to 50 ohm."""
+    low, high = tones
+    pin = peak_volts(level)
+    gate = pin * figures["gate_ratio"]
+    scale = figures["fundamental_p"] / 4
+    rows = []
+    for name, frequency in (("tone", low), ("tone", high)):
+        rows.append((name, frequency, figures["products"][frequency]["out_per_volt"] * pin))
+    for frequency in (2 * low - high, 2 * high - low):
+        impedance = abs(tank_at(figures["tank"], F_LO + frequency))
+        rows.append(("im3", frequency, impedance * scale * 0.75 * abs(figures["k3"]) * gate ** 3))
+    return [(name, frequency, power_dbm(amplitude)) for name, frequency, amplitude in rows]
+
+
+def command(argv):
+    options, tones = arguments(argv)
+    corner = kit.lookup(options.corner)
+    kit.kit_folder()
+    if tones and not 2 * tones[0] - tones[1] > 0:
+        raise UsageError("the lower third-order product 2 f1 - f2 falls at or below zero")
+    work = (options.work or ROOT / "build" / "model" / corner.name).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+
+    # write the corner's header and the cells of the view asked for
+    header = kit.write_header(corner, work / "header.spice")
+    cells = two_tone.copy_cells(work / "cells")
+    if options.view == "extracted":
+        two_tone.copy_extracted(cells)
+    netlist = work / "cells.spice"
+    netlist.write_text(two_tone.cells_text(cells, options.view))
+    log(f"model: {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, the core's {options.view} view, in {work}")
+
+    figures = estimate(work, header, netlist, corner.temp + CELSIUS, corner.vdd, tones)
+    lines = report(figures)
+    print(f"Model of the mixer at {corner.name}, core {options.view}, trim code {figures['code']}")
+    print(f"  conversion gain at 10 MHz   {lines['cg_model_10m_db']} dB (40 MHz: {lines['cg_model_40m_db']} dB)")
+    print(f"  IIP3                        {float(lines['iip3_dbm']):+.2f} dBm per tone into 50 ohm "
+          f"(gate side alone {float(lines['iip3_gate_dbm']):+.2f} dBm)")
+    print(f"  g1, g2, g3                  {lines['g1_ms']} mS, {lines['g2_ma_per_v2']} mA/V2, "
+          f"{lines['g3_ma_per_v3']} mA/V3, Ro {lines['ro_ohm']} ohm")
+    print(f"  tank                        {lines['r_diff_ohm']} ohm at {lines['f_tank_ghz']} GHz")
+    for name in OFFSETS:
+        terms = ", ".join(f"{key} {figures['noise'][name]['terms'][key]:.3f}" for key in figures["noise"][name]["terms"])
+        print(f"  NF estimate at {name:<4}        {lines[f'nf_{name}_db']} dB ({terms})")
+    print(f"  NF estimate, worst offset   {lines['nf_ssb_db']} dB")
+    if tones:
+        print(f"  two tones at {level_text(options.level)}, output in dBm of the differential peak referred to 50 ohm:")
+        for name, frequency, level in products(figures, tones, options.level):
+            print(f"    {name:<5} at LO + {frequency / 1e6:g} MHz   {level:+.2f} dBm")
+    print()
+    for name, value in lines.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+def level_text(level):
+    return f"{level:g} dBm per tone"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        bench()
+        return 0
+    try:
+        return command(argv)
+    except (UsageError, kit.KitError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (RuntimeError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
