@@ -38,9 +38,10 @@ CONDUCTING = 0.1
 
 # Device sweeps about the operating point
 GRID_GATE_SPAN = 0.1
-GRID_GATE_POINTS = 41
+GRID_GATE_POINTS = 21
 GRID_DRAIN_SPAN = 0.6
-GRID_DRAIN_POINTS = 49
+GRID_DRAIN_POINTS = 25
+GRID_SOURCE_STEP = 0.025
 RO_SPAN = 2.0
 RO_POINTS = 81
 
@@ -310,27 +311,57 @@ def third_order(g1, g2, g3, ro):
     return g3 / 4 - g2 * g2 * ro / (1 + 2 * g1 * ro)
 
 
-def drain_third_order(coefficients, swing, p, q, cycles, tank_phase=0.0):
-    """Third order at the LO fundamental from the drains' swing, against the main term's phase.
+def on_grid(time, values, f_lo, start, cycles):
+    """A record resampled evenly over whole LO cycles."""
+    duration = cycles / f_lo
+    slack = 1e-6 * duration
+    if start < time[0] - slack or start + duration > time[-1] + slack:
+        raise ValueError(f"window {start:.4g} s to {start + duration:.4g} s is outside the record")
+    count = POINTS_PER_CYCLE * cycles
+    return np.interp(start + duration * np.arange(count) / count, time, values)
 
-    The differential drain voltage is u = -swing * v * cos(LO + tank phase) for a gate voltage v, so
-    pair A adds p (c12 v u^2)/4 and both pairs add q (c21 v^2 u + c03 u^3)/4, with p = a - b and q = a + b.
+
+def switched_third_order(sources, table, cs_a, cs_b, impedance, ro, cycles):
+    """The paper's Section II.C expression with each pair's coefficients at its source voltage over the LO cycle.
+
+    table[k][i][j] is the Taylor coefficient of gate**i * drain**j with the source at sources[k]. The outputs
+    swing u = -swing * v * cos(LO + tank phase) for a differential gate voltage v, with swing = |Z| |k1| / 2,
+    so pair A adds (c30 v^3 + c21 v^2 u + c12 v u^2 + c03 u^3) / 4 - c20^2 Ro v^3 / (1 + 2 c10 Ro), and pair B
+    the same with v of the other sign. Returns k1 and each term over k1, against k1's phase.
     """
-    p = np.asarray(p, dtype=float)
-    q = np.asarray(q, dtype=float)
-    main = fundamental(p, cycles)
-    if not abs(main) > 0:
-        raise ValueError("the switching function has no fundamental")
-    phase = np.angle(main) + tank_phase
-    carrier = np.cos(2 * np.pi * cycles * np.arange(p.size) / p.size + phase)
-    c12, c21, c03 = coefficients[1][2], coefficients[2][1], coefficients[0][3]
+    sources = np.asarray(sources, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 3 or table.shape[0] != sources.size or min(table.shape[1:]) < 4:
+        raise ValueError(f"coefficient table {table.shape} does not match {sources.size} source voltages")
+    if np.any(np.diff(sources) <= 0):
+        raise ValueError("source voltages must rise")
+    if ro < 0:
+        raise ValueError(f"Ro {ro} must not be negative")
+    rails = [np.asarray(values, dtype=float) for values in (cs_a, cs_b)]
+    if min(v.min() for v in rails) < sources[0] or max(v.max() for v in rails) > sources[-1]:
+        raise ValueError(f"cs leaves the swept source range {sources[0]:.3g} V to {sources[-1]:.3g} V")
+
+    # each pair's coefficients along the cycle
+    def along(values):
+        return {(i, j): np.interp(values, sources, table[:, i, j]) for i in range(4) for j in range(4)}
+    a, b = along(rails[0]), along(rails[1])
+    k1 = fundamental(a[1, 0] - b[1, 0], cycles)
+    if not abs(k1) > 0:
+        raise ValueError("the pairs' transconductance has no LO fundamental")
+    swing = abs(impedance) * abs(k1) / 2
+    carrier = np.cos(2 * np.pi * cycles * np.arange(rails[0].size) / rails[0].size + np.angle(k1) + np.angle(impedance))
+
+    # terms of the differential current in v^3
+    def source_term(pair):
+        return pair[2, 0] ** 2 * ro / (1 + 2 * pair[1, 0] * ro)
     terms = {
-        "c12": p * c12 * swing ** 2 * carrier ** 2 / 4,
-        "c21": -q * c21 * swing * carrier / 4,
-        "c03": -q * c03 * swing ** 3 * carrier ** 3 / 4,
+        "g3": (a[3, 0] - b[3, 0]) / 4,
+        "ro": -(source_term(a) - source_term(b)),
+        "c21": -swing * carrier * (a[2, 1] + b[2, 1]) / 4,
+        "c12": swing ** 2 * carrier ** 2 * (a[1, 2] - b[1, 2]) / 4,
+        "c03": -swing ** 3 * carrier ** 3 * (a[0, 3] + b[0, 3]) / 4,
     }
-    rotate = np.exp(-1j * np.angle(main)) / abs(main)
-    return {name: complex(fundamental(values, cycles) * rotate) for name, values in terms.items()}
+    return k1, swing, {name: complex(fundamental(values, cycles) / k1) for name, values in terms.items()}
 
 
 def intercept_volts(k1, k3):
@@ -475,8 +506,8 @@ def grid_volts(centre, span, points):
     return centre + span * np.linspace(-1.0, 1.0, points)
 
 
-def grid_deck(header, gate_volts, drain_volts, source_volts):
-    """The quad device's drain current over gate and drain voltage about its operating point."""
+def grid_deck(header, gate_volts, drain_volts, sources):
+    """The quad device's drain current over gate and drain voltage about its operating point, at each source voltage."""
     model, sizes = quad_instance()
     gates = grid_volts(gate_volts, GRID_GATE_SPAN, GRID_GATE_POINTS)
     step = 2 * GRID_DRAIN_SPAN / (GRID_DRAIN_POINTS - 1)
@@ -486,19 +517,21 @@ def grid_deck(header, gate_volts, drain_volts, source_volts):
         f".include {ROOT / 'cells' / 'sizes.spice'}",
         f"VD drain 0 {drain_volts:.6g}",
         f"VG gate 0 {gate_volts:.6g}",
-        f"VS source 0 {source_volts:.6g}",
+        "VS source 0 0",
         " ".join(["XQ drain gate source 0", model] + sizes),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for index, gate in enumerate(gates):
-        lines += [
-            f"alter VG dc={gate:.9g}",
-            f"dc VD {drain_volts - GRID_DRAIN_SPAN:.9g} {drain_volts + GRID_DRAIN_SPAN + step / 2:.9g} {step:.9g}",
-            f"wrdata grid_{index}.txt i(vd)",
-        ]
+    for row, source in enumerate(sources):
+        lines.append(f"alter VS dc={source:.9g}")
+        for column, gate in enumerate(gates):
+            lines += [
+                f"alter VG dc={gate:.9g}",
+                f"dc VD {drain_volts - GRID_DRAIN_SPAN:.9g} {drain_volts + GRID_DRAIN_SPAN + step / 2:.9g} {step:.9g}",
+                f"wrdata grid_{row}_{column}.txt i(vd)",
+            ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), gates
 
@@ -588,18 +621,20 @@ def gm_sweep(work, header, gate_volts, vdd):
     return source_volts, columns[f"@m.xq.m{model}[gm]"]
 
 
-def grid_sweep(work, header, gate_volts, drain_volts, source_volts):
-    """Return the gate and drain offsets and the drain current grid."""
+def grid_sweep(work, header, gate_volts, drain_volts, sources):
+    """Return the gate and drain offsets and the drain current at each source, gate and drain value."""
     folder = work / "grid"
-    deck, gates = grid_deck(header, gate_volts, drain_volts, source_volts)
+    deck, gates = grid_deck(header, gate_volts, drain_volts, sources)
     run(deck, folder, name="grid")
-    rows = []
-    for index in range(len(gates)):
-        drains, columns = sideband.read_wrdata(folder / f"grid_{index}.txt", ["i(vd)"])
-        if len(drains) != GRID_DRAIN_POINTS:
-            raise ValueError(f"{folder / f'grid_{index}.txt'}: {len(drains)} drain points, expected {GRID_DRAIN_POINTS}")
-        rows.append(-columns["i(vd)"])
-    return gates - gate_volts, drains - drain_volts, np.array(rows)
+    current = np.empty((len(sources), len(gates), GRID_DRAIN_POINTS))
+    for row in range(len(sources)):
+        for column in range(len(gates)):
+            path = folder / f"grid_{row}_{column}.txt"
+            drains, columns = sideband.read_wrdata(path, ["i(vd)"])
+            if len(drains) != GRID_DRAIN_POINTS:
+                raise ValueError(f"{path}: {len(drains)} drain points, expected {GRID_DRAIN_POINTS}")
+            current[row, column] = -columns["i(vd)"]
+    return gates - gate_volts, drains - drain_volts, current
 
 
 def ro_sweep(work, header, vdd, current):
@@ -625,8 +660,8 @@ def tank_at(tank, frequency):
 
 
 # the model
-def estimate(work, header, netlist, temperature, vdd, tones=()):
-    """Every figure of the model at one corner; tones add the two-tone products at those frequencies."""
+def estimate(work, header, netlist, temperature, vdd):
+    """Every figure of the model at one corner."""
     work = Path(work)
 
     # Choose the trim as the conversion bench does
@@ -658,25 +693,26 @@ def estimate(work, header, netlist, temperature, vdd, tones=()):
     a, b = pair_waveforms(time, cs_a, cs_b, source_volts, gm, gm_on, F_LO, SETTLE_CYCLES / F_LO, WINDOW_CYCLES)
     switch = switching_terms(a, b, WINDOW_CYCLES)
 
-    # Taylor coefficients of a quad device and the switch's Ro
-    log(f"model: quad drain current about gate {gate_volts:.4f} V, drain {drain_volts:.4f} V, "
-        f"source {on_volts * 1e3:.1f} mV")
-    gate_offsets, drain_offsets, current = grid_sweep(work, header, gate_volts, drain_volts, on_volts)
-    coefficients = taylor_grid(gate_offsets, drain_offsets, current)
-    drain_current = coefficients[0][0]
-    g1, g2, g3 = coefficients[1][0], coefficients[2][0], coefficients[3][0]
+    # Taylor coefficients of a quad device at each source voltage, and the switch's Ro
+    log(f"model: quad drain current about gate {gate_volts:.4f} V and drain {drain_volts:.4f} V, "
+        f"source from {-SOURCE_MARGIN:g} to {vdd + SOURCE_MARGIN:g} V")
+    sources = np.arange(-SOURCE_MARGIN, vdd + SOURCE_MARGIN + GRID_SOURCE_STEP / 2, GRID_SOURCE_STEP)
+    gate_offsets, drain_offsets, current = grid_sweep(work, header, gate_volts, drain_volts, sources)
+    table = np.array([taylor_grid(gate_offsets, drain_offsets, layer) for layer in current])
+    on = {(i, j): float(np.interp(on_volts, sources, table[:, i, j])) for i in range(4) for j in range(4)}
+    drain_current, g1, g2, g3 = on[0, 0], on[1, 0], on[2, 0], on[3, 0]
     log(f"model: source switch with the pair's {2 * drain_current * 1e3:.2f} mA")
     ro = ro_sweep(work, header, vdd, 2 * drain_current)
 
-    # Third order, the gate side by the paper's expression and the drain side from the swing
+    # Third order, first the paper's expression in the on state, then along the LO cycle with the drain swing
     gate_ratio = frozen["a"]["gate_ratio_10m"]
-    fundamental_p = abs(fundamental(a - b, WINDOW_CYCLES))
-    swing = abs(z_lo) * g1 * fundamental_p / 2
     k3_gate = third_order(g1, g2, g3, ro)
-    drain_terms = drain_third_order(coefficients, swing, a - b, a + b, WINDOW_CYCLES, np.angle(z_lo))
-    k3 = k3_gate + sum(drain_terms.values())
     iip3_gate = power_dbm(intercept_volts(g1, k3_gate) / gate_ratio)
-    iip3 = power_dbm(intercept_volts(g1, k3) / gate_ratio)
+    start = SETTLE_CYCLES / F_LO
+    rails = [on_grid(time, values, F_LO, start, WINDOW_CYCLES) for values in (cs_a, cs_b)]
+    k1, swing, third = switched_third_order(sources, table, rails[0], rails[1], z_lo, ro, WINDOW_CYCLES)
+    k3 = sum(third.values())
+    iip3 = power_dbm(intercept_volts(1.0, k3) / gate_ratio)
 
     # Conversion gain, gm * R_diff * e / pi at each offset
     gains = {}
@@ -703,19 +739,13 @@ def estimate(work, header, netlist, temperature, vdd, tones=()):
             f"against pair A's {noise[name]['shares']['quad_white']:.3f} and "
             f"{noise[name]['shares']['quad_flicker']:.3f}")
 
-    # Two-tone products at the tones asked for
-    products = {}
-    for frequency in tones:
-        impedance_at = abs(tank_at(tank["tank"], F_LO + frequency))
-        products[frequency] = {"out_per_volt": g1 * gate_ratio * impedance_at * switch["e"] / math.pi}
-
     return {
         "code": code, "switch": switch, "gm_on": gm_on, "on_volts": on_volts, "gate_volts": gate_volts,
         "drain_volts": drain_volts, "drain_current": drain_current, "g1": g1, "g2": g2, "g3": g3, "ro": ro,
-        "coefficients": coefficients, "gate_ratio": gate_ratio, "swing": swing, "k3_gate": k3_gate,
-        "drain_terms": drain_terms, "k3": k3, "iip3_gate": iip3_gate, "iip3": iip3, "resonance": resonance,
+        "on": on, "gate_ratio": gate_ratio, "swing": swing, "k3_gate": k3_gate, "k1": k1,
+        "third": third, "k3": k3, "iip3_gate": iip3_gate, "iip3": iip3, "resonance": resonance,
         "r_diff": r_diff, "z_lo": z_lo, "gains": gains, "r_gate": r_gate, "r_fingers": r_fingers,
-        "noise": noise, "products": products, "fundamental_p": fundamental_p, "tank": tank["tank"],
+        "noise": noise, "tank": tank["tank"],
     }
 
 
@@ -743,11 +773,12 @@ def report(figures):
     lines["g3_ma_per_v3"] = f"{figures['g3'] * 1e3:.4f}"
     lines["ro_ohm"] = f"{figures['ro']:.4f}"
     lines["gate_ratio"] = f"{figures['gate_ratio']:.5f}"
+    lines["k1_ms"] = f"{abs(figures['k1']) * 1e3:.4f}"
     lines["drain_swing_per_volt"] = f"{figures['swing']:.4f}"
-    lines["k3_gate_ma_per_v3"] = f"{figures['k3_gate'] * 1e3:.4f}"
-    for name, value in figures["drain_terms"].items():
-        lines[f"k3_{name}_ma_per_v3"] = f"{value.real * 1e3:.4f}"
-    lines["k3_ma_per_v3"] = f"{abs(figures['k3']) * 1e3:.4f}"
+    for name, value in figures["third"].items():
+        lines[f"k3_{name}_per_v2"] = f"{value.real:.4f}"
+    lines["k3_quadrature_per_v2"] = f"{figures['k3'].imag:.4f}"
+    lines["k3_per_v2"] = f"{abs(figures['k3']):.4f}"
     lines["iip3_gate_dbm"] = f"{figures['iip3_gate']:.3f}"
     lines["iip3_dbm"] = f"{figures['iip3']:.3f}"
 
@@ -844,13 +875,13 @@ def products(figures, tones, level):
     low, high = tones
     pin = peak_volts(level)
     gate = pin * figures["gate_ratio"]
-    scale = figures["fundamental_p"] / 4
-    rows = []
-    for name, frequency in (("tone", low), ("tone", high)):
-        rows.append((name, frequency, figures["products"][frequency]["out_per_volt"] * pin))
-    for frequency in (2 * low - high, 2 * high - low):
+
+    def output(frequency):
         impedance = abs(tank_at(figures["tank"], F_LO + frequency))
-        rows.append(("im3", frequency, impedance * scale * 0.75 * abs(figures["k3"]) * gate ** 3))
+        return conversion_gain(figures["g1"] * figures["gate_ratio"], impedance, figures["switch"]["e"]) * pin
+    rows = [("tone", low, output(low)), ("tone", high, output(high))]
+    for frequency in (2 * low - high, 2 * high - low):
+        rows.append(("im3", frequency, output(frequency) * 0.75 * abs(figures["k3"]) * gate ** 2))
     return [(name, frequency, power_dbm(amplitude)) for name, frequency, amplitude in rows]
 
 
@@ -872,14 +903,16 @@ def command(argv):
     netlist.write_text(two_tone.cells_text(cells, options.view))
     log(f"model: {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, the core's {options.view} view, in {work}")
 
-    figures = estimate(work, header, netlist, corner.temp + CELSIUS, corner.vdd, tones)
+    figures = estimate(work, header, netlist, corner.temp + CELSIUS, corner.vdd)
     lines = report(figures)
     print(f"Model of the mixer at {corner.name}, core {options.view}, trim code {figures['code']}")
     print(f"  conversion gain at 10 MHz   {lines['cg_model_10m_db']} dB (40 MHz: {lines['cg_model_40m_db']} dB)")
     print(f"  IIP3                        {float(lines['iip3_dbm']):+.2f} dBm per tone into 50 ohm "
-          f"(gate side alone {float(lines['iip3_gate_dbm']):+.2f} dBm)")
-    print(f"  g1, g2, g3                  {lines['g1_ms']} mS, {lines['g2_ma_per_v2']} mA/V2, "
+          f"(the on-state expression alone {float(lines['iip3_gate_dbm']):+.2f} dBm)")
+    print(f"  g1, g2, g3 in the on state  {lines['g1_ms']} mS, {lines['g2_ma_per_v2']} mA/V2, "
           f"{lines['g3_ma_per_v3']} mA/V3, Ro {lines['ro_ohm']} ohm")
+    parts = ", ".join(f"{name} {value.real:+.3f}" for name, value in figures["third"].items())
+    print(f"  third order over k1, 1/V2   {parts}, quadrature {figures['k3'].imag:+.3f}")
     print(f"  tank                        {lines['r_diff_ohm']} ohm at {lines['f_tank_ghz']} GHz")
     for name in OFFSETS:
         terms = ", ".join(f"{key} {figures['noise'][name]['terms'][key]:.3f}" for key in figures["noise"][name]["terms"])

@@ -11,11 +11,11 @@ import pytest
 
 from sacupmixer.model import (
     conversion_gain,
-    drain_third_order,
     intercept_volts,
     peak_volts,
     power_dbm,
     slope,
+    switched_third_order,
     taylor_grid,
     third_order,
 )
@@ -90,26 +90,56 @@ def test_taylor_grid_refuses_nan():
         taylor_grid(np.linspace(-1, 1, 41), np.linspace(-1, 1, 49), current)
 
 
-# drain-side third order under a square LO
+# third order along a square LO
+def square_table(matrix):
+    sources = np.array([-0.3, 0.0, 1.8, 2.1])
+    table = np.array([matrix, matrix, np.zeros((4, 4)), np.zeros((4, 4))])
+    a, b = square_lo()
+    return sources, table, 1.8 * (1 - a), 1.8 * (1 - b)
+
+
+def test_square_lo_gives_the_papers_expression():
+    matrix = np.zeros((4, 4))
+    matrix[1][0], matrix[2][0], matrix[3][0] = 20e-3, 30e-3, -20e-3
+    sources, table, cs_a, cs_b = square_table(matrix)
+    k1, _, terms = switched_third_order(sources, table, cs_a, cs_b, 500.0, 6.5, CYCLES)
+    assert abs(k1) == pytest.approx(20e-3 * 4 / math.pi, rel=1e-3)
+    total = terms["g3"] + terms["ro"]
+    assert total.real == pytest.approx(third_order(20e-3, 30e-3, -20e-3, 6.5) / 20e-3, rel=1e-3)
+    assert abs(total.imag) < 1e-6
+    assert terms["c21"] == 0 and terms["c12"] == 0 and terms["c03"] == 0
+
+
 def test_drain_terms_of_a_square_lo_match_the_hand_values():
-    a, b = square_lo()
-    coefficients = np.zeros((4, 4))
-    coefficients[1][2], coefficients[2][1], coefficients[0][3] = 0.3e-3, 2e-3, 0.05e-3
-    swing = 2.0
-    terms = drain_third_order(coefficients, swing, a - b, a + b, CYCLES)
-    assert terms["c12"].real == pytest.approx(0.3e-3 * swing ** 2 / 6, rel=1e-3)
-    assert terms["c21"].real == pytest.approx(-math.pi * 2e-3 * swing / 16, rel=1e-3)
-    assert terms["c03"].real == pytest.approx(-3 * math.pi * 0.05e-3 * swing ** 3 / 64, rel=1e-3)
-    assert all(abs(value.imag) < 1e-9 for value in terms.values())
+    matrix = np.zeros((4, 4))
+    matrix[1][0], matrix[1][2], matrix[2][1], matrix[0][3] = 20e-3, 0.3e-3, 2e-3, 0.05e-3
+    sources, table, cs_a, cs_b = square_table(matrix)
+    k1, swing, terms = switched_third_order(sources, table, cs_a, cs_b, 500.0, 0.0, CYCLES)
+    assert swing == pytest.approx(500.0 * 20e-3 * 4 / math.pi / 2, rel=1e-3)
+    assert terms["c12"].real == pytest.approx(0.3e-3 * swing ** 2 / 6 / 20e-3, rel=1e-3)
+    assert terms["c21"].real == pytest.approx(-math.pi * 2e-3 * swing / 16 / 20e-3, rel=1e-3)
+    assert terms["c03"].real == pytest.approx(-3 * math.pi * 0.05e-3 * swing ** 3 / 64 / 20e-3, rel=1e-3)
+    assert all(abs(value.imag) < 1e-6 for value in terms.values())
 
 
-def test_drain_terms_follow_the_swing_when_the_pairs_swap():
-    a, b = square_lo()
-    coefficients = np.zeros((4, 4))
-    coefficients[2][1] = 2e-3
-    forward = drain_third_order(coefficients, 1.5, a - b, a + b, CYCLES)
-    swapped = drain_third_order(coefficients, 1.5, b - a, a + b, CYCLES)
-    assert forward["c21"].real == pytest.approx(swapped["c21"].real, rel=1e-9)
+def test_third_order_does_not_depend_on_which_pair_leads():
+    matrix = np.zeros((4, 4))
+    matrix[1][0], matrix[2][0], matrix[2][1], matrix[0][3] = 20e-3, 30e-3, 2e-3, 0.05e-3
+    sources, table, cs_a, cs_b = square_table(matrix)
+    _, _, forward = switched_third_order(sources, table, cs_a, cs_b, 500.0, 6.5, CYCLES)
+    _, _, swapped = switched_third_order(sources, table, cs_b, cs_a, 500.0, 6.5, CYCLES)
+    for name in forward:
+        assert forward[name].real == pytest.approx(swapped[name].real, rel=1e-6, abs=1e-12)
+
+
+def test_switched_third_order_refuses_bad_input():
+    sources, table, cs_a, cs_b = square_table(np.eye(4) * 1e-3)
+    with pytest.raises(ValueError, match="outside|leaves"):
+        switched_third_order(sources, table, cs_a + 1.0, cs_b, 500.0, 6.5, CYCLES)
+    with pytest.raises(ValueError, match="does not match"):
+        switched_third_order(sources[:3], table, cs_a, cs_b, 500.0, 6.5, CYCLES)
+    with pytest.raises(ValueError, match="Ro"):
+        switched_third_order(sources, table, cs_a, cs_b, 500.0, -1.0, CYCLES)
 
 
 # intercept on a known polynomial
