@@ -5,9 +5,10 @@ CORNER ?= tt_1v80_27C
 BENCHES = startup conversion power feedthrough model
 GDS = build/core/core.gds
 LAYOUT_INPUTS = sacupmixer/layout.py $(wildcard cells/*.spice)
+BIAS_GDS = build/bias/bias.gds
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: venv tables size bench test check two-tone core crossing
+.PHONY: venv tables size bench test check two-tone core bias crossing
 
 venv: .venv/bin/python
 
@@ -22,7 +23,7 @@ tables: venv
 size: venv
 	$(PYTHON) -m sacupmixer.size
 
-bench: venv $(GDS)
+bench: venv $(GDS) $(BIAS_GDS)
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim signoff/sacupmixer.toml $$bench --corner $(CORNER) || exit 1; \
@@ -31,13 +32,13 @@ bench: venv $(GDS)
 test: venv
 	$(PYTHON) -m pytest -q
 
-check: venv $(GDS)
+check: venv $(GDS) $(BIAS_GDS)
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done
 
 # The two-tone transients simulate the extracted core, so the core is drawn and extracted first
-two-tone: venv $(GDS)
+two-tone: venv $(GDS) $(BIAS_GDS)
 	signoff extract signoff/sacupmixer.toml core
 	$(PYTHON) -m sacupmixer.two_tone
 
@@ -48,5 +49,12 @@ $(GDS): $(LAYOUT_INPUTS) | venv
 core: venv $(GDS)
 	signoff run signoff/core.toml
 
-crossing: venv $(GDS)
+# The drawn bias block, which the benches simulate as extracted
+$(BIAS_GDS): sacupmixer/bias_layout.py sacupmixer/layout.py cells/bias.spice cells/sizes.spice | venv
+	$(PYTHON) -m sacupmixer.bias_layout
+
+bias: venv $(BIAS_GDS)
+	signoff run signoff/bias.toml
+
+crossing: venv $(GDS) $(BIAS_GDS)
 	$(PYTHON) -m sacupmixer.crossing

@@ -25,15 +25,16 @@ XRGP vb g_p vss sky130_fd_pr__res_high_po w=0.35 l=1500 $ 1.5 Mohm keeps the gat
 XRGN vb g_n vss sky130_fd_pr__res_high_po w=0.35 l=1500
 
 * Coupling, bb_p side
-* Each side is 16 units of 25 um square, 20 pF. The m3_2 units are drawn over the m3_1 units.
-XCP1 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCP2 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCP3 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCP4 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCP5 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCP6 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCP7 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCP8 bb_p g_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* Each side is 16 units of 25 um square, 20 pF. The m3_2 units are drawn over the m3_1 units,
+* so the gate node takes the m4 plate that each stacked pair shares and bb the outer plates.
+XCP1 g_p bb_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ g_p on the top plate, the m4 that the m3_2 unit above uses as its bottom plate
+XCP2 g_p bb_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP3 g_p bb_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP4 g_p bb_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP5 g_p bb_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP6 g_p bb_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP7 g_p bb_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCP8 g_p bb_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCP9 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
 XCP10 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
 XCP11 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
@@ -44,14 +45,14 @@ XCP15 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
 XCP16 bb_p g_p sky130_fd_pr__cap_mim_m3_2 w=25 l=25
 
 * Coupling, bb_n side
-XCN1 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCN2 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCN3 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCN4 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCN5 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCN6 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCN7 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCN8 bb_n g_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN1 g_n bb_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ g_n on the top plate, the m4 that the m3_2 unit above uses as its bottom plate
+XCN2 g_n bb_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN3 g_n bb_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN4 g_n bb_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN5 g_n bb_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN6 g_n bb_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN7 g_n bb_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCN8 g_n bb_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCN9 bb_n g_n sky130_fd_pr__cap_mim_m3_2 w=25 l=25
 XCN10 bb_n g_n sky130_fd_pr__cap_mim_m3_2 w=25 l=25
 XCN11 bb_n g_n sky130_fd_pr__cap_mim_m3_2 w=25 l=25
