@@ -159,9 +159,9 @@ NF figures are estimates from the model bench, as the specification defines them
      - high
      - The quad is 168/0.6 um in 48 fingers. A constant-gm bias was tried and gained only
        0.3 dB (``doc/failures/iip3-at-fast-cold.md``).
-     - ``make two-tone`` (core schematic with no wiring): +11.9 dBm at ff_1v98_n40C and +13.0 dBm at tt at
-       -16 dBm per tone, IM3 slopes 2.9 to 3.0. The model's IIP3 row comes with the rest of the
-       model (pending).
+     - ``make two-tone`` on the extracted core: +11.91 dBm at ff_1v98_n40C and +12.72 dBm at tt
+       at -16 dBm per tone. The model bench's iip3 at every corner (+12.10 and +13.53 dBm there,
+       by ``signoff sim``), with the drain-side terms (row S10).
    * - S1
      - With en tied to vdd and vdd ramped over 20 us, the delayed copy of en tracks en, so the
        bypass pulse is spent before the bias is alive. The gates then charge through 1.5 Mohm
@@ -248,3 +248,15 @@ NF figures are estimates from the model bench, as the specification defines them
      - None yet: the lo-side devices set the chain's edges. ``signoff/pending`` lists it
        (lo-input-load).
      - ``signoff extract signoff/core.toml`` and ``make size``'s printed gate load.
+   * - S10
+     - The model's first IIP3 took the paper's expression and the drain-side terms in the on
+       state only. On the core's schematic at tt it read +14.2 dBm, and the expression alone
+       +15.0 dBm, where the transients gave +13.0 dBm. The pairs spend about a sixth of each
+       period in transition, where g3 and the source impedance leave their on-state values.
+     - medium
+     - The model sweeps a quad device over gate, drain and source voltage and takes every term
+       along the LO cycle at each pair's simulated source voltage
+       (``doc/failures/iip3-model-on-state.md``). What remains is dynamic (the source rails'
+       charge at the LO's harmonics) and is not in the model.
+     - The model bench's iip3 beside ``make two-tone`` on the extracted core: 0.81 dB high at tt
+       and 0.19 dB high at ff_1v98_n40C.

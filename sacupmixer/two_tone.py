@@ -18,9 +18,10 @@ from sacupmixer.spice import run
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "two_tone"
 LEAF_CELLS = ("lo_chain", "quad", "trim_bank", "bias", "coil")
-# The extracted view takes the core from signoff's extraction, and the bias block and coil as schematics
+# The extracted view takes the core and the bias block from signoff's extraction, and the coil as a schematic
 EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
-SCHEMATIC_CELLS = ("bias", "coil")
+EXTRACTED_BIAS = ROOT / "build" / "extracted" / "bias.spice"
+SCHEMATIC_CELLS = ("coil",)
 VIEWS = ("extracted", "schematic")
 # The conversion bench's fixture includes these from the checkout itself, not from the run's copy
 SHARED_FILES = (
@@ -187,13 +188,14 @@ def copy_cells(folder):
     return folder
 
 
-def copy_extracted(folder, source=EXTRACTED):
-    """Copy the extracted core beside the cells, so that every run of one call simulates the same one."""
-    source = Path(source)
-    if not source.is_file():
-        raise RuntimeError(f"{source}: no extracted core, run signoff extract signoff/sacupmixer.toml core")
+def copy_extracted(folder, source=EXTRACTED, bias=EXTRACTED_BIAS):
+    """Copy the extracted core and bias block beside the cells, so that every run of one call simulates the same ones."""
+    for path in (Path(source), Path(bias)):
+        if not path.is_file():
+            raise RuntimeError(f"{path}: no extracted netlist, run signoff extract signoff/sacupmixer.toml core bias")
     target = Path(folder) / "core_extracted.spice"
     shutil.copy2(source, target)
+    shutil.copy2(bias, Path(folder) / "bias_extracted.spice")
     return target
 
 
@@ -205,8 +207,8 @@ def cells_text(folder, view="schematic"):
         lines = ["* sacupmixer leaf cells, schematic"]
         lines += [f".include {Path(folder) / f'{cell}.spice'}" for cell in LEAF_CELLS]
         return "\n".join(lines) + "\n"
-    extracted = (Path(folder) / "core_extracted.spice").read_text()
-    lines = ["* sacupmixer, the core as extracted, the bias block and coil as schematics", extracted]
+    extracted = [(Path(folder) / f"{cell}_extracted.spice").read_text() for cell in ("core", "bias")]
+    lines = ["* sacupmixer, the core and the bias block as extracted, the coil as a schematic"] + extracted
     lines += [f".include {Path(folder) / f'{cell}.spice'}" for cell in SCHEMATIC_CELLS]
     return "\n".join(lines) + "\n"
 

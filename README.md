@@ -2,7 +2,7 @@
 
 sacupmixer is a double-balanced upconversion mixer for the transmit path of a 2.4 GHz radio in SKY130. It carries a 1 to 40 MHz differential baseband onto a 2.44 GHz LO. Four NMOS transconductors take the baseband on their gates and drive a tuned tank from their drains. Their sources have no tail. Each pair's common source is the output of a CMOS inverter chain driven by one LO phase, so a pair conducts while its chain output is low. Both devices of a pair switch together, which keeps the switching noise and glitches in common mode at the output.
 
-The circuit is transistor level on the sky130A kit, with the kit's MIM capacitors and poly resistors. The quad is the kit's low-threshold nfet_01v8_lvt, 168/0.6 um in 48 fingers a device, chosen for its flicker noise and sized for linearity at the fast cold corner. The core (quad, both LO chains and the trim bank) is drawn, and every bench simulates its extracted netlist. The coil is a lumped model because the kit has no inductor, and it sits outside the core with the bias block.
+The circuit is transistor level on the sky130A kit, with the kit's MIM capacitors and poly resistors. The quad is the kit's low-threshold nfet_01v8_lvt, 168/0.6 um in 48 fingers a device, chosen for its flicker noise and sized for linearity at the fast cold corner. The core (quad, both LO chains and the trim bank) and the bias block are drawn, and the benches simulate their extracted netlists. The coil is a lumped model because the kit has no inductor, and it sits outside both.
 
 ```
                 bb_p   bb_n
@@ -21,17 +21,17 @@ The circuit is transistor level on the sky130A kit, with the kit's MIM capacitor
 
 ## Results
 
-Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-25 on the extracted core (capacitance only), with the bias block and the coil as schematics, unless the row says otherwise. signoff's table marks every row 'on the schematic', while its notes name only the bias block and the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF.
+Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-25 on the extracted core (capacitance only), with the bias block and the coil as schematics, unless the row says otherwise. The iip3 and model_agreement rows are from `signoff sim signoff/sacupmixer.toml model` at each corner, run on the same views once the model was complete. The bias block has been drawn since, and the start-up and conversion benches run on it at tt and ss_1v62_n40C moved by under 41 ns and 0.01 dB (see Layout). signoff's table marks every row 'on the schematic', while its notes name only the bias block and the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF.
 
 | Row | Specification's limit | Figure | Where | Source |
 |---|---|---|---|---|
 | cg_10m_typical | at least 5 dB | 10.01 dB | tt_1v80_27C | extracted core |
 | cg_10m_corners | at least 2 dB | 7.19 dB (worst, from 7.19 to 12.70) | ss_1v62_85C | extracted core |
 | cg_flatness | at most 1 dB | 0.09 dB (worst, from 0.01 to 0.09) | ss_1v62_n40C | extracted core |
-| iip3 | at least +5 dBm, model | not built; +11.9 dBm by two-tone transient | ff_1v98_n40C | `make two-tone`, core schematic with no wiring, pending |
+| iip3 | at least +5 dBm, model | +10.8 dBm (worst, from 10.8 to 13.5) | ss_1v62_n40C | model on the extracted core, `signoff sim`, 2026-12-25 |
 | nf_ssb | at most 15 dB | 14.4 dB (worst, from 10.6 to 14.4) | ss_1v62_85C | model on the extracted core |
 | nf_ssb_stretch | at most 12 dB, stretch | missed, 14.4 dB | ss_1v62_85C | model on the extracted core |
-| model_agreement | at most 1 dB | not built | | pending |
+| model_agreement | at most 1 dB | 0.38 dB (worst, from 0.04 to 0.38) | tt_1v80_27C | model against the extracted core, `signoff sim`, 2026-12-25 |
 | lo_feedthrough | at most -15 dBc | -34.3 dBc (worst of 20 samples, from -51.4 to -34.3) | tt_1v80_27C | extracted core |
 | lo_feedthrough_stretch | at most -25 dBc, stretch | met, -34.3 dBc | tt_1v80_27C | extracted core |
 | power | at most 25 mW | 22.3 mW | tt_1v80_27C | extracted core |
@@ -46,7 +46,32 @@ The noise estimate at each offset, from the same run:
 | ss_1v62_n40C | 11.1 dB | 10.5 dB | 10.5 dB | none, 5.5 % gap | 0.505 |
 | ff_1v98_n40C | 10.6 dB | 9.3 dB | 9.3 dB | 7.8 % | 0.620 |
 
-At ss_1v62_85C and 1 MHz the quad's white noise is 20.5 of a noise factor near 28, the source 2.1, the tank 2.6, the gate network 1.4 and the quad's flicker 1.0. `make two-tone` (tones at 9.5 and 10.5 MHz), run on the core's schematic with no wiring and with the bank's fixed MIM still in place, gave an IIP3 of +11.9 dBm at ff_1v98_n40C and +13.0 dBm at tt_1v80_27C at -16 dBm per tone, with IM3 slopes of 2.9 to 3.0 dB/dB up to -10 dBm.
+At ss_1v62_85C and 1 MHz the quad's white noise is 20.5 of a noise factor near 28, the source 2.1, the tank 2.6, the gate network 1.4 and the quad's flicker 1.0.
+
+## Model
+
+`python -m sacupmixer.model` is the mixer's behavioural model. With no arguments it is signoff's model bench, and it simulates the transistors' 10 MHz conversion at the same corner and code beside its own gain, which gives model_agreement. Every coefficient comes from a DC, AC or `.noise` run at the corner:
+
+- conversion gain, g1 · R_diff · e / π, with g1 from a DC sweep of a quad device at its operating point, the tank's impedance from an AC run with the chosen code, and e from the simulated source rails;
+- IIP3, from the third-order expression of the low-noise, high-linearity upconversion mixer paper (Section II.C), g3/4 − g2²·Ro/(1 + 2·g1·Ro), with the drain-side terms from the tank's swing. Each pair's Taylor coefficients are taken at its simulated source voltage along the LO cycle, from a sweep of a quad device's drain current over gate, drain and source voltage, and Ro from a DC sweep of the switch with the pair's current. The intercept is the per-tone differential peak at the bb pins referred to 50 ohm;
+- the SSB NF estimate at 1, 10 and 40 MHz with its terms, from `.noise` with the LO frozen in each state.
+
+To see the model at one corner with its two-tone products, run for example:
+
+```
+.venv/bin/python -m sacupmixer.model --two-tone 9.5e6 10.5e6 --corner ff --level -10
+```
+
+The corner is a name from the corner table or a process alone, the kit is read from `PDK_ROOT`, and `--view schematic` takes the schematics of the core and the bias block instead of their extraction (`signoff extract signoff/sacupmixer.toml core bias` writes that). The run takes under a minute on the schematic and about two on the extracted views. A corner that does not exist, a frequency that is not positive, a count of tones other than two or a missing kit ends it with a message and exit status 1.
+
+The two-tone transients (`make two-tone`, extracted core, bias block and coil as schematics, 2 us of whole cycles at -16 dBm per tone) against the model bench (`signoff sim`, same views, 2026-12-25):
+
+| Corner | Transistors | Model | Difference | Paper's expression in the on state alone |
+|---|---|---|---|---|
+| tt_1v80_27C | +12.72 dBm | +13.53 dBm | 0.81 dB | +15.14 dBm |
+| ff_1v98_n40C | +11.91 dBm | +12.10 dBm | 0.19 dB | +15.12 dBm |
+
+The expression in the on state alone reads 2.4 to 3.2 dB high. The switching transitions (where each pair's g3 and source impedance leave their on-state values) and, at ff_1v98_n40C, the drain side at the largest swing make up most of that, as `doc/failures/iip3-model-on-state.md` explains. The model's worst corner is ss_1v62_n40C at +10.8 dBm, where the pairs leave a 5.5 % gap in each cycle.
 
 The power bench also prints, at tt, a quad on-current of 2.98 mA per device, a source-rail low level of 39.0 mV beside the replica's 37.1 mV, and 0.82 uA of supply current with en low and the LO running. The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.19, 2.47 and 2.17 GHz at tt.
 
@@ -59,6 +84,10 @@ Open rows, the figures still off the plan and the parts not built yet are listed
 ![core layout](doc/core_layout.png)
 
 The core is 198 by 65 um (12,863 um², against the plan's 100 by 100 um). The quad's pairs are common centroid in two rows (A B B A over B A A B) with dummies at both ends, each chain's switch NMOS sits against its pair's source bus, and the outputs cross once at the quad's centre so that each source rail couples equally to both. `make core` prints the drawn gate resistance of each quad device (5.06 to 5.43 ohm), the source-rail resistance (0.21 ohm worst) and the output routes (2.3 ohm worst), and writes them beside the GDS, where the model reads the gate resistance. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS, extraction, the switch's Ro on the extracted core (6.55 ohm at tt, at most 10) and a planted layout fault.
+
+![bias block layout](doc/bias_layout.png)
+
+The bias block is 158 by 185 um (29,225 um²), most of it the two coupling banks, each 16 units of 25 um square with the m3_2 units stacked over the m3_1 units. Each side's bank, gate resistor and bypass gate are drawn once and placed again as their mirror image about the block's centre line, so g_p and g_n carry 27.19 and 27.30 fF to vss and 0.006 fF to each other (extracted). The replica's devices sit side by side. The 1.5 Mohm gate resistors are 20 series segments each. R_ref stays one segment, because the kit's model gives every segment a head of about 220 ohm, which would move the bias off its fit. `make bias` draws it and runs `signoff run signoff/bias.toml`, which passes DRC, LVS, extraction and its one row: both gates settle within 1 % of the replica's gate 782 ns after en rises at ss_1v62_n40C (the worst corner, at most 5000 ns). With the drawn block in place, `signoff sim` gave 2906 ns of start-up at tt (2890 ns with the schematic) and 3286 ns at ss_1v62_n40C (3245 ns), and a conversion gain of 10.00 dB at tt.
 
 ## Ports
 
@@ -96,15 +125,17 @@ Run the targets from the project's root. Each one builds `.venv` first if it is 
 | `make tables` | sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 at the four corners and writes gm/ID, fT and FO4 inverter-delay tables under `build/tables` |
 | `make size` | sizes every device from the tables and rewrites `cells/sizes.spice` |
 | `make core` | draws the core into `build/core/core.gds` and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, its row and its fault) |
+| `make bias` | draws the bias block into `build/bias/bias.gds` and runs `signoff run signoff/bias.toml` |
 | `make bench CORNER=ss_1v62_85C` | runs each bench at one corner through `signoff sim`, drawing the core first if needed |
-| `make two-tone` | two-tone IIP3 transients at tt and ff_1v98_n40C, at -16 and -10 dBm per tone (about 10 CPU minutes a run) |
+| `make two-tone` | two-tone IIP3 transients of the extracted core at tt and ff_1v98_n40C, at -16 and -10 dBm per tone |
+| `make datasheet` | writes `doc/datasheet.md` and its plots, running the signoff run and the two-tone transients first if their results are missing |
 | `make crossing` | the short benches and the device-voltage record at the crossing corners, written to `doc/crossing.md` |
 | `make test` | runs the tests (`.venv/bin/python -m pytest -q`) |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
 
 `make size` needs the tables, and takes a minute because R_ref is fitted by bisection on the quad's simulated on-current at tt. The generated `cells/sizes.spice` is committed, so you only need to run it after a change to the tables or the sizing rules. The simulation, the layout script and signoff's view of the cells all read that one file.
 
-The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its own venv, runs the tests, draws the core, prints `signoff/pending` and then runs `signoff run` on each configuration.
+The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its own venv, runs the tests, draws the core and the bias block, prints `signoff/pending` and then runs `signoff run` on each configuration.
 
 ### Corners
 
@@ -123,7 +154,8 @@ The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its o
 | feedthrough | 50 LO cycles with the baseband at bias and code 4, then a 10 MHz reference tone, in one mismatch sample | lo_feedthrough_dbc |
 | power | 20 LO cycles after settling, then en low with the LO running | power_mw, quad_on_ma, cs_low_mv, replica_rs_mv, en_low_ua |
 | startup | a 200 ns ramp with en tied to vdd, and a 20 us ramp with en raised 0.5 us after it, both timed from 90 % of supply against a copy held at its operating point; no settle_ns is printed if a gate ends the record outside 1 % | settle_ns |
-| model | trim search, frozen-LO `.noise` with each pair on at 1, 10 and 40 MHz and at RF with the tank, the quad's gm against its source voltage, and 20 LO cycles of the source rails | nf_ssb_db, nf at each offset, every term, c, e, α_s, α_d, the overlap and the gap |
+| model | trim search, frozen-LO `.noise` with each pair on at 1, 10 and 40 MHz and at RF with the tank, the tank across 2.2 to 2.7 GHz, the quad's gm against its source voltage, 20 LO cycles of the source rails, a quad device's drain current over gate, drain and source voltage, the switch's Ro, and the transistors' 10 MHz conversion at the same code | nf_ssb_db, iip3_dbm, cg_error_db, nf at each offset with every term, g1, g2, g3, Ro, each third-order term, the model's and the transistors' gain, c, e, α_s, α_d, the overlap and the gap |
+| bias_op (signoff/bias.toml) | the extracted bias block alone, loaded by the quad's gates, against a copy held at its operating point | settle_ns |
 | ro (signoff/core.toml) | the extracted core alone with pair A held on and its gate bias swept | switch_ro_ohm |
 
 Every bench drives the LO through 100 ohm with 40 ps edges and the baseband through 25 ohm a leg, and loads the outputs with the PA driver's input.
@@ -133,10 +165,10 @@ Every bench drives the LO through 100 ohm with 40 ps edges and the baseband thro
 ```
 cells/       one block a file, with sizes.spice written by make size
 benches/     ngspice decks, the shared fixture and load, the crossing configuration
-sacupmixer/  tables, sizing, layout, sideband measurement, model, conversion, two-tone and crossing runs
-signoff/     configurations, locked limits, pending rows
+sacupmixer/  tables, sizing, both layouts, sideband measurement, model, conversion, two-tone, crossing runs and the datasheet
+signoff/     configurations (the mixer, the core, the bias block), locked limits, pending rows
 doc/         design review, crossing record, layout picture and failure notes
-tests/       tests, their cases and the planted layout fault
+tests/       tests, their cases and the planted faults
 ```
 
 The design review is in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
