@@ -71,7 +71,7 @@ The two-tone transients (`make two-tone`, extracted core, bias block and coil as
 | tt_1v80_27C | +12.72 dBm | +13.53 dBm | 0.81 dB | +15.14 dBm |
 | ff_1v98_n40C | +11.91 dBm | +12.10 dBm | 0.19 dB | +15.12 dBm |
 
-The expression in the on state alone reads 2.4 to 3.2 dB high. The switching transitions (where each pair's g3 and source impedance leave their on-state values) and, at ff_1v98_n40C, the drain side at the largest swing make up most of that, as `doc/failures/iip3-model-on-state.md` explains. The model's worst corner is ss_1v62_n40C at +10.8 dBm, where the pairs leave a 5.5 % gap in each cycle.
+At -10 dBm per tone the transients gave +12.95 and +12.03 dBm, with IM3 slopes of 2.91 to 2.97 dB/dB between the two levels, and each run took 69 to 85 CPU minutes. The expression in the on state alone reads 2.4 to 3.2 dB high. The switching transitions (where each pair's g3 and source impedance leave their on-state values) and, at ff_1v98_n40C, the drain side at the largest swing make up most of that, as `doc/failures/iip3-model-on-state.md` explains. The model's worst corner is ss_1v62_n40C at +10.8 dBm, where the pairs leave a 5.5 % gap in each cycle.
 
 The power bench also prints, at tt, a quad on-current of 2.98 mA per device, a source-rail low level of 39.0 mV beside the replica's 37.1 mV, and 0.82 uA of supply current with en low and the LO running. The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.19, 2.47 and 2.17 GHz at tt.
 
