@@ -37,9 +37,9 @@ check: venv $(GDS) $(BIAS_GDS)
 		signoff run $$config || exit 1; \
 	done
 
-# The two-tone transients simulate the extracted core, so the core is drawn and extracted first
+# The two-tone transients simulate the extracted core and bias block, so both are drawn and extracted first
 two-tone: venv $(GDS) $(BIAS_GDS)
-	signoff extract signoff/sacupmixer.toml core
+	signoff extract signoff/sacupmixer.toml core bias
 	$(PYTHON) -m sacupmixer.two_tone
 
 # The drawn core, which the benches simulate as extracted
@@ -58,3 +58,23 @@ bias: venv $(BIAS_GDS)
 
 crossing: venv $(GDS) $(BIAS_GDS)
 	$(PYTHON) -m sacupmixer.crossing
+
+# Datasheet inputs, each made only when it is missing
+# signoff leaves values.csv behind a failed verdict too, and the page marks every missed row, so a
+# run that wrote it is enough here.
+DATASHEET_VALUES = build/signoff/sacupmixer/spec/values.csv
+DATASHEET_EXTRACTED = build/extracted/core.spice build/extracted/bias.spice
+DATASHEET_RECORDS = $(foreach corner,tt_1v80_27C ff_1v98_n40C,$(foreach level,n16dbm n10dbm,build/two_tone/$(corner)/$(level)/two_tone.txt))
+
+$(DATASHEET_VALUES): | venv $(GDS) $(BIAS_GDS)
+	signoff run signoff/sacupmixer.toml || test -s $@
+
+$(DATASHEET_RECORDS) &: | venv $(GDS) $(BIAS_GDS)
+	$(MAKE) two-tone
+
+$(DATASHEET_EXTRACTED) &: $(GDS) $(BIAS_GDS) | venv
+	signoff extract signoff/sacupmixer.toml core bias
+
+.PHONY: datasheet
+datasheet: venv $(DATASHEET_VALUES) $(DATASHEET_RECORDS) $(DATASHEET_EXTRACTED)
+	$(PYTHON) -m sacupmixer.datasheet

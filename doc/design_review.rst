@@ -150,8 +150,9 @@ NF figures are estimates from the model bench, as the specification defines them
      - low
      - The port rule stands (en low until vdd has settled). The datasheet is to state the
        longest ramp for which en may be tied to vdd.
-     - The startup bench's two sequences at every corner; the ramp limit is pending with the
-       datasheet.
+     - The startup bench's two sequences at every corner, and the datasheet's ramp table
+       (``benches/ramp.sp``): with en tied to vdd, ramps of up to 1 us settle within 5 us at
+       every corner, and a 2 us ramp fails at three of them.
    * - R15
      - With an lvt quad at 120/0.35 um the two-tone IIP3 at ff_1v98_n40C was +6.9 dBm
        (``make two-tone``, schematic), 1.9 dB over the row, while the DC-sweep expression read

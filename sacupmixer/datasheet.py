@@ -1,0 +1,1402 @@
+# Datasheet
+
+import argparse
+import csv
+import datetime
+import math
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from sacupmixer import conversion, crossing, kit, sideband, two_tone
+from sacupmixer.model import quad_instance
+from sacupmixer.size import size_values
+from sacupmixer.spice import run
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "sacupmixer.limits.toml"
+CONFIG = ROOT / "signoff" / "sacupmixer.toml"
+RESULTS = ROOT / "build" / "signoff" / "sacupmixer" / "spec"
+TWO_TONE = ROOT / "build" / "two_tone"
+NETLISTS = ROOT / "build" / "signoff" / "sacupmixer" / "netlists"
+EXTRACTED = two_tone.EXTRACTED
+EXTRACTED_BIAS = two_tone.EXTRACTED_BIAS
+LAYOUTS = {"core": ROOT / "build" / "core" / "core.gds", "bias block": ROOT / "build" / "bias" / "bias.gds"}
+WORK = ROOT / "build" / "datasheet"
+DOC = ROOT / "doc"
+PAGE = DOC / "datasheet.md"
+PICTURES = {"core": DOC / "core_layout.png", "bias block": DOC / "bias_layout.png"}
+RAMP_DECK = ROOT / "benches" / "ramp.sp"
+STARTUP_DECK = ROOT / "benches" / "startup.sp"
+STRESS_DECK = ROOT / "benches" / "stress.sp"
+STRESS_CONFIG = ROOT / "benches" / "crossing.toml"
+COMMAND = "make datasheet"
+PARALLEL_RUNS = 2
+
+TYPICAL = "tt_1v80_27C"
+F_LO = conversion.F_LO
+SETTLE = conversion.SETTLE
+
+# Baseband tones of the gain curve, each over one of its own cycles, which holds whole LO cycles too
+GAIN_TONES = (1e6, 2e6, 5e6, 10e6, 20e6, 40e6)
+
+# Input admittance
+ADMITTANCE_FREQUENCY = 10e6
+SOURCE_LEG_OHMS = 25.0
+# Gate load of each lo input at tt, as make size prints it
+LO_GATE_FF = 57.8
+
+# Supply ramps with en tied to vdd
+RAMPS = (0.2e-6, 0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6)
+SUPPLY_SHARE = 0.9
+SETTLE_BAND = 0.01
+
+# Device voltages, at the corner where the drains swing most
+STRESS_CORNER = crossing.STRESS_CORNER
+STRESS_TONES = (0.0, 0.1, 0.2, 0.3)
+REFERENCE_TONE = crossing.REFERENCE_TONE
+
+# Two-tone records left by make two-tone
+TWO_TONE_CORNERS = two_tone.DEFAULT_CORNERS
+TWO_TONE_LEVELS = two_tone.DEFAULT_LEVELS
+SPECTRUM_SPAN = 14e6
+
+# Model bench figures
+OFFSETS = {"1m": 1e6, "10m": 10e6, "40m": 40e6}
+TERMS = {"source": "source", "white": "quad white noise", "flicker": "quad flicker noise",
+         "gate": "gate network", "other": "other devices", "tank": "tank and load"}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+DECIMALS = {"dB": 3, "dBc": 1, "dBm": 2, "mW": 2, "ns": 0}
+
+
+class InputError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"datasheet: {message}", file=sys.stderr, flush=True)
+
+
+def child_cpu():
+    return two_tone.child_cpu()
+
+
+# Inputs
+
+def read_values(path):
+    """Return {row: [(where, value, unit)]} from signoff's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file, run signoff run signoff/sacupmixer.toml")
+    with path.open(newline="") as handle:
+        table = list(csv.reader(handle))
+    if not table or table[0] != VALUES_HEADER:
+        raise InputError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    values = {}
+    for number, line in enumerate(table[1:], 2):
+        if len(line) != len(VALUES_HEADER) or not re.fullmatch(NUMBER, line[2].strip()):
+            raise InputError(f"{path}:{number}: unparsed line {','.join(line)!r}")
+        value = float(line[2])
+        if not math.isfinite(value):
+            raise InputError(f"{path}:{number}: value {line[2]} is not finite")
+        values.setdefault(line[0], []).append((line[1], value, line[3]))
+    return values
+
+
+def read_figures(path):
+    """Return {name: value} of the 'name = value' lines of a bench log, ignoring every other line."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such log")
+    figures = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        if not re.fullmatch(NUMBER, text.strip()) or not math.isfinite(float(text)):
+            raise InputError(f"{path}:{number}: unparsed figure line {line.strip()!r}")
+        if name in figures:
+            raise InputError(f"{path}:{number}: {name} is printed twice")
+        figures[name] = float(text)
+    if not figures:
+        raise InputError(f"{path}: no 'name = value' line")
+    return figures
+
+
+def bench_figures(results, bench, corners):
+    return {corner: read_figures(Path(results) / bench / corner / "command.log") for corner in corners}
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g} {unit}".strip())
+    if "max" in row:
+        parts.append(f"at most {row['max']:g} {unit}".strip())
+    if not parts:
+        raise InputError(f"row {row.get('name')} has no min and no max")
+    return " and ".join(parts)
+
+
+def margin(row, value):
+    """Return the distance of value to the row's limits in the row's unit, positive when it is met."""
+    distances = []
+    if "min" in row:
+        distances.append(value - float(row["min"]))
+    if "max" in row:
+        distances.append(float(row["max"]) - value)
+    if not distances:
+        raise InputError(f"row {row.get('name')} has no min and no max")
+    return min(distances)
+
+
+def worst(row, values):
+    """Return the value of a list that lies closest to the row's limits, or beyond them the furthest."""
+    if not values:
+        raise ValueError("no values")
+    return min(values, key=lambda value: margin(row, value))
+
+
+def corner_values(row, entries, corners):
+    """Return {corner: value or None} of a row, taking the worst sample where the row has samples."""
+    unknown = sorted({where for where, _, _ in entries
+                      if where.split(" sample ")[0] not in corners})
+    if unknown:
+        raise InputError(f"row {row['name']}: values at unknown places {', '.join(unknown)}")
+    units = {unit for _, _, unit in entries}
+    if units and units != {row.get("unit", "")}:
+        raise InputError(f"row {row['name']}: unit {', '.join(sorted(units))} against the limits' {row.get('unit')}")
+    found = {}
+    for corner in corners:
+        values = [value for where, value, _ in entries if where == corner or where.startswith(corner + " sample ")]
+        samples = int(row.get("samples", 1))
+        if values and len(values) != samples:
+            raise InputError(f"row {row['name']}: {len(values)} values at {corner}, expected {samples}")
+        found[corner] = worst(row, values) if values else None
+    return found
+
+
+def result_rows(rows, values, corners):
+    """Return one line of the results table for each row of the specification."""
+    lines = []
+    for row in rows:
+        taken = row.get("corners") or list(corners)
+        at = corner_values(row, values.get(row["name"], []), corners)
+        present = [at[corner] for corner in taken if at[corner] is not None]
+        line = {"row": row, "taken": taken, "at": at, "worst": None, "margin": None, "status": "no value in this run"}
+        if present:
+            line["worst"] = worst(row, present)
+            line["margin"] = margin(row, line["worst"])
+            line["status"] = "met" if line["margin"] >= 0 else "missed"
+            if len(present) < len(taken):
+                line["status"] += f", {len(taken) - len(present)} of {len(taken)} corners with no value"
+        lines.append(line)
+    return lines
+
+
+def longest_ramp(settles, limit):
+    """Return the longest ramp that, with every shorter ramp, settles within limit, or None.
+
+    settles maps each ramp to its settling time, or to None where the gates had not settled by the end of the record.
+    """
+    passing = None
+    for ramp in sorted(settles):
+        settle = settles[ramp]
+        if settle is None or settle > limit:
+            break
+        passing = ramp
+    return passing
+
+
+def settle_time(time, supply, gates, references, share=SUPPLY_SHARE, band=SETTLE_BAND):
+    """Return (t_share, settle) from the supply reaching share of its end value to the last gate entering band.
+
+    settle is None where a gate is still outside the band at the end of the record.
+    """
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    if time.ndim != 1 or time.size < 2 or supply.shape != time.shape:
+        raise ValueError("the record needs one time column and a supply of the same length")
+
+    # find the supply's crossing of its share
+    target = share * supply[-1]
+    above = np.nonzero(supply >= target)[0]
+    if not target > 0 or above.size == 0 or above[0] == 0:
+        raise ValueError(f"the supply never rises through {share:.0%} of its end value {supply[-1]:.4g} V")
+    index = above[0]
+    fraction = (target - supply[index - 1]) / (supply[index] - supply[index - 1])
+    t_share = time[index - 1] + fraction * (time[index] - time[index - 1])
+
+    # find the last entry of every gate into the band
+    error = np.zeros_like(time)
+    for gate, reference in zip(gates, references):
+        gate = np.asarray(gate, dtype=float)
+        reference = np.asarray(reference, dtype=float)
+        if gate.shape != time.shape or reference.shape != time.shape or not np.all(np.abs(reference) > 0):
+            raise ValueError("each gate needs a nonzero reference of the record's length")
+        error = np.maximum(error, np.abs(gate - reference) / (band * np.abs(reference)))
+    outside = np.nonzero(error > 1)[0]
+    if outside.size and outside[-1] == time.size - 1:
+        return t_share, None
+    if not outside.size:
+        return t_share, time[0] - t_share
+    last = outside[-1]
+    fraction = (error[last] - 1) / (error[last] - error[last + 1])
+    return t_share, time[last] + fraction * (time[last + 1] - time[last]) - t_share
+
+
+# Netlists and decks
+
+def prepare_cells(work):
+    """Copy the cells and the extracted netlists into the run folder and write the netlist of the runs."""
+    cells = two_tone.copy_cells(Path(work) / "cells")
+    two_tone.copy_extracted(cells, EXTRACTED, EXTRACTED_BIAS)
+    netlist = Path(work) / "cells.spice"
+    netlist.write_text(two_tone.cells_text(cells, "extracted"))
+    return netlist
+
+
+def netlist_view(path):
+    """Return the view that a netlist of two_tone's cells_text names in its title, such as 'the core as extracted'."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such netlist")
+    title = path.read_text().splitlines()[:1]
+    match = re.fullmatch(r"\* sacupmixer(?:,| leaf cells,) (.+)", title[0].strip()) if title else None
+    if not match:
+        raise InputError(f"{path}: the title {title[:1]} names no view")
+    return "every cell as a schematic" if match.group(1) == "schematic" else match.group(1)
+
+
+def signoff_view(folder):
+    """Return the view of a signoff run from the netlists it wrote, as extracted and schematic cell names."""
+    folder = Path(folder)
+    files = sorted(folder.glob("*.spice")) if folder.is_dir() else []
+    if not files:
+        raise InputError(f"{folder}: signoff left no netlists of its run")
+    views = {"extracted": [], "schematic": []}
+    for path in files:
+        if path.name.endswith(".schematic.spice"):
+            views["schematic"].append(path.name[:-len(".schematic.spice")])
+        elif "extracted" in path.read_text().splitlines()[0]:
+            views["extracted"].append(path.stem)
+        else:
+            raise InputError(f"{path}: neither a schematic nor an extracted netlist")
+    return views
+
+
+def reported_view(reports, cells):
+    """Return the view in words from the 'Schematic of ...' reports of one signoff sim, which must agree."""
+    prefix = "Schematic of "
+    if len(reports) != 1 or not next(iter(reports)).startswith(prefix):
+        raise InputError(f"signoff reported the views {sorted(reports)}, not one 'Schematic of' line")
+    schematic = next(iter(reports))[len(prefix):].split(", ")
+    unknown = [name for name in schematic if name not in cells]
+    if unknown:
+        raise InputError(f"signoff reported schematics of {', '.join(unknown)}, which the configuration does not list")
+    return view_words({"extracted": [name for name in cells if name not in schematic], "schematic": schematic})
+
+
+def cell_words(name):
+    return {"bias": "the bias block", "core": "the core", "coil": "the coil"}.get(name, name)
+
+
+def view_words(views):
+    """Say a view in words, such as 'the core as extracted, the bias block and the coil as schematics'."""
+    parts = []
+    if views["extracted"]:
+        parts.append(f"{joined(cell_words(name) for name in views['extracted'])} as extracted")
+    if views["schematic"]:
+        plural = "schematics" if len(views["schematic"]) > 1 else "a schematic"
+        parts.append(f"{joined(cell_words(name) for name in views['schematic'])} as {plural}")
+    return ", ".join(parts)
+
+
+def bench_deck(path, header, netlist):
+    """Return a deck of the benches' folder with the corner's models and the run's netlist in place of its includes."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise ValueError(f"{path}: no title line")
+    known = {(ROOT / "cells" / name).resolve() for name in ("core.spice", "sacupmixer.spice")}
+    known.add((ROOT / "benches" / "pa_load.spice").resolve())
+    body = []
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and fields[0].lower() == ".include":
+            if (path.parent / fields[1]).resolve() not in known:
+                raise ValueError(f"{path}: unexpected include {fields[1]}")
+            continue
+        body.append(line)
+    return "\n".join([lines[0]] + conversion.cell_includes(header, netlist) + body) + "\n"
+
+
+def ramp_deck(header, netlist, ramp):
+    text = bench_deck(RAMP_DECK, header, netlist)
+    text, count = re.subn(r"(?m)^\.param ramp=\S+$", f".param ramp={ramp:g}", text)
+    if count != 1:
+        raise ValueError(f"{RAMP_DECK}: expected one '.param ramp=' line, found {count}")
+    return text
+
+
+def startup_deck(header, netlist):
+    # Write the gates' waveforms after the bench's transient, which the bench itself only measures.
+    lines = bench_deck(STARTUP_DECK, header, netlist).splitlines()
+    transients = [index for index, line in enumerate(lines) if line.strip().startswith("tran ")]
+    if len(transients) != 1:
+        raise ValueError(f"{STARTUP_DECK}: expected one tran line, found {len(transients)}")
+    record = ["set wr_singlescale", "set wr_vecnames",
+              "wrdata startup.txt v(xfast.xm.g_p) v(xslow.xm.g_p) v(xref.xm.g_p) v(frac_f) v(frac_s)"]
+    index = transients[0] + 1
+    return "\n".join(lines[:index] + record + lines[index:]) + "\n"
+
+
+def admittance_deck(header, netlist, code, vdd, pair):
+    low, high = (0, vdd) if pair == "a" else (vdd, 0)
+    trims = [f"VT{bit} trim{bit} 0 {vdd * ((code >> bit) & 1):g}" for bit in range(3)]
+    lines = [f"* sacupmixer input admittance, pair {pair} on"] + conversion.cell_includes(header, netlist) + [
+        "",
+        "* Supply, enable and trim",
+        f"VDD vdd 0 {vdd:g}",
+        f"VEN en 0 {vdd:g}",
+        *trims,
+        "",
+        "* LO held through 100 ohm",
+        f"VLP lo_src_p 0 {low:g}",
+        f"VLN lo_src_n 0 {high:g}",
+        "RLP lo_src_p lo_p 100",
+        "RLN lo_src_n lo_n 100",
+        "",
+        "* Baseband through 25 ohm a leg, one side driven at a time",
+        "VBP bb_src_p 0 DC 0 AC 1",
+        "VBN bb_src_n 0 DC 0 AC 0",
+        f"RBP bb_src_p bb_p {SOURCE_LEG_OHMS:g}",
+        f"RBN bb_src_n bb_n {SOURCE_LEG_OHMS:g}",
+        "",
+        "* Mixer and PA-driver load",
+        "XDUT bb_p bb_n lo_p lo_n trim0 trim1 trim2 en out_p out_n vdd 0 sacupmixer",
+        "XLOAD out_p out_n 0 pa_load",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    omega = 2 * math.pi * ADMITTANCE_FREQUENCY
+    for side, other in (("p", "n"), ("n", "p")):
+        lines += [
+            f"alter VB{side.upper()} acmag=1",
+            f"alter VB{other.upper()} acmag=0",
+            f"ac lin 1 {ADMITTANCE_FREQUENCY:g} {ADMITTANCE_FREQUENCY:g}",
+            f"let admittance = (v(bb_src_{side}) - v(bb_{side})) / ({SOURCE_LEG_OHMS:g} * v(bb_{side}))",
+            f"let c_bb_{side}_ff = imag(admittance) / {omega:.10g} * 1e15",
+            f"let r_bb_{side}_kohm = 1 / real(admittance) / 1e3",
+            f"print c_bb_{side}_ff r_bb_{side}_kohm",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def core_capacitance(path, ports=("out_p", "out_n", "lo_p", "lo_n")):
+    """Return {port: {"vss_ff", "all_ff"}} of the extracted core's C cards on each port, to vss and in all."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no extracted core, run signoff extract signoff/sacupmixer.toml core")
+    totals = {port: {"vss_ff": 0.0, "all_ff": 0.0} for port in ports}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        if len(fields) != 4 or not re.fullmatch(NUMBER, fields[3]):
+            raise InputError(f"{path}:{number}: unparsed capacitor {line.strip()!r}")
+        for port in set(fields[1:3]) & set(ports):
+            totals[port]["all_ff"] += float(fields[3]) * 1e15
+            if "vss" in fields[1:3]:
+                totals[port]["vss_ff"] += float(fields[3]) * 1e15
+    empty = [port for port, sums in totals.items() if not sums["vss_ff"] > 0]
+    if empty:
+        raise InputError(f"{path}: no capacitor from {', '.join(empty)} to vss")
+    return totals
+
+
+def block_size(path):
+    import gdstk
+
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such layout, run make core and make bias")
+    library = gdstk.read_gds(str(path))
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise InputError(f"{path}: {len(tops)} top cells, expected one")
+    (left, bottom), (right, top) = tops[0].bounding_box()
+    return right - left, top - bottom
+
+
+# Runs, one simulation each
+
+def job_trim(folder, header, netlist):
+    before = child_cpu()
+    code, responses, sweeps = conversion.trim_search(folder, header, netlist)
+    peaks = [conversion.peak_frequency(frequency, magnitude) for frequency, magnitude in sweeps]
+    return {"code": code, "responses": responses, "peaks": peaks,
+            "sweeps": [(list(frequency), list(magnitude)) for frequency, magnitude in sweeps],
+            "cpu": child_cpu() - before}
+
+
+def job_tone(folder, header, netlist, code, f_bb):
+    before = child_cpu()
+    gain = conversion.tone_gain(folder, header, netlist, code, f_bb, 1 / f_bb)
+    return {"gain_db": gain, "cpu": child_cpu() - before}
+
+
+def job_admittance(folder, header, netlist, code, vdd):
+    before = child_cpu()
+    figures = {}
+    for pair in "ab":
+        run(admittance_deck(header, netlist, code, vdd, pair), Path(folder) / f"pair_{pair}", name="admittance")
+        printed = read_figures(Path(folder) / f"pair_{pair}" / "admittance.log")
+        for name in ("c_bb_p_ff", "c_bb_n_ff", "r_bb_p_kohm", "r_bb_n_kohm"):
+            if name not in printed:
+                raise RuntimeError(f"{folder}: the admittance run printed no {name}")
+            figures[f"{name}_{pair}"] = printed[name]
+    figures["cpu"] = child_cpu() - before
+    return figures
+
+
+def job_ramp(folder, header, netlist, ramp):
+    before = child_cpu()
+    run(ramp_deck(header, netlist, ramp), folder, name="ramp")
+    names = ["v(vdd_ramp)", "v(xramp.xm.g_p)", "v(xramp.xm.g_n)", "v(xref.xm.g_p)", "v(xref.xm.g_n)"]
+    time_values, columns = sideband.read_wrdata(Path(folder) / "ramp.txt", names)
+    t_share, settle = settle_time(time_values, columns[names[0]], [columns[names[1]], columns[names[2]]],
+                                  [columns[names[3]], columns[names[4]]])
+    return {"ramp": ramp, "t_share": t_share, "settle": settle, "end": float(time_values[-1]),
+            "cpu": child_cpu() - before}
+
+
+def job_startup(folder, header, netlist):
+    before = child_cpu()
+    run(startup_deck(header, netlist), folder, name="startup")
+    printed = read_figures(Path(folder) / "startup.log")
+    names = ["v(xfast.xm.g_p)", "v(xslow.xm.g_p)", "v(xref.xm.g_p)", "v(frac_f)", "v(frac_s)"]
+    time_values, columns = sideband.read_wrdata(Path(folder) / "startup.txt", names)
+
+    # thin the record for the plot, keeping every edge
+    grid = np.linspace(time_values[0], time_values[-1], 3001)
+    waves = {name: list(np.interp(grid, time_values, columns[name])) for name in names}
+    return {"figures": printed, "time": list(grid), "waves": waves, "cpu": child_cpu() - before}
+
+
+def job_stress(folder, code, schematic):
+    before = child_cpu()
+    command = ["signoff", "sim", str(STRESS_CONFIG.relative_to(ROOT)), crossing.STRESS_BENCH, "--corner", STRESS_CORNER, "-j", "1",
+               "--out", str(folder), "--at", "stress_tone=" + ",".join(f"{tone:g}" for tone in STRESS_TONES),
+               "--at", f"stress_trim={code}", "--at", f"stress_drive={int(schematic)}"]
+    command += ["--schematic"] * schematic
+    Path(folder).parent.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    Path(str(folder) + ".log").write_text(" ".join(command) + "\n\n" + result.stdout + "\n" + result.stderr)
+
+    # exit 1 is a missed row, so only higher codes stop here
+    if result.returncode > 1:
+        last = (result.stderr.strip().splitlines() or result.stdout.strip().splitlines() or ["no output"])[-1]
+        raise RuntimeError(f"signoff sim exited {result.returncode}: {last}")
+    return {"stdout": result.stdout, "cpu": child_cpu() - before}
+
+
+# Two-tone records
+
+def two_tone_record(folder, corner, level):
+    """Return the measured products, the spectrum around the LO and the run's view and trim code."""
+    path = Path(folder) / corner / two_tone.level_tag(level) / "two_tone.txt"
+    deck = path.with_name("two_tone.sp")
+    cells = Path(folder) / corner / "cells.spice"
+    for needed in (path, deck, cells):
+        if not needed.is_file():
+            raise InputError(f"{needed}: no such file, run make two-tone")
+    code = re.findall(r"(?m)^alterparam trim_code=(\d+)$", deck.read_text())
+    if len(code) != 1:
+        raise InputError(f"{deck}: no trim code")
+    view = netlist_view(cells)
+    try:
+        time_values, output, source = two_tone.read_record(path)
+        figures = two_tone.intercept(two_tone.products(time_values, output, source, F_LO, two_tone.F_LOW,
+                                                       two_tone.F_HIGH, two_tone.SETTLE, two_tone.WINDOW))
+        step = 1 / two_tone.WINDOW
+        offsets = np.arange(-round(SPECTRUM_SPAN / step), round(SPECTRUM_SPAN / step) + 1) * step
+        spectrum = [sideband.tone_amplitude(time_values, output, F_LO + offset, two_tone.SETTLE, two_tone.WINDOW)
+                    for offset in offsets]
+    except ValueError as error:
+        raise InputError(f"{path}: {error}") from None
+    return {"level": level, "figures": figures, "offsets": list(offsets), "spectrum": spectrum,
+            "view": view, "code": int(code[0])}
+
+
+def predicted_products(figures, gain_db, iip3_dbm):
+    """Return {offset: dBV} of the model's output tones and third-order products for a measured input."""
+    products = {}
+    for side, tone, product in (("low", two_tone.F_LOW, 2 * two_tone.F_LOW - two_tone.F_HIGH),
+                                ("high", two_tone.F_HIGH, 2 * two_tone.F_HIGH - two_tone.F_LOW)):
+        pin = figures[f"pin_{side}_dbm"]
+        output = two_tone.dbv(two_tone.peak_volts(pin)) + gain_db
+        products[tone] = output
+        products[product] = output - 2 * (iip3_dbm - pin)
+    return products
+
+
+# Plots
+
+def figure():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    return pyplot, pyplot.figure(figsize=(8, 5), dpi=100)
+
+
+def save(pyplot, picture, path):
+    picture.tight_layout()
+    picture.savefig(path, dpi=100)
+    pyplot.close(picture)
+    return path
+
+
+def plot_gain(path, gains, corners):
+    pyplot, picture = figure()
+    axes = picture.add_subplot()
+    for corner in corners:
+        points = [(frequency, gains[corner][frequency]) for frequency in GAIN_TONES if frequency in gains[corner]]
+        if points:
+            axes.semilogx([point[0] / 1e6 for point in points], [point[1] for point in points], "o-", label=corner)
+    axes.set_xlabel("baseband frequency (MHz)")
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_xticks([frequency / 1e6 for frequency in GAIN_TONES])
+    axes.set_xticklabels([f"{frequency / 1e6:g}" for frequency in GAIN_TONES])
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="upper right", bbox_to_anchor=(1, 0.9), fontsize=9)
+    return save(pyplot, picture, path)
+
+
+def plot_tank(path, trim):
+    pyplot, picture = figure()
+    axes = picture.add_subplot()
+    for code, (frequency, magnitude) in enumerate(trim["sweeps"]):
+        style = "-" if code != trim["code"] else "k-"
+        axes.plot(np.asarray(frequency) / 1e9, magnitude, style, label=f"code {code}",
+                  linewidth=2.2 if code == trim["code"] else 1.2)
+    axes.axvline(F_LO / 1e9, color="grey", linestyle="--", linewidth=1)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("differential impedance (ohm)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(ncol=2)
+    return save(pyplot, picture, path)
+
+
+def plot_noise(path, model, corners, worst_corner):
+    pyplot, picture = figure()
+    left, right = picture.subplots(1, 2)
+    for corner in corners:
+        left.semilogx([frequency / 1e6 for frequency in OFFSETS.values()],
+                      [model[corner][f"nf_{name}_db"] for name in OFFSETS], "o-", label=corner)
+    left.set_xticks([frequency / 1e6 for frequency in OFFSETS.values()])
+    left.set_xticklabels([f"{frequency / 1e6:g}" for frequency in OFFSETS.values()])
+    left.set_xlabel("offset (MHz)")
+    left.set_ylabel("SSB NF estimate (dB)")
+    left.grid(True, which="both", alpha=0.3)
+    left.legend(fontsize=8, loc="upper right")
+    bottom = np.zeros(len(OFFSETS))
+    places = np.arange(len(OFFSETS))
+    for term, label in TERMS.items():
+        heights = np.array([model[worst_corner][f"term_{term}_{name}"] for name in OFFSETS])
+        right.bar(places, heights, bottom=bottom, label=label)
+        bottom += heights
+    right.set_xticks(places)
+    right.set_xticklabels([f"{frequency / 1e6:g} MHz" for frequency in OFFSETS.values()])
+    right.set_ylabel(f"noise factor terms, {worst_corner}")
+    right.legend(fontsize=8)
+    return save(pyplot, picture, path)
+
+
+def plot_two_tone(path, records, predictions):
+    pyplot, picture = figure()
+    panels = picture.subplots(1, len(records), sharey=True, squeeze=False)[0]
+    floor = -140
+    for axes, (corner, levels) in zip(panels, records.items()):
+        for index, record in enumerate(levels):
+            # shift each level a little, so that the bins of both levels stay visible
+            shift = (index - (len(levels) - 1) / 2) * 0.12
+            offsets = np.asarray(record["offsets"]) / 1e6 + shift
+            levels_dbv = [max(two_tone.dbv(max(value, 1e-12)), floor) for value in record["spectrum"]]
+            colour = f"C{index}"
+            axes.vlines(offsets, floor, levels_dbv, colors=colour, linewidth=1)
+            axes.plot(offsets, levels_dbv, "o", color=colour, markersize=2.5,
+                      label=f"{record['level']:g} dBm per tone")
+            marks = predictions.get((corner, record["level"]))
+            if marks:
+                axes.plot([offset / 1e6 + shift for offset in marks], list(marks.values()), "x", color="black",
+                          markersize=8, label="model" if index == 0 else None)
+        axes.set_ylim(floor, 0)
+        axes.set_title(corner)
+        axes.set_xlabel("offset from the LO (MHz)")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8, loc="upper center")
+    panels[0].set_ylabel("differential output (dBV peak)")
+    return save(pyplot, picture, path)
+
+
+def plot_startup(path, startup):
+    pyplot, picture = figure()
+    axes = picture.add_subplot()
+    time_us = np.asarray(startup["time"]) * 1e6
+    waves = startup["waves"]
+    axes.plot(time_us, waves["v(xfast.xm.g_p)"], label="200 ns ramp, en tied to vdd")
+    axes.plot(time_us, waves["v(xslow.xm.g_p)"], label="20 us ramp, en raised 0.5 us later")
+    axes.plot(time_us, waves["v(xref.xm.g_p)"], "k--", linewidth=1, label="steady copy")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("v(g_p) (V)")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    return save(pyplot, picture, path)
+
+
+# Page
+
+def value_text(value, unit="", sign=False):
+    if value is None:
+        return "no value"
+    decimals = DECIMALS.get(unit)
+    text = f"{value:{'+' if sign else ''}.{decimals}f}" if decimals is not None else f"{value:{'+' if sign else ''}.4g}"
+    return f"{text} {unit}".strip()
+
+
+def joined(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def results_table(lines, corners):
+    table = ["| Row | Limit | " + " | ".join(corners) + " | Worst | Margin | Status | Source |",
+             "|---" * (len(corners) + 6) + "|"]
+    for line in lines:
+        row = line["row"]
+        unit = row.get("unit", "")
+        cells = []
+        for corner in corners:
+            if corner not in line["taken"]:
+                cells.append("not taken")
+            elif line["at"][corner] is None:
+                cells.append("no value")
+            else:
+                cells.append(value_text(line["at"][corner], unit)
+                             + (f", worst of {row['samples']} samples" if row.get("samples") else ""))
+        status = line["status"] + (" (stretch)" if row.get("stretch") else "")
+        source = "model, extracted core" if row["figure"].startswith("model.") else "extracted core"
+        worst_text = value_text(line["worst"], unit) if line["worst"] is not None else ""
+        margin_text = value_text(line["margin"], unit, sign=True) if line["margin"] is not None else ""
+        table.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {worst_text} | {margin_text} | {status} | {source} |")
+    return table
+
+
+def heading_section(data, words):
+    return [
+        "# sacupmixer datasheet",
+        "",
+        f"This page is generated. `{COMMAND}` (`python -m sacupmixer.datasheet`) wrote it on {data['date']} and "
+        "rewrites it on every run, so do not edit it by hand. Its figures come from "
+        f"{words['signoff']}, from the two-tone records of `make two-tone` and from the page's own runs under "
+        "`build/datasheet`. Each table and plot names its run and the view that the run simulated. Every extracted "
+        "view is capacitance only.",
+        "",
+        f"The signoff run simulated {words['view']}, and the runs of this page simulate {words['page']}. Note that "
+        "signoff labels every row of its values file 'schematic', whatever its netlists.",
+        "",
+    ]
+
+
+def design_section(data, words):
+    quad = data["quad"]
+    sizes = data["sizes"]
+    lines = [
+        "## Design",
+        "",
+        "sacupmixer is a double-balanced upconversion mixer for the transmit path of a 2.4 GHz radio in SKY130. "
+        "It carries a differential baseband of 1 to 40 MHz onto a 2.44 GHz LO. Four NMOS transconductors take the "
+        "baseband on their gates and drive a tuned tank from their drains. Their sources have no tail. Each pair's "
+        "common source is the output of a CMOS inverter chain driven by one LO phase, so a pair conducts while its "
+        "chain output is low. Both devices of a pair switch together, which keeps the switching noise in common mode "
+        "at the output.",
+        "",
+        f"The quad's devices are {quad['model']}, {quad['w']:g}/{quad['l']:g} um in {quad['nf']:g} fingers each. "
+        "The core contains the quad, both LO chains and the trim bank. The bias block holds the reference, the "
+        "replica, the gate resistors, the coupling capacitors and the start-up bypass. Both are drawn ("
+        + ", ".join(f"{name} {width:.0f} by {height:.0f} um" for name, (width, height) in sizes.items())
+        + "). The centre-tapped coil sits outside both. It is a lumped model of 8 nH across at a Q of 8, because "
+        "the PDK has no inductor.",
+        "",
+        "The tank is trimmed once for each process at 1.8 V and 27 C, to the largest response at 2.45 GHz, and "
+        "that code is held at every corner of the process. The codes below are those that the conversion bench "
+        f"chose in {words['signoff']}.",
+        "",
+        "| Corner | Process | vdd | Temperature | Resistors and capacitors | Trim code |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name in data["corners"]:
+        corner = data["corner_entries"][name]
+        rescap = f"{corner.res} res, {corner.cap} cap" if corner.res else "typical"
+        lines.append(f"| {name} | {corner.process} | {corner.vdd:.2f} V | {corner.temp:g} C | {rescap} | "
+                     f"{data['trim_codes'][name]:.0f} |")
+    return lines + [""]
+
+
+def ports_section(data, words):
+    wiring = data["core_capacitance"]
+    admittance = data.get("admittance")
+    lo_wiring = max(wiring["lo_p"]["all_ff"], wiring["lo_n"]["all_ff"])
+    if admittance:
+        bb = {side: max(admittance[f"c_bb_{side}_ff_a"], admittance[f"c_bb_{side}_ff_b"]) / 1e3 for side in "pn"}
+        bb_text = f"{bb['p']:.2f} pF (bb_p), {bb['n']:.2f} pF (bb_n), at 10 MHz"
+    else:
+        bb_text = "not measured in this run"
+    outputs = ", ".join(f"{wiring[port]['vss_ff']:.1f} fF ({port})" for port in ("out_p", "out_n"))
+    lines = [
+        "### Ports",
+        "",
+        "| Port | Direction | Function | Pin capacitance |",
+        "|---|---|---|---|",
+        "| vdd, vss | supply | 1.62 to 1.98 V, one domain. vdd also feeds the coil's centre tap | |",
+        f"| bb_p, bb_n | input | baseband, 1 to 40 MHz, AC coupled on chip, from a 50 ohm differential source | "
+        f"{bb_text} |",
+        "| lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty | "
+        f"{LO_GATE_FF + lo_wiring:.0f} fF ({LO_GATE_FF:g} fF of gate, {lo_wiring:.1f} fF of wiring) |",
+        "| trim0, trim1, trim2 | input | static tank code at vdd levels, binary with trim2 as the most significant "
+        "bit. Code 4 is the untrimmed default | static, not measured |",
+        "| en | input | static enable at vdd level. Low turns the bias off and parks both source rails at vdd, so "
+        "only leakage flows with the LO running | static, not measured |",
+        "| out_p, out_n | output | RF output at vdd DC, for the PA driver, whose input is 150 fF to vss on each side "
+        f"and 2 kohm across | {outputs} to vss, core wiring |",
+        "",
+    ]
+    if admittance:
+        resistance = min(admittance[f"r_bb_{side}_kohm_{pair}"] for side in "pn" for pair in "ab")
+        lines += [
+            "The baseband figure is the imaginary part of the input admittance at 10 MHz over 2πf, from an AC run "
+            f"of this page at {TYPICAL} on {words['page']}. The pin is driven through its 25 ohm leg while the "
+            "other leg sits on its own 25 ohm, the LO is held with one pair conducting, and the outputs carry the "
+            "coil and the PA-driver load. With pair A on the pins read "
+            f"{admittance['c_bb_p_ff_a'] / 1e3:.3f} and {admittance['c_bb_n_ff_a'] / 1e3:.3f} pF, and with pair B "
+            f"on {admittance['c_bb_p_ff_b'] / 1e3:.3f} and {admittance['c_bb_n_ff_b'] / 1e3:.3f} pF. The table "
+            f"gives the larger of each. The parallel resistance is {resistance / 1e3:.2f} Mohm or more.",
+            "",
+        ]
+    lines += [
+        f"The lo figure adds the gate load that `make size` prints for tt to the wiring summed from every C card on "
+        "the pin in the extracted core. The output figure sums the C cards from out_p and from out_n to vss in the "
+        "extracted core. It leaves out the quad's drain junctions, which the PDK's device model carries, and the "
+        "couplings to other nets of the core, which bring the wiring to "
+        f"{wiring['out_p']['all_ff']:.1f} fF on out_p and {wiring['out_n']['all_ff']:.1f} fF on out_n. No AC "
+        "reading of the outputs is given, because at 2.44 GHz with the tank in place it shows the tank and not a "
+        "pin capacitance.",
+        "",
+    ]
+    return lines
+
+
+def results_section(data, words):
+    lines = [
+        "## Results",
+        "",
+        f"Every figure in this table is from {words['signoff']}, on {words['view']}. The rows whose source is the "
+        "model come from the behavioural model bench. Its noise figure is an estimate from .noise with the LO "
+        "frozen in each state and the simulated switching function, because ngspice has no periodic noise "
+        "analysis. The margin is the distance to the specification's limit in the row's unit, positive where the "
+        "row is met. A stretch row gates nothing, and a row that the specification takes at fewer corners is "
+        "marked not taken at the others.",
+        "",
+        *results_table(data["result_lines"], data["corners"]),
+        "",
+    ]
+    absent = [line["row"]["name"] for line in data["result_lines"] if line["worst"] is None]
+    if absent:
+        lines += [f"The run printed no figure for {joined(absent)}, so {'that row has' if len(absent) == 1 else 'those rows have'} "
+                  "no value and no verdict here.", ""]
+    return lines
+
+
+def gain_section(data, words):
+    gains = data["gains"]
+    lines = [
+        "## Conversion gain against baseband frequency",
+        "",
+        "![conversion gain against baseband frequency](datasheet_gain.png)",
+        "",
+        "Conversion gain to the upper sideband for a 0.1 V peak tone at each corner's trim code, from the "
+        f"transient runs of this page on {words['page']}. Each point is read over one cycle of its tone after "
+        f"{SETTLE * 1e9:.0f} ns, in `build/datasheet/CORNER/gain_F`.",
+        "",
+        "| Corner | " + " | ".join(f"{frequency / 1e6:g} MHz" for frequency in GAIN_TONES) + " | Spread |",
+        "|---" * (len(GAIN_TONES) + 2) + "|",
+    ]
+    for corner in data["corners"]:
+        known = [gains[corner].get(frequency) for frequency in GAIN_TONES]
+        spread = f"{max(known) - min(known):.2f} dB" if None not in known else "incomplete"
+        lines.append(f"| {corner} | " + " | ".join("did not run" if value is None else f"{value:.2f} dB"
+                                                  for value in known) + f" | {spread} |")
+    return lines + [""]
+
+
+def tank_section(data, words):
+    trim = data.get("trim")
+    lines = ["## Tank and trim", ""]
+    if not trim:
+        return lines + ["The trim search did not run, so the tank is not shown.", ""]
+    chosen = data["trim_codes"][TYPICAL]
+    lines += [
+        "![tank impedance against frequency for each trim code](datasheet_tank.png)",
+        "",
+        f"Differential impedance across out_p and out_n for each trim code, from the trim search of this page at "
+        f"{TYPICAL} on {words['page']} (AC, with the LO held so that pair A conducts). The dashed line is the LO. The "
+        f"search chose code {trim['code']}"
+        + (", as in the signoff run." if trim["code"] == chosen else f", where the signoff run chose {chosen:.0f}."),
+        "",
+        "| Code | " + " | ".join(str(code) for code in range(len(trim["peaks"]))) + " |",
+        "|---" * (len(trim["peaks"]) + 1) + "|",
+        "| Resonance | " + " | ".join(f"{peak / 1e9:.3f} GHz" for peak in trim["peaks"]) + " |",
+        "| At 2.45 GHz | " + " | ".join(f"{response:.0f} ohm" for response in trim["responses"]) + " |",
+        "",
+    ]
+    return lines
+
+
+def noise_section(data, words):
+    model = data["model"]
+    worst_corner = data["noise_worst_corner"]
+    lines = [
+        "## Noise figure estimate",
+        "",
+        "![SSB noise figure estimate against offset](datasheet_noise.png)",
+        "",
+        "SSB noise figure estimate at 1, 10 and 40 MHz offset at each corner (left), and the terms of the noise "
+        f"factor at {worst_corner}, the worst corner, stacked at each offset (right). The figures come from the "
+        f"model bench in {words['signoff']}, on {words['view']}. They are estimates from .noise with the LO frozen in "
+        "each state, combined through the simulated switching function, with the tank's noise taken at RF.",
+        "",
+        "| Corner | " + " | ".join(f"{frequency / 1e6:g} MHz" for frequency in OFFSETS.values()) + " |",
+        "|---" * (len(OFFSETS) + 1) + "|",
+    ]
+    for corner in data["corners"]:
+        lines.append(f"| {corner} | " + " | ".join(f"{model[corner][f'nf_{name}_db']:.2f} dB" for name in OFFSETS)
+                     + " |")
+    return lines + [""]
+
+
+def two_tone_view(records):
+    views = sorted({record["view"] for levels in records.values() for record in levels})
+    return views[0] if len(views) == 1 else "; ".join(f"{view} at some points" for view in views)
+
+
+def two_tone_section(data, words):
+    records = data["two_tone"]
+    model = data["model"]
+    lines = [
+        "## Two-tone spectrum",
+        "",
+        "![two-tone output spectrum around the LO](datasheet_two_tone.png)",
+        "",
+    ]
+    missing_marks = [corner for corner in records
+                     if not all(name in model[corner] for name in ("cg_model_10m_db", "iip3_dbm"))]
+    marks = ("The crosses are the model's tones and third-order products for the same input, from the model "
+             "bench's conversion gain at 10 MHz and its IIP3 at that corner.")
+    if missing_marks:
+        marks += (f" At {joined(missing_marks)} the model bench printed no cg_model_10m_db or iip3_dbm in "
+                  f"{words['signoff']}, so no cross is drawn there.")
+    lines += [
+        f"Differential output around the LO for equal tones at {two_tone.F_LOW / 1e6:g} and "
+        f"{two_tone.F_HIGH / 1e6:g} MHz, from the records of `make two-tone` on {two_tone_view(records)}, in "
+        f"{1 / two_tone.WINDOW / 1e6:g} MHz bins over {two_tone.WINDOW * 1e6:g} us from "
+        f"{two_tone.SETTLE * 1e9:g} ns. {marks}",
+        "",
+        "| Corner | Level | Trim code | P_in per tone | Gain | IM3 over floor | IIP3, transistors | IIP3, model |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, levels in records.items():
+        for record in levels:
+            figures = record["figures"]
+            floor = min(figures["im3_low_over_floor_db"], figures["im3_high_over_floor_db"])
+            predicted = f"{model[corner]['iip3_dbm']:+.2f} dBm" if "iip3_dbm" in model[corner] else "not in this run"
+            lines.append(f"| {corner} | {record['level']:g} dBm | {record['code']} | "
+                         f"{figures['pin_low_dbm']:.2f} dBm | {figures['gain_low_db']:.2f} dB | {floor:.1f} dB | "
+                         f"{figures['iip3_dbm']:+.2f} dBm | {predicted} |")
+    lines += [
+        "",
+        "P_in is the power of one tone at the bb pins into 50 ohm. The transistors' IIP3 is the worse of the two "
+        "third-order products at that level, and the floor column gives the smaller margin of a product over the "
+        "bins beside it.",
+        "",
+    ]
+    return lines
+
+
+def startup_section(data, words):
+    startup = data.get("startup")
+    lines = ["## Bias start-up", ""]
+    if not startup:
+        return lines + ["The start-up run did not finish, so it is not shown.", ""]
+    printed = startup["figures"]
+    return lines + [
+        "![gate bias against time for both start-up sequences](datasheet_startup.png)",
+        "",
+        f"Gate bias v(g_p) for both sequences of the startup bench at {TYPICAL}, from a run of this page "
+        f"on {words['page']}, with the LO held static. With a 200 ns ramp and en tied to vdd the gates are within 1 % "
+        f"{value_text(printed.get('settle_fast_ns'), 'ns')} after vdd reaches 90 %. With a 20 us ramp and en raised "
+        f"0.5 us after it they are within 1 % {value_text(printed.get('settle_slow_ns'), 'ns')} after vdd reaches "
+        "90 %.",
+        "",
+    ]
+
+
+def layout_section(data, words):
+    return [
+        "## Layout",
+        "",
+        "![core layout](core_layout.png)",
+        "",
+        "![bias block layout](bias_layout.png)",
+        "",
+        "The pictures are the drawn core, as `make core` writes it, and the drawn bias block, as `make bias` "
+        "writes it.",
+        "",
+    ]
+
+
+def limits_section(data, words):
+    corners = data["corners"]
+    entries = data["corner_entries"]
+    supplies = [entries[name].vdd for name in corners]
+    temperatures = [entries[name].temp for name in corners]
+    records = data["two_tone"]
+    model = data["model"]
+    lines = [
+        "## Operating limits",
+        "",
+        "| Quantity | Range |",
+        "|---|---|",
+        f"| Supply | {min(supplies):.2f} to {max(supplies):.2f} V |",
+        f"| Temperature | {min(temperatures):g} to {max(temperatures):g} C |",
+        f"| Baseband | {GAIN_TONES[0] / 1e6:g} to {GAIN_TONES[-1] / 1e6:g} MHz, 0.1 V peak differential |",
+        "",
+        "The supply and temperature ranges are those of the locked corners. Nothing on this page was simulated "
+        "outside them.",
+        "",
+        "### Input level",
+        "",
+        f"The specification's tone is 0.1 V peak differential at the bb pins, {two_tone.power_dbm(0.1):.0f} dBm "
+        "into 50 ohm. The two-tone records were taken at "
+        + joined(f"{level:g} dBm per tone ({two_tone.peak_volts(level):.3f} V peak)" for level in TWO_TONE_LEVELS)
+        + ".",
+        "",
+        "| Corner | IIP3, transistors | IIP3, model |",
+        "|---|---|---|",
+    ]
+    for corner, levels in records.items():
+        measured = ", ".join(f"{record['figures']['iip3_dbm']:+.2f} dBm at {record['level']:g} dBm" for record in levels)
+        predicted = f"{model[corner]['iip3_dbm']:+.2f} dBm" if "iip3_dbm" in model[corner] else "not in this run"
+        lines.append(f"| {corner} | {measured} | {predicted} |")
+    lines += [
+        "",
+        f"The transistors' figures come from the two-tone records on {two_tone_view(records)}, and the model's from "
+        f"the model bench in {words['signoff']}.",
+        "",
+    ]
+    return lines + ramp_section(data, words) + stress_section(data, words)
+
+
+def ramp_section(data, words):
+    corners = data["corners"]
+    limit = data["startup_limit"]
+    ramps = data.get("ramps") or {}
+    lines = [
+        "### Enable and supply ramp",
+        "",
+        "Hold en low until vdd has settled, then raise it. The gate-bias resistors are 1.5 Mohm on 20 pF, so a "
+        "bypass closes across them for about 1 us after en rises, timed by an RC copy of en. If en is tied to vdd "
+        "and vdd ramps slowly, the copy follows en and the pulse is spent before the bias is alive.",
+        "",
+    ]
+    if not any(ramps.values()):
+        return lines + ["The ramp runs did not finish, so no ramp limit is given.", ""]
+    lines += [
+        "The table gives the time from vdd at 90 % to both gates within 1 % of a steady copy, with en tied to vdd "
+        f"and a linear ramp from 0 V, from `benches/ramp.sp` in the runs of this page on {words['page']}. The "
+        f"specification's bias_startup limit is {limit:g} ns.",
+        "",
+        "| Ramp | " + " | ".join(corners) + " |",
+        "|---" * (len(corners) + 1) + "|",
+    ]
+    for ramp in RAMPS:
+        cells = []
+        for corner in corners:
+            point = ramps.get(corner, {}).get(ramp)
+            if point is None:
+                cells.append("did not run")
+            elif point["settle"] is None:
+                cells.append(f"not settled after {(point['end'] - point['t_share']) * 1e9:.0f} ns")
+            else:
+                cells.append(f"{point['settle'] * 1e9:.0f} ns")
+        lines.append(f"| {ramp * 1e6:g} us | " + " | ".join(cells) + " |")
+    longest = data["longest_ramps"]
+    lines += ["", "| Corner | Longest ramp with en tied to vdd |", "|---|---|"]
+    for corner in corners:
+        value = longest.get(corner)
+        lines.append(f"| {corner} | " + ("none of the list" if value is None else f"{value * 1e6:g} us") + " |")
+    lines.append("")
+    complete = all(len(ramps.get(corner, {})) == len(RAMPS) for corner in corners)
+    known = [longest.get(corner) for corner in corners]
+    if complete and None not in known:
+        shortest = min(known)
+        following = [ramp for ramp in RAMPS if ramp > shortest]
+        lines.append(
+            f"You may tie en to vdd only where vdd ramps from 0 V to its final value in {shortest * 1e6:g} us or "
+            "less. A ramp counts at a corner only where it and every shorter ramp of the list settle within the "
+            "limit there"
+            + (f", so the true limit lies between {shortest * 1e6:g} and {following[0] * 1e6:g} us." if following
+               else "."))
+    else:
+        lines.append("The ramp runs are incomplete, or a corner passed no ramp of the list, so no ramp limit is "
+                     "given. Keep en low until vdd has settled.")
+    return lines + [""]
+
+
+def stress_section(data, words):
+    levels = data.get("stress") or {}
+    lines = [f"### Device voltages at {STRESS_CORNER}", ""]
+    if not levels:
+        return lines + ["The device-voltage runs did not finish, so no device voltage is given.", ""]
+    tones = list(levels)
+    corner = data["corner_entries"][STRESS_CORNER]
+    rating = crossing.RATING_V
+    views = data.get("stress_views", {})
+    groups = [
+        ("Quad, drain-source", "quad", "ds"),
+        ("Quad, drain-gate", "quad", "dg"),
+        ("Source switch, drain-source", "switch", "ds"),
+        ("Source switch, drain-gate (schematic)", "switch", "dg"),
+    ]
+    lines += [
+        "The drains sit at vdd through the coil and swing above it. The table gives the peak voltages at "
+        f"{STRESS_CORNER}, where the drains swing most, for the 10 MHz tone at each level and at trim code "
+        f"{data['stress_code']}, the conversion bench's code for that corner. Each figure is the worst device of its "
+        "group over one baseband cycle after 20 ns, from `benches/stress.sp` run through "
+        f"`signoff sim {STRESS_CONFIG.relative_to(ROOT)}` in the runs of this page on "
+        f"{views.get('stress', 'a view that signoff did not report')}. The switch's drain-gate row comes from a "
+        f"second run on {views.get('stress_schematic', 'a view that signoff did not report')}, because the "
+        "chain's drive node keeps its name only in the schematic.",
+        "",
+        f"The rating is the {rating:g} V that the crossing record takes from {crossing.RATING_SOURCE}. The "
+        "drain-gate voltage is held to the same figure, because it stresses the same gate oxide.",
+        "",
+        "| Voltage | " + " | ".join(f"{tone:g} V peak" for tone in tones) + f" | Reaches {rating:g} V |",
+        "|---" * (len(tones) + 2) + "|",
+    ]
+    reached = {}
+    for title, group, kind in groups:
+        names = [f"{device}_{kind}" for device in crossing.GROUPS[group]]
+        peaks = [crossing.worst_of(levels[tone], names)[0] for tone in tones]
+        found, tone = crossing.tone_at_rating(tones, peaks, rating)
+        reached[(group, kind)] = (found, tone, peaks)
+        text = "with no input" if found == "below" and tone == 0 else crossing.reach_text(found, tone)
+        lines.append(f"| {title} | " + " | ".join(f"{peak:.3f} V" for peak in peaks) + f" | {text} |")
+    lines.append("")
+
+    # say where the quad's voltages stand at the specification's tone
+    reference = min(tones, key=lambda tone: abs(tone - REFERENCE_TONE))
+    found, tone, peaks = reached[("quad", "ds")]
+    sentences = [f"At {corner.vdd:g} V and {corner.temp:g} C the quad's drain-source voltage reaches "
+                 f"{peaks[tones.index(reference)]:.2f} V with a {reference:g} V peak tone, against the {rating:g} V "
+                 "rating."]
+    if found == "below" and tone == 0:
+        sentences.append("It is above the rating with no input at all, because the drains sit at a supply that is "
+                         "itself above it.")
+    gate_found, gate_tone, _ = reached[("quad", "dg")]
+    if gate_found == "at":
+        sentences.append(f"The quad's drain-gate voltage reaches the rating at {gate_tone:.2f} V peak.")
+    return lines + [" ".join(sentences), ""]
+
+
+def problems_section(data, words):
+    lines = ["## Missing from this run", ""]
+    lines += [f"- {problem}" for problem in data["problems"]] or ["Every run finished, and every input was read."]
+    return lines + [
+        "",
+        "## Run",
+        "",
+        f"The runs of this page took {data['cpu_seconds'] / 60:.1f} CPU minutes in {data['wall_seconds'] / 60:.1f} "
+        f"minutes, {PARALLEL_RUNS} simulations at a time. Their decks, logs and records are under `build/datasheet`.",
+        "",
+    ]
+
+
+SECTIONS = (heading_section, design_section, ports_section, results_section, gain_section, tank_section,
+            noise_section, two_tone_section, startup_section, layout_section, limits_section, problems_section)
+
+
+def write_page(path, data):
+    words = {
+        "signoff": f"the signoff run of {data['signoff_date']} (`signoff run signoff/sacupmixer.toml`)",
+        "view": data["signoff_view"],
+        "page": data["page_view"],
+    }
+    lines = []
+    for section in SECTIONS:
+        lines += section(data, words)
+    Path(path).write_text("\n".join(lines))
+
+
+# Main
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(prog="python -m sacupmixer.datasheet",
+                                     description="Write doc/datasheet.md and its plots.")
+    parser.add_argument("--values", type=Path, default=RESULTS / "values.csv",
+                        help="signoff's values.csv (default: build/signoff/sacupmixer/spec/values.csv)")
+    parser.add_argument("--logs", type=Path, default=RESULTS, help="folder of each command bench's "
+                        "BENCH/CORNER/command.log (default: build/signoff/sacupmixer/spec)")
+    parser.add_argument("--netlists", type=Path, default=NETLISTS, help="the netlists of that signoff run "
+                        "(default: build/signoff/sacupmixer/netlists)")
+    parser.add_argument("--two-tone", type=Path, default=TWO_TONE, help="two-tone records (default: build/two_tone)")
+    parser.add_argument("--work", type=Path, default=WORK, help="run folder (default: build/datasheet)")
+    parser.add_argument("--doc", type=Path, default=DOC, help="page and plot folder (default: doc)")
+    return parser.parse_args(argv)
+
+
+def read_inputs(arguments):
+    """Read every input of the page, or raise InputError naming the first that is missing or unparsed."""
+    try:
+        limits = crossing.read_toml(LIMITS)
+        stress_settings = crossing.read_toml(STRESS_CONFIG)
+        entries = kit.corners(LIMITS)
+    except (ValueError, kit.KitError) as error:
+        raise InputError(str(error)) from None
+    corners = list(entries)
+    rows = limits.get("spec", [])
+    startup_rows = [row for row in rows if row.get("figure") == "startup.settle_ns" and "max" in row]
+    if not rows or len(startup_rows) != 1:
+        raise InputError(f"{LIMITS}: no rows, or not one startup.settle_ns row with a max")
+    for path in (EXTRACTED, EXTRACTED_BIAS, STRESS_DECK, RAMP_DECK, STARTUP_DECK, *PICTURES.values()):
+        if not path.is_file():
+            raise InputError(f"{path}: no such file")
+
+    # read signoff's results
+    values = read_values(arguments.values)
+    conversion_figures = bench_figures(arguments.logs, "conversion", corners)
+    model = bench_figures(arguments.logs, "model", corners)
+    for corner in corners:
+        if "trim_code" not in conversion_figures[corner]:
+            raise InputError(f"{arguments.logs}/conversion/{corner}/command.log: no trim_code")
+        needed = [f"nf_{name}_db" for name in OFFSETS] + [f"term_{term}_{name}" for term in TERMS for name in OFFSETS]
+        absent = [name for name in needed if name not in model[corner]]
+        if absent:
+            raise InputError(f"{arguments.logs}/model/{corner}/command.log: no {', '.join(absent[:4])}")
+
+    # read the records and the drawn blocks
+    records = {corner: [two_tone_record(arguments.two_tone, corner, level) for level in TWO_TONE_LEVELS]
+               for corner in TWO_TONE_CORNERS}
+    model_name, _ = quad_instance()
+    sizes = size_values(ROOT / "cells" / "sizes.spice")
+    return {
+        "corners": corners, "corner_entries": entries, "rows": rows,
+        "signoff_view": view_words(signoff_view(arguments.netlists)),
+        "stress_cells": stress_settings.get("library", {}).get("cells", [])
+                        + [cell["name"] for cell in stress_settings.get("cell", [])],
+        "startup_limit": float(startup_rows[0]["max"]),
+        "result_lines": result_rows(rows, values, corners),
+        "trim_codes": {corner: conversion_figures[corner]["trim_code"] for corner in corners},
+        "model": model, "two_tone": records,
+        "signoff_date": datetime.date.fromtimestamp(Path(arguments.values).stat().st_mtime).isoformat(),
+        "quad": {"model": model_name, "w": sizes["quad_w"], "l": sizes["quad_l"], "nf": sizes["quad_nf"]},
+        "core_capacitance": core_capacitance(EXTRACTED),
+        "sizes": {name: block_size(path) for name, path in LAYOUTS.items()},
+    }
+
+
+def submit_runs(pool, data, work, netlist):
+    """Submit every simulation, the longest first, and return {key: future}."""
+    headers = {corner: kit.write_header(data["corner_entries"][corner], work / corner / "header.spice")
+               for corner in data["corners"]}
+    codes = {corner: int(data["trim_codes"][corner]) for corner in data["corners"]}
+    jobs = {}
+    stress = work / STRESS_CORNER
+    jobs["stress"] = (job_stress, stress / "stress", codes[STRESS_CORNER], False)
+    jobs["stress_schematic"] = (job_stress, stress / "stress_schematic", codes[STRESS_CORNER], True)
+    for frequency in GAIN_TONES:
+        for corner in data["corners"]:
+            jobs[("gain", corner, frequency)] = (job_tone, work / corner / f"gain_{two_tone.tag(frequency)}",
+                                                 headers[corner], netlist, codes[corner], frequency)
+    for ramp in sorted(RAMPS, reverse=True):
+        for corner in data["corners"]:
+            jobs[("ramp", corner, ramp)] = (job_ramp, work / corner / f"ramp_{ramp * 1e9:.0f}ns", headers[corner],
+                                            netlist, ramp)
+    jobs["startup"] = (job_startup, work / TYPICAL / "startup", headers[TYPICAL], netlist)
+    jobs["trim"] = (job_trim, work / TYPICAL / "trim", headers[TYPICAL], netlist)
+    jobs["admittance"] = (job_admittance, work / TYPICAL / "admittance", headers[TYPICAL], netlist,
+                          codes[TYPICAL], data["corner_entries"][TYPICAL].vdd)
+    return {pool.submit(*job): key for key, job in jobs.items()}
+
+
+def collect_runs(futures, data):
+    """Wait for every run and put its results into data, with a problem for each that failed."""
+    problems = data["problems"]
+    results = {}
+    cpu = 0.0
+    for future in as_completed(futures):
+        key = futures[future]
+        label = key if isinstance(key, str) else " ".join(
+            [key[0], key[1], f"{key[2] / 1e6:g} MHz" if key[0] == "gain" else f"{key[2] * 1e6:g} us"])
+        try:
+            results[key] = future.result()
+        except Exception as error:
+            problems.append(f"{label}: did not run ({type(error).__name__}: {error})")
+            log(f"{label} FAILED: {error}")
+            continue
+        cpu += results[key]["cpu"]
+        log(f"{label} done, {results[key]['cpu']:.0f} s CPU")
+    data["cpu_seconds"] = cpu
+
+    # gather the gain, ramps and single runs
+    data["gains"] = {corner: {} for corner in data["corners"]}
+    data["ramps"] = {corner: {} for corner in data["corners"]}
+    for key, result in results.items():
+        if isinstance(key, tuple) and key[0] == "gain":
+            data["gains"][key[1]][key[2]] = result["gain_db"]
+        elif isinstance(key, tuple) and key[0] == "ramp":
+            data["ramps"][key[1]][key[2]] = result
+    data["longest_ramps"] = {}
+    for corner, points in data["ramps"].items():
+        data["longest_ramps"][corner] = longest_ramp(
+            {ramp: point["settle"] * 1e9 if point["settle"] is not None else None for ramp, point in points.items()},
+            data["startup_limit"])
+        for ramp, point in points.items():
+            if point["settle"] is None and (point["end"] - point["t_share"]) * 1e9 < data["startup_limit"]:
+                problems.append(f"ramp {corner} {ramp * 1e6:g} us: the record ends before the limit, so it is not judged")
+                data["longest_ramps"][corner] = None
+    for name in ("trim", "admittance", "startup"):
+        data[name] = results.get(name)
+    if data.get("startup"):
+        for name in ("settle_fast_ns", "settle_slow_ns"):
+            if name not in data["startup"]["figures"]:
+                problems.append(f"startup at {TYPICAL}: printed no {name}")
+
+    # read the device voltages as the crossing record does
+    data["stress_code"] = int(data["trim_codes"][STRESS_CORNER])
+    stress = {}
+    for key, names in (("stress", [name for name in crossing.VOLTAGE_NAMES if name not in crossing.SWITCH_GATES]),
+                       ("stress_schematic", list(crossing.SWITCH_GATES))):
+        if key not in results:
+            continue
+        runs = crossing.collect(crossing.STRESS_BENCH, STRESS_CORNER, results[key]["stdout"], [], None)
+        stress[key] = crossing.stress_levels(runs, names)
+        try:
+            data.setdefault("stress_views", {})[key] = reported_view({run_.view for run_ in runs}, data["stress_cells"])
+        except InputError as error:
+            problems.append(f"{key} at {STRESS_CORNER}: {error}")
+        problems += [f"{key} at {STRESS_CORNER}: {problem}" for run_ in runs for problem in run_.problems]
+    data["stress"] = {}
+    if len(stress) == 2:
+        data["stress"] = crossing.merge_levels(stress["stress"], stress["stress_schematic"])
+    if len(data["stress"]) < len(STRESS_TONES):
+        problems.append(f"stress at {STRESS_CORNER}: device voltages at {len(data['stress'])} of "
+                        f"{len(STRESS_TONES)} tones")
+
+
+def render(data, doc):
+    """Draw the plots and write the page into doc, and return the page's path."""
+    doc.mkdir(parents=True, exist_ok=True)
+    data["noise_worst_corner"] = max(data["corners"], key=lambda corner: data["model"][corner]["nf_ssb_db"]
+                                     if "nf_ssb_db" in data["model"][corner] else -math.inf)
+    predictions = {}
+    for corner, levels in data["two_tone"].items():
+        figures = data["model"][corner]
+        if "cg_model_10m_db" in figures and "iip3_dbm" in figures:
+            for record in levels:
+                predictions[(corner, record["level"])] = predicted_products(
+                    record["figures"], figures["cg_model_10m_db"], figures["iip3_dbm"])
+    plot_gain(doc / "datasheet_gain.png", data["gains"], data["corners"])
+    if data.get("trim"):
+        plot_tank(doc / "datasheet_tank.png", data["trim"])
+    plot_noise(doc / "datasheet_noise.png", data["model"], data["corners"], data["noise_worst_corner"])
+    plot_two_tone(doc / "datasheet_two_tone.png", data["two_tone"], predictions)
+    if data.get("startup"):
+        plot_startup(doc / "datasheet_startup.png", data["startup"])
+    write_page(doc / PAGE.name, data)
+    return doc / PAGE.name
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    started = time.monotonic()
+
+    # read every input before any run
+    try:
+        kit.kit_folder()
+        data = read_inputs(arguments)
+    except (InputError, kit.KitError, ValueError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    data["date"] = datetime.date.today().isoformat()
+    data["problems"] = []
+    for corner in data["corners"]:
+        absent = [name for name in ("iip3_dbm", "cg_model_10m_db", "cg_error_db") if name not in data["model"][corner]]
+        if absent:
+            data["problems"].append(f"model at {corner}: {', '.join(absent)} not in this run")
+    log(f"inputs read: {len(data['rows'])} rows, {len(data['corners'])} corners, two-tone records at "
+        f"{', '.join(TWO_TONE_CORNERS)}")
+
+    # copy the cells and the extracted core
+    work = arguments.work.resolve()
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    try:
+        netlist = prepare_cells(work)
+        data["page_view"] = netlist_view(netlist)
+        shared = two_tone.digest(two_tone.SHARED_FILES)
+    except (InputError, RuntimeError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    # run the simulations two at a time
+    with ProcessPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = submit_runs(pool, data, work, netlist)
+        log(f"{len(futures)} runs submitted, {PARALLEL_RUNS} at a time")
+        collect_runs(futures, data)
+    try:
+        two_tone.check_unchanged(shared)
+    except RuntimeError as error:
+        data["problems"].append(str(error))
+
+    # draw the plots and write the page
+    data["wall_seconds"] = time.monotonic() - started
+    page = render(data, arguments.doc.resolve())
+    log(f"wrote {page}, {data['cpu_seconds'] / 60:.1f} CPU minutes in {data['wall_seconds'] / 60:.1f} minutes")
+
+    for problem in data["problems"]:
+        log(problem)
+    failed = [problem for problem in data["problems"] if "not in this run" not in problem]
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

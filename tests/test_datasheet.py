@@ -1,0 +1,240 @@
+# Datasheet tests
+
+import math
+
+import numpy as np
+import pytest
+
+from sacupmixer import datasheet, two_tone
+
+CORNERS = ["tt_1v80_27C", "ss_1v62_85C", "ff_1v98_n40C"]
+GAIN = {"name": "cg_10m_corners", "figure": "conversion.cg_10m_db", "unit": "dB", "min": 2}
+FLATNESS = {"name": "cg_flatness", "figure": "conversion.flatness_db", "unit": "dB", "max": 1}
+IIP3 = {"name": "iip3", "figure": "model.iip3_dbm", "unit": "dBm", "min": 5}
+FEEDTHROUGH = {"name": "lo_feedthrough", "figure": "feedthrough.lo_feedthrough_dbc", "unit": "dBc", "max": -15,
+               "samples": 3, "corners": ["tt_1v80_27C"]}
+
+VALUES = """\
+row,where,value,unit,netlist
+cg_10m_corners,tt_1v80_27C,10.009,dB,schematic
+cg_10m_corners,ss_1v62_85C,1.5,dB,schematic
+cg_10m_corners,ff_1v98_n40C,12.702,dB,schematic
+cg_flatness,tt_1v80_27C,0.25,dB,schematic
+cg_flatness,ss_1v62_85C,0.75,dB,schematic
+cg_flatness,ff_1v98_n40C,0.5,dB,schematic
+lo_feedthrough,tt_1v80_27C sample 1,-39.2,dBc,schematic
+lo_feedthrough,tt_1v80_27C sample 2,-34.3,dBc,schematic
+lo_feedthrough,tt_1v80_27C sample 3,-46.1,dBc,schematic
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def table(tmp_path, text=VALUES):
+    return datasheet.read_values(write(tmp_path, "values.csv", text))
+
+
+# values.csv and the margins
+
+def test_values_are_read_by_row(tmp_path):
+    values = table(tmp_path)
+    assert values["cg_10m_corners"][1] == ("ss_1v62_85C", 1.5, "dB")
+    assert len(values["lo_feedthrough"]) == 3
+
+
+def test_margin_of_a_min_row_has_both_signs():
+    assert datasheet.margin(GAIN, 10.009) == pytest.approx(8.009)
+    assert datasheet.margin(GAIN, 1.5) == pytest.approx(-0.5)
+
+
+def test_margin_of_a_max_row_has_both_signs():
+    assert datasheet.margin(FLATNESS, 0.25) == pytest.approx(0.75)
+    assert datasheet.margin(FLATNESS, 1.5) == pytest.approx(-0.5)
+    assert datasheet.margin(FEEDTHROUGH, -34.3) == pytest.approx(19.3)
+
+
+def test_worst_is_the_smallest_margin_in_either_order():
+    assert datasheet.worst(GAIN, [10.0, 1.5, 12.7]) == 1.5
+    assert datasheet.worst(GAIN, [12.7, 1.5, 10.0]) == 1.5
+    assert datasheet.worst(FLATNESS, [0.25, 0.75]) == 0.75
+    assert datasheet.worst(FLATNESS, [0.75, 0.25]) == 0.75
+
+
+def test_rows_give_worst_margin_and_status(tmp_path):
+    lines = datasheet.result_rows([GAIN, FLATNESS, FEEDTHROUGH], table(tmp_path), CORNERS)
+    gain, flatness, feedthrough = lines
+    assert gain["worst"] == 1.5 and gain["margin"] == pytest.approx(-0.5) and gain["status"] == "missed"
+    assert flatness["worst"] == 0.75 and flatness["margin"] == pytest.approx(0.25) and flatness["status"] == "met"
+    assert feedthrough["at"]["tt_1v80_27C"] == -34.3 and feedthrough["taken"] == ["tt_1v80_27C"]
+
+
+def test_a_row_with_no_value_is_never_a_pass(tmp_path):
+    (line,) = datasheet.result_rows([IIP3], table(tmp_path), CORNERS)
+    assert line["worst"] is None and line["margin"] is None
+    assert line["status"] == "no value in this run"
+
+
+def test_a_missing_sample_fails(tmp_path):
+    text = VALUES.replace("lo_feedthrough,tt_1v80_27C sample 3,-46.1,dBc,schematic\n", "")
+    with pytest.raises(datasheet.InputError, match="expected 3"):
+        datasheet.result_rows([FEEDTHROUGH], table(tmp_path, text), CORNERS)
+
+
+@pytest.mark.parametrize("line", [
+    "cg_flatness,tt_1v80_27C,0.2x5,dB,schematic",
+    "cg_flatness,tt_1v80_27C,0.25,dB",
+    "cg_flatness,tt_1v80_27C,nan,dB,schematic",
+])
+def test_a_garbled_values_line_fails(tmp_path, line):
+    with pytest.raises(datasheet.InputError, match="values.csv:5"):
+        table(tmp_path, VALUES.replace("cg_flatness,tt_1v80_27C,0.25,dB,schematic", line))
+
+
+def test_a_missing_values_file_or_header_fails(tmp_path):
+    with pytest.raises(datasheet.InputError, match="no such file"):
+        datasheet.read_values(tmp_path / "absent.csv")
+    with pytest.raises(datasheet.InputError, match="header"):
+        table(tmp_path, VALUES.replace("row,where", "row,place"))
+
+
+def test_a_unit_against_the_limits_fails(tmp_path):
+    with pytest.raises(datasheet.InputError, match="unit"):
+        datasheet.result_rows([GAIN], table(tmp_path, VALUES.replace("1.5,dB", "1.5,dBm")), CORNERS)
+
+
+# bench logs
+
+def test_log_reader_keeps_figures_and_skips_messages(tmp_path):
+    path = write(tmp_path, "command.log", "model: trim search at 1.8 V and 27 C\ntrim_code = 4\nnf_1m_db = 12.459\n")
+    assert datasheet.read_figures(path) == {"trim_code": 4.0, "nf_1m_db": 12.459}
+
+
+@pytest.mark.parametrize("line", ["nf_1m_db = 12.4.5", "nf_1m_db = ", "nf_1m_db = nan", "nf_1m_db = 3 dB"])
+def test_log_reader_fails_on_a_garbled_line(tmp_path, line):
+    path = write(tmp_path, "command.log", f"trim_code = 4\n{line}\n")
+    with pytest.raises(datasheet.InputError, match="command.log:2"):
+        datasheet.read_figures(path)
+
+
+def test_log_reader_fails_on_a_repeat_or_no_figure(tmp_path):
+    with pytest.raises(datasheet.InputError, match="twice"):
+        datasheet.read_figures(write(tmp_path, "twice.log", "c = 0.6\nc = 0.7\n"))
+    with pytest.raises(datasheet.InputError, match="no 'name = value'"):
+        datasheet.read_figures(write(tmp_path, "empty.log", "model: FAILED\n"))
+    with pytest.raises(datasheet.InputError, match="no such log"):
+        datasheet.read_figures(tmp_path / "absent.log")
+
+
+# supply ramps
+
+RAMPS = {0.2e-6: 310.0, 0.5e-6: 420.0, 1e-6: 4100.0, 2e-6: 5600.0, 5e-6: None}
+
+
+@pytest.mark.parametrize("order", [sorted(RAMPS), sorted(RAMPS, reverse=True)])
+def test_longest_ramp_in_either_order(order):
+    assert datasheet.longest_ramp({ramp: RAMPS[ramp] for ramp in order}, 5000) == 1e-6
+
+
+def test_a_ramp_after_a_failing_one_does_not_count():
+    settles = {0.2e-6: 310.0, 0.5e-6: 6000.0, 1e-6: 300.0}
+    assert datasheet.longest_ramp(settles, 5000) == 0.2e-6
+    assert datasheet.longest_ramp({0.2e-6: None, 0.5e-6: 300.0}, 5000) is None
+
+
+def test_settle_time_of_a_known_ramp_and_decay():
+    time = np.linspace(0, 20e-6, 20001)
+    supply = 1.8 * np.minimum(time / 2e-6, 1)
+    reference = np.full_like(time, 0.8)
+    # the gate is 10 % off at 3 us and decays with 1 us, so it enters 1 % at 3 us + ln(10) us
+    gate = reference * (1 - 0.1 * np.exp(-(time - 3e-6) / 1e-6))
+    t_share, settle = datasheet.settle_time(time, supply, [gate, reference], [reference, reference])
+    assert t_share == pytest.approx(1.8e-6, abs=1e-9)
+    assert settle == pytest.approx(3e-6 + math.log(10) * 1e-6 - 1.8e-6, abs=5e-9)
+
+
+def test_settle_time_is_none_while_a_gate_is_outside_at_the_end():
+    time = np.linspace(0, 10e-6, 1001)
+    supply = 1.8 * np.minimum(time / 1e-6, 1)
+    reference = np.full_like(time, 0.8)
+    _, settle = datasheet.settle_time(time, supply, [reference, 0.5 * reference], [reference, reference])
+    assert settle is None
+
+
+def test_ramp_deck_takes_the_run_netlist_and_its_ramp(tmp_path):
+    write(tmp_path, "cells.spice", "* cells\n.subckt core a b\n.ends core\n")
+    deck = datasheet.ramp_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 2e-6)
+    lines = deck.splitlines()
+    assert lines[0].startswith("*")
+    assert f".include {tmp_path / 'header.spice'}" in lines and f".include {tmp_path / 'cells.spice'}" in lines
+    assert not any("../cells" in line or "core.spice" in line for line in lines)
+    assert ".param ramp=2e-06" in lines and ".param ramp=1u" not in lines
+
+
+def test_a_bench_with_an_unknown_include_fails(tmp_path):
+    deck = write(tmp_path, "odd.sp", "* odd\n.include other.spice\n.end\n")
+    with pytest.raises(ValueError, match="unexpected include"):
+        datasheet.bench_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+# extracted capacitance and the model's products
+
+def test_core_capacitance_sums_the_cards_to_vss(tmp_path):
+    path = write(tmp_path, "core.spice", ".subckt core out_p out_n vss\nC1 out_p vss 1e-14\nC2 vss out_p 2.5e-15\n"
+                 "C3 out_n vss 1.1e-14\nC4 out_p cs_a 3e-14\nX1 out_p g vss vss nfet\n.ends core\n")
+    found = datasheet.core_capacitance(path, ("out_p", "out_n"))
+    assert found["out_p"]["vss_ff"] == pytest.approx(12.5)
+    assert found["out_p"]["all_ff"] == pytest.approx(42.5)
+    assert found["out_n"]["vss_ff"] == pytest.approx(11.0)
+
+
+def test_core_capacitance_fails_on_a_port_with_no_card(tmp_path):
+    with pytest.raises(datasheet.InputError, match="out_n to vss"):
+        datasheet.core_capacitance(write(tmp_path, "core.spice", "C1 out_p vss 1e-14\n"), ("out_p", "out_n"))
+
+
+def test_core_capacitance_fails_on_a_garbled_card(tmp_path):
+    with pytest.raises(datasheet.InputError, match="core.spice:2"):
+        datasheet.core_capacitance(write(tmp_path, "core.spice", "* core\nC1 out_p vss 1e-14x\n"), ("out_p",))
+
+
+def test_predicted_products_follow_the_gain_and_intercept():
+    pin = -20.0
+    figures = {"pin_low_dbm": pin, "pin_high_dbm": pin - 1}
+    products = datasheet.predicted_products(figures, gain_db=10.0, iip3_dbm=10.0)
+    tone = two_tone.dbv(two_tone.peak_volts(pin)) + 10.0
+    assert products[9.5e6] == pytest.approx(tone)
+    assert products[8.5e6] == pytest.approx(tone - 60.0)
+    assert products[11.5e6] == pytest.approx(tone - 1.0 - 62.0)
+
+
+# views
+
+def test_signoff_view_from_its_netlists(tmp_path):
+    write(tmp_path, "core.spice", "* core, extracted by Magic\n")
+    write(tmp_path, "bias.schematic.spice", "* bias\n")
+    write(tmp_path, "coil.schematic.spice", "* coil\n")
+    views = datasheet.signoff_view(tmp_path)
+    assert views == {"extracted": ["core"], "schematic": ["bias", "coil"]}
+    assert datasheet.view_words(views) == "the core as extracted, the bias block and the coil as schematics"
+
+
+def test_signoff_view_fails_on_an_unknown_netlist_or_none(tmp_path):
+    with pytest.raises(datasheet.InputError, match="no netlists"):
+        datasheet.signoff_view(tmp_path)
+    write(tmp_path, "core.spice", "* core\n")
+    with pytest.raises(datasheet.InputError, match="neither"):
+        datasheet.signoff_view(tmp_path)
+
+
+def test_reported_view_names_the_extracted_rest():
+    cells = ["coil", "core", "bias"]
+    assert datasheet.reported_view({"Schematic of coil"}, cells) == "the core and the bias block as extracted, " \
+                                                                    "the coil as a schematic"
+    with pytest.raises(datasheet.InputError):
+        datasheet.reported_view({"Schematic of coil", "Schematic of bias, coil"}, cells)
+    with pytest.raises(datasheet.InputError):
+        datasheet.reported_view({"Schematic of trim"}, cells)

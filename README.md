@@ -100,7 +100,7 @@ The bias block is 158 by 185 um (29,225 um²), most of it the two coupling banks
 | en | input | static enable at vdd level. Low turns the bias off and parks both source rails at vdd, so only leakage flows with the LO running. en must stay low until vdd has settled (see below) |
 | out_p, out_n | output | RF output at vdd DC, for the PA driver (150 fF to vss on each side, 2 kohm across) |
 
-The gate-bias resistors are 1.5 Mohm on 20 pF, a 30 us time constant, so a bypass closes across them for about 1 us after en rises. The pulse is timed by an RC copy of en. If en is tied to vdd and vdd ramps slowly, the copy follows en and the pulse is lost before the bias is alive. A run at tt with a 20 us ramp left the gates at 26 % of their value when vdd reached 90 %. Raise en only once vdd has settled, or ramp vdd in well under 1 us with en tied to it.
+The gate-bias resistors are 1.5 Mohm on 20 pF, a 30 us time constant, so a bypass closes across them for about 1 us after en rises. The pulse is timed by an RC copy of en. If en is tied to vdd and vdd ramps slowly, the copy follows en and the pulse is lost before the bias is alive. A run at tt with a 20 us ramp left the gates at 26 % of their value when vdd reached 90 %. Raise en only once vdd has settled. With en tied to vdd, a linear ramp from 0 V of 1 us or less settles the gates within the specification's start-up limit at every corner, and a 2 us ramp does not at three of them (`benches/ramp.sp` in the datasheet's runs of 2026-12-25, extracted core, bias block and coil as schematics).
 
 ## Tools
 
