@@ -21,32 +21,32 @@ The circuit is transistor level on the sky130A kit, with the kit's MIM capacitor
 
 ## Results
 
-Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-25 on the extracted core (capacitance only), with the bias block and the coil as schematics, unless the row says otherwise. The iip3 and model_agreement rows are from `signoff sim signoff/sacupmixer.toml model` at each corner, run on the same views once the model was complete. The bias block has been drawn since, and the start-up and conversion benches run on it at tt and ss_1v62_n40C moved by under 41 ns and 0.01 dB (see Layout). signoff's table marks every row 'on the schematic', while its notes name only the bias block and the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF.
+Every figure below is from the `signoff run signoff/sacupmixer.toml` in the final `.ci/run` of 2026-12-25 (a clean clone, SIGNOFF PASS), on the extracted core and bias block (capacitance only) with the coil as a schematic. signoff's table marks every row 'on the schematic', while its notes name only the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF.
 
 | Row | Specification's limit | Figure | Where | Source |
 |---|---|---|---|---|
-| cg_10m_typical | at least 5 dB | 10.01 dB | tt_1v80_27C | extracted core |
-| cg_10m_corners | at least 2 dB | 7.19 dB (worst, from 7.19 to 12.70) | ss_1v62_85C | extracted core |
-| cg_flatness | at most 1 dB | 0.09 dB (worst, from 0.01 to 0.09) | ss_1v62_n40C | extracted core |
-| iip3 | at least +5 dBm, model | +10.8 dBm (worst, from 10.8 to 13.5) | ss_1v62_n40C | model on the extracted core, `signoff sim`, 2026-12-25 |
-| nf_ssb | at most 15 dB | 14.4 dB (worst, from 10.6 to 14.4) | ss_1v62_85C | model on the extracted core |
-| nf_ssb_stretch | at most 12 dB, stretch | missed, 14.4 dB | ss_1v62_85C | model on the extracted core |
-| model_agreement | at most 1 dB | 0.38 dB (worst, from 0.04 to 0.38) | tt_1v80_27C | model against the extracted core, `signoff sim`, 2026-12-25 |
-| lo_feedthrough | at most -15 dBc | -34.3 dBc (worst of 20 samples, from -51.4 to -34.3) | tt_1v80_27C | extracted core |
-| lo_feedthrough_stretch | at most -25 dBc, stretch | met, -34.3 dBc | tt_1v80_27C | extracted core |
-| power | at most 25 mW | 22.3 mW | tt_1v80_27C | extracted core |
-| bias_startup | at most 5000 ns | 3245 ns (worst, from 2749 to 3245) | ss_1v62_n40C | extracted core |
+| cg_10m_typical | at least 5 dB | 10.00 dB | tt_1v80_27C | extracted core and bias |
+| cg_10m_corners | at least 2 dB | 7.18 dB (worst, from 7.18 to 12.70) | ss_1v62_85C | extracted core and bias |
+| cg_flatness | at most 1 dB | 0.10 dB (worst, from 0.01 to 0.10) | ss_1v62_n40C | extracted core and bias |
+| iip3 | at least +5 dBm, model | +10.8 dBm (worst, from 10.8 to 13.5) | ss_1v62_n40C | model on the extracted core and bias |
+| nf_ssb | at most 15 dB | 14.4 dB (worst, from 10.6 to 14.4) | ss_1v62_85C | model on the extracted core and bias |
+| nf_ssb_stretch | at most 12 dB, stretch | missed, 14.4 dB | ss_1v62_85C | model on the extracted core and bias |
+| model_agreement | at most 1 dB | 0.37 dB (worst, from 0.09 to 0.37) | tt_1v80_27C | model against the extracted core and bias |
+| lo_feedthrough | at most -15 dBc | -36.7 dBc (worst of 20 samples, from -54.8 to -36.7) | tt_1v80_27C | extracted core and bias |
+| lo_feedthrough_stretch | at most -25 dBc, stretch | met, -36.7 dBc | tt_1v80_27C | extracted core and bias |
+| power | at most 25 mW | 22.3 mW | tt_1v80_27C | extracted core and bias |
+| bias_startup | at most 5000 ns | 3286 ns (worst, from 2761 to 3286) | ss_1v62_n40C | extracted core and bias |
 
 The noise estimate at each offset, from the same run:
 
 | Corner | 1 MHz | 10 MHz | 40 MHz | Overlap of the pairs | c |
 |---|---|---|---|---|---|
-| tt_1v80_27C | 12.5 dB | 11.7 dB | 11.7 dB | 15.6 % | 0.609 |
+| tt_1v80_27C | 12.4 dB | 11.7 dB | 11.7 dB | 15.6 % | 0.608 |
 | ss_1v62_85C | 14.4 dB | 14.0 dB | 14.0 dB | 23.4 % | 0.580 |
-| ss_1v62_n40C | 11.1 dB | 10.5 dB | 10.5 dB | none, 5.5 % gap | 0.505 |
+| ss_1v62_n40C | 11.0 dB | 10.5 dB | 10.5 dB | none, 5.5 % gap | 0.506 |
 | ff_1v98_n40C | 10.6 dB | 9.3 dB | 9.3 dB | 7.8 % | 0.620 |
 
-At ss_1v62_85C and 1 MHz the quad's white noise is 20.5 of a noise factor near 28, the source 2.1, the tank 2.6, the gate network 1.4 and the quad's flicker 1.0.
+In the signoff run of 2026-12-25 before the bias block was drawn, at ss_1v62_85C and 1 MHz the quad's white noise was 20.5 of a noise factor near 28, the source 2.1, the tank 2.6, the gate network 1.4 and the quad's flicker 1.0.
 
 ## Model
 
@@ -73,7 +73,7 @@ The two-tone transients (`make two-tone`, extracted core, bias block and coil as
 
 At -10 dBm per tone the transients gave +12.95 and +12.03 dBm, with IM3 slopes of 2.91 to 2.97 dB/dB between the two levels, and each run took 69 to 85 CPU minutes. The expression in the on state alone reads 2.4 to 3.2 dB high. The switching transitions (where each pair's g3 and source impedance leave their on-state values) and, at ff_1v98_n40C, the drain side at the largest swing make up most of that, as `doc/failures/iip3-model-on-state.md` explains. The model's worst corner is ss_1v62_n40C at +10.8 dBm, where the pairs leave a 5.5 % gap in each cycle.
 
-The power bench also prints, at tt, a quad on-current of 2.98 mA per device, a source-rail low level of 39.0 mV beside the replica's 37.1 mV, and 0.82 uA of supply current with en low and the LO running. The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.19, 2.47 and 2.17 GHz at tt.
+In that earlier run the power bench also printed, at tt, a quad on-current of 2.98 mA per device, a source-rail low level of 39.0 mV beside the replica's 37.1 mV, and 0.82 uA of supply current with en low and the LO running. The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.19, 2.47 and 2.17 GHz at tt.
 
 The crossing runs (`make crossing`) put the short benches at four corners that the locked ones leave out, and record the device voltages at ff_1v98_n40C. Their figures and misses are in `doc/crossing.md`. Note that at 1.98 V and -40 C the quad's drain-source voltage reaches 2.31 V with a 0.1 V peak tone, against the 1.95 V of the kit's device pages.
 
