@@ -34,6 +34,8 @@ XREF vdd_ref vdd_ref held_mixer
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Write every digit of time, so that no two samples of a long record share a time stamp
+set numdgt=16
 tran 2n $&stop_time
 wrdata ramp.txt v(vdd_ramp) v(xramp.xm.g_p) v(xramp.xm.g_n) v(xref.xm.g_p) v(xref.xm.g_n)
 .endc

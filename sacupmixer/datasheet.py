@@ -356,7 +356,7 @@ def startup_deck(header, netlist):
     transients = [index for index, line in enumerate(lines) if line.strip().startswith("tran ")]
     if len(transients) != 1:
         raise ValueError(f"{STARTUP_DECK}: expected one tran line, found {len(transients)}")
-    record = ["set wr_singlescale", "set wr_vecnames",
+    record = ["set wr_singlescale", "set wr_vecnames", "set numdgt=16",
               "wrdata startup.txt v(xfast.xm.g_p) v(xslow.xm.g_p) v(xref.xm.g_p) v(frac_f) v(frac_s)"]
     index = transients[0] + 1
     return "\n".join(lines[:index] + record + lines[index:]) + "\n"
