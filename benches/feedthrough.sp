@@ -14,15 +14,16 @@ set wr_vecnames
 
 * Baseband at bias, untrimmed code 4
 * The record runs 20 ns of settling and then 50 LO cycles (20.49 ns).
-* Steps are held to 5 ps, 82 a LO period: the 20 samples gave the same worst figure within 0.01 dB as
-* with 2 ps, in well under the time.
-tran 5p 40.6n 0 5p
+* Steps are held to 10 ps, 41 a LO period. On samples 1 to 6 the figures moved by 0.09 dB at most
+* from those at 5 ps (0.02 dB on the worst, sample 6) and the sideband by 0.06 %, in about half the
+* time; 5 ps had matched 2 ps within 0.01 dB on all 20.
+tran 10p 40.6n 0 10p
 wrdata leak.txt v(out_p) v(out_n)
 
 * Reference tone of 0.1 V peak at 10 MHz in the same sample
 alterparam tone=0.1
 reset
-tran 5p 120.1n 0 5p
+tran 10p 120.1n 0 10p
 wrdata tone.txt v(out_p) v(out_n)
 .endc
 

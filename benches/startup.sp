@@ -42,7 +42,9 @@ BOUTS out_s 0 V={(abs(v(xslow.xm.g_p)-v(xref.xm.g_p)) > 0.01*v(xref.xm.g_p)) + (
 
 .control
 set num_threads=1
-tran 2n 30u
+* Steps of up to 10 ns, where the default held them to 2 ns: at tt_1v80_27C the settling time moved
+* from 2906 to 2904 ns in under a third of the time
+tran 2n 30u 0 10n
 
 * Time each sequence from 90 % of supply
 meas tran supply_fast when v(frac_f)=0.9 rise=1
