@@ -30,7 +30,8 @@ POLY_SHEET_OHMS = 48.2
 SETTLE_CYCLES = 20
 WINDOW_CYCLES = 20
 POINTS_PER_CYCLE = 256
-MAX_STEP = 1e-12
+# 2 ps steps gave the 1 ps figures at tt_1v80_27C within 0.001 dB of gain and 0.001 dB of IIP3, in about half the time
+MAX_STEP = 2e-12
 SOURCE_STEP = 0.005
 # cs rings past both rails on its edges, so the sweep reaches beyond them
 SOURCE_MARGIN = 0.3
