@@ -85,6 +85,8 @@ Open rows, the figures still off the plan and the parts not built yet are listed
 
 The core is 198 by 65 um (12,863 um², against the plan's 100 by 100 um). The quad's pairs are common centroid in two rows (A B B A over B A A B) with dummies at both ends, each chain's switch NMOS sits against its pair's source bus, and the outputs cross once at the quad's centre so that each source rail couples equally to both. `make core` prints the drawn gate resistance of each quad device (5.06 to 5.43 ohm), the source-rail resistance (0.21 ohm worst) and the output routes (2.3 ohm worst), and writes them beside the GDS, where the model reads the gate resistance. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS, extraction, the switch's Ro on the extracted core (6.55 ohm at tt, at most 10) and a planted layout fault.
 
+The trim bank's 50 kohm bias resistors are drawn as ten series segments, and the kit's model gives each segment its own head, so the drawn resistor simulates at 59.4 kohm against the schematic's 50.7 kohm (an ngspice operating point of both on the kit's model at tt). LVS merges the segments by length and does not report this. Every extracted figure includes it, and the resistors only need to stay far above a unit's reactance, about 0.5 kohm at 2.44 GHz.
+
 ![bias block layout](doc/bias_layout.png)
 
 The bias block is 158 by 185 um (29,225 um²), most of it the two coupling banks, each 16 units of 25 um square with the m3_2 units stacked over the m3_1 units. Each side's bank, gate resistor and bypass gate are drawn once and placed again as their mirror image about the block's centre line, so g_p and g_n carry 27.19 and 27.30 fF to vss and 0.006 fF to each other (extracted). The replica's devices sit side by side. The 1.5 Mohm gate resistors are 20 series segments each. R_ref stays one segment, because the kit's model gives every segment a head of about 220 ohm, which would move the bias off its fit. `make bias` draws it and runs `signoff run signoff/bias.toml`, which passes DRC, LVS, extraction and its one row: both gates settle within 1 % of the replica's gate 782 ns after en rises at ss_1v62_n40C (the worst corner, at most 5000 ns). With the drawn block in place, `signoff sim` gave 2906 ns of start-up at tt (2890 ns with the schematic) and 3286 ns at ss_1v62_n40C (3245 ns), and a conversion gain of 10.00 dB at tt.
