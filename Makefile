@@ -2,7 +2,7 @@
 
 PYTHON ?= .venv/bin/python
 CORNER ?= tt_1v80_27C
-BENCHES = startup conversion power feedthrough model
+BENCHES = startup conversion power feedthrough model low
 GDS = build/core/core.gds
 LAYOUT_INPUTS = sacupmixer/layout.py $(wildcard cells/*.spice)
 BIAS_GDS = build/bias/bias.gds
@@ -63,6 +63,7 @@ crossing: venv $(GDS) $(BIAS_GDS)
 # signoff leaves values.csv behind a failed verdict too, and the page marks every missed row, so a
 # run that wrote it is enough here.
 DATASHEET_VALUES = build/signoff/sacupmixer/spec/values.csv
+DATASHEET_PARALLEL ?= 2
 DATASHEET_EXTRACTED = build/extracted/core.spice build/extracted/bias.spice
 DATASHEET_RECORDS = $(foreach corner,tt_1v80_27C ff_1v98_n40C,$(foreach level,n16dbm n10dbm,build/two_tone/$(corner)/$(level)/two_tone.txt))
 
@@ -77,4 +78,4 @@ $(DATASHEET_EXTRACTED) &: $(GDS) $(BIAS_GDS) | venv
 
 .PHONY: datasheet
 datasheet: venv $(DATASHEET_VALUES) $(DATASHEET_RECORDS) $(DATASHEET_EXTRACTED)
-	$(PYTHON) -m sacupmixer.datasheet
+	$(PYTHON) -m sacupmixer.datasheet --parallel $(DATASHEET_PARALLEL)

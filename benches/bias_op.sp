@@ -6,18 +6,18 @@
 VDD vdd 0 {vdd}
 VEN en 0 PWL(0 0 1u 0 1.01u {vdd})
 
-* Bias block with its baseband pins at their 0 V common mode through 25 ohm a leg, loaded by the
-* quad's gates with pair A on and pair B parked at vdd as in one LO phase
+* Bias block in the normal current mode (lp low) with its baseband pins at their 0 V common mode through
+* 25 ohm a leg, loaded by the quad's gates with pair A on and pair B parked at vdd as in one LO phase
 RBP bb_p 0 25
 RBN bb_n 0 25
-XDUT bb_p bb_n g_p g_n en vdd 0 bias
+XDUT bb_p bb_n g_p g_n en 0 vdd 0 bias
 XQ vdd vdd g_p g_n 0 vdd 0 quad
 
 * Steady copy with en high from the start, which holds the replica's operating point
 * The disturbed block's own vb dips for a few ns when the bypass opens, so it is no reference.
 RRP ref_p 0 25
 RRN ref_n 0 25
-XREF ref_p ref_n ref_gp ref_gn vdd vdd 0 bias
+XREF ref_p ref_n ref_gp ref_gn vdd 0 vdd 0 bias
 XQREF vdd vdd ref_gp ref_gn 0 vdd 0 quad
 
 * Flag samples where a gate is outside 1 % of the replica's operating point

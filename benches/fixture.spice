@@ -1,7 +1,7 @@
 * Mixer fixture
 
 * Bench settings, changed with alterparam
-.param period={1/2.44e9} edge=50p trim_code=4 tone=0 f_bb=10e6 tone2=0 f_bb2=10.5e6 en_off=1
+.param period={1/2.44e9} edge=50p trim_code=4 tone=0 f_bb=10e6 tone2=0 f_bb2=10.5e6 en_off=1 low=0
 
 * Supply and static pins
 VDD vdd 0 {vdd}
@@ -9,6 +9,7 @@ VEN en 0 PWL(0 {vdd} {en_off} {vdd} {en_off+1n} 0)
 VT0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
 VT1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
 VT2 trim2 0 {vdd*floor(trim_code/4)}
+VLOW lp 0 {vdd*low}
 
 * LO through 100 ohm
 * The pulse edges are 50 ps from rail to rail, so 40 ps from 10 to 90 %.
@@ -27,5 +28,5 @@ RBP bb_src_p bb_p 25
 RBN bb_src_n bb_n 25
 
 * Mixer and PA-driver load
-XDUT bb_p bb_n lo_p lo_n trim0 trim1 trim2 en out_p out_n vdd 0 sacupmixer
+XDUT bb_p bb_n lo_p lo_n trim0 trim1 trim2 en lp out_p out_n vdd 0 sacupmixer
 XLOAD out_p out_n 0 pa_load

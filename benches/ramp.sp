@@ -10,13 +10,13 @@
 .csparam stop_time={ramp+settle_window}
 
 * One mixer with its LO held static through 100 ohm (lo_p low, lo_n high), the baseband pins
-* at bias through 25 ohm, untrimmed code 4 and the PA-driver load, as in the startup bench
+* at bias through 25 ohm, untrimmed code 4, lp low and the PA-driver load, as in the startup bench
 .subckt held_mixer supply en
 RBP bb_p 0 25
 RBN bb_n 0 25
 RLP lo_p 0 100
 RLN lo_n supply 100
-XM bb_p bb_n lo_p lo_n 0 0 supply en out_p out_n supply 0 sacupmixer
+XM bb_p bb_n lo_p lo_n 0 0 supply en 0 out_p out_n supply 0 sacupmixer
 XL out_p out_n 0 pa_load
 .ends
 

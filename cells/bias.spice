@@ -3,15 +3,20 @@
 
 * The replica is one finger of each device of a conducting pair on the same share of the source
 * switch, so the replica's source carries the pair's 2*I*Ro and the quad's Vgs is copied in full.
-.subckt bias bb_p bb_n g_p g_n en vdd vss
+.subckt bias bb_p bb_n g_p g_n en lp vdd vss
 
 * Enable inverter
 XMEN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum size
 XMEP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum size
 
 * Reference branch
-XMR rtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a small drop at the 0.13 mA reference, absorbed by the R_ref fit
-XRR rtop vb vss sky130_fd_pr__res_high_po w={rref_w} l={rref_l} $ sets 3.0 mA in each quad device at tt
+* R_low and its switch sit at the top of the branch, so lp low gives the PMOS the whole supply as gate
+* drive. At the bias end its source would sit near 0.8 V, and at ss_1v62_n40C it would drop 0.23 V there
+* and cost the quad a fifth of its current.
+XMR rtop en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a small drop at the 0.12 mA reference, absorbed by the R_ref fit
+XRLOW rtop rmid vss sky130_fd_pr__res_high_po w={rlow_w} l={rlow_l} $ halves the quad current at tt while lp is high
+XMLOW rmid lp rtop vdd sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=48 ad=41.76 as=43.5 pd=301.92 ps=314.5 $ shorts R_low while lp is low, 12 ohm at tt, which costs the quad 0.1 % of its current
+XRR rmid vb vss sky130_fd_pr__res_high_po w={rref_w} l={rref_l} $ sets 3.0 mA in each quad device at tt
 XMPD vb en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the bias at vss while disabled
 XCD vb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, filters R_ref noise ahead of the gate resistors
 

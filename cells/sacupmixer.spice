@@ -1,9 +1,9 @@
 * sacupmixer
 * Wire loads are estimates of the routes between the core, the bias block and the coil.
-.subckt sacupmixer bb_p bb_n lo_p lo_n trim0 trim1 trim2 en out_p out_n vdd vss
+.subckt sacupmixer bb_p bb_n lo_p lo_n trim0 trim1 trim2 en lp out_p out_n vdd vss
 
 * Bias and input coupling
-XB bb_p bb_n g_p g_n en vdd vss bias
+XB bb_p bb_n g_p g_n en lp vdd vss bias
 
 * Gate routes, 60 um each
 CWGP g_p vss 10f

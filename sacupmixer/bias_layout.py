@@ -35,9 +35,9 @@ BANK_CLEAR = 1.0
 CENTRE_GAP = 4.0
 
 # Resistors as equal segments in series, an even count so both ends land at one side
-# R_ref stays one segment, because the kit's model gives every segment a head of about 220 ohm at 1.41 um,
-# which would move the bias away from the R_ref fit.
-SEGMENTS = {"XRGP": 20, "XRDL": 20, "XRR": 1}
+# R_ref and R_low stay one segment each, because the kit's model gives every segment a head of about 220 ohm
+# at 1.41 um, which would move the bias away from their fits.
+SEGMENTS = {"XRGP": 20, "XRDL": 20, "XRR": 1, "XRLOW": 1}
 
 # Row, channels and passives
 DEVICE_GAP = 1.4
@@ -46,8 +46,9 @@ CHANNEL_GAP = 0.8
 CHANNEL_SPACE = 0.4
 CHANNEL_JOIN = 1.0
 UPPER = (("vss", 0.8), ("vdd", 0.8), ("g", 0.5), ("vb", 0.5), ("pulse", 0.5), ("pulse_b", 0.5), ("en", 0.5),
-         ("en_b", 0.5), ("rtop", 0.5), ("rs", 0.5), ("en_late", 0.5), ("late_b", 0.5), ("nand_mid", 0.5))
-LOWER = (("vb", 0.5), ("rtop", 0.5), ("en", 0.5), ("en_late", 0.5), ("vss", 0.8))
+         ("en_b", 0.5), ("rtop", 0.5), ("rmid", 0.5), ("lp", 0.5), ("rs", 0.5), ("en_late", 0.5), ("late_b", 0.5),
+         ("nand_mid", 0.5))
+LOWER = (("vb", 0.5), ("rtop", 0.5), ("rmid", 0.5), ("en", 0.5), ("en_late", 0.5), ("vss", 0.8))
 LOWER_GAP = 2.0
 HALF_NETS = ("g", "vb", "pulse", "pulse_b", "vss", "vdd")
 RISE = 0.6
@@ -55,9 +56,9 @@ RISE = 0.6
 # Devices of each place, the row groups from the centre outward
 GATES = ("XMBPN", "XMBPP")
 MIRRORED = {"XMBPN": "XMBNN", "XMBPP": "XMBNP", "XRGP": "XRGN"}
-LEFT_ROW = ("XMRS", "XMRB", "XMRA", "XMPD", "XMR", "XMEP", "XMEN")
+LEFT_ROW = ("XMRS", "XMRB", "XMRA", "XMPD", "XMR", "XMLOW", "XMEP", "XMEN")
 RIGHT_ROW = ("XMLN", "XMLP", "XMAN1", "XMAN2", "XMAP1", "XMAP2", "XMPN", "XMPP")
-PASSIVES = ("XRR", "XCD", "XRDL", "XCDL1", "XCDL2")
+PASSIVES = ("XRR", "XRLOW", "XCD", "XRDL", "XCDL1", "XCDL2")
 
 
 # Geometry helpers
@@ -322,7 +323,7 @@ def draw_bias(sizes, models):
 
     # generate the devices
     devices = {name: transistor(name, models[name], sizes) for name in GATES + LEFT_ROW + RIGHT_ROW}
-    devices.update({name: resistor(name, models[name], sizes) for name in ("XRGP", "XRDL", "XRR")})
+    devices.update({name: resistor(name, models[name], sizes) for name in ("XRGP", "XRDL", "XRR", "XRLOW")})
     capacitor = mim("bias_mim", models["XCD"], sizes, DEVICES)
     if [models[name][1:] for name in ("XCD", "XCDL1", "XCDL2")] != [models["XCP1"][1:]] * 3:
         raise ValueError("bias: XCD, XCDL1 and XCDL2 are not the bank's m3_1 unit")
@@ -375,6 +376,7 @@ def draw_bias(sizes, models):
 
     # label the ports
     labels = [("vdd", "m2", trunks["vdd"]), ("vss", "m2", trunks["vss"]), ("en", "m2", trunks["en"]),
+              ("lp", "m2", trunks["lp"]),
               ("g_p", "m4", half.gate), ("g_n", "m4", mirror(half.gate)),
               ("bb_p", "m5", half.plate), ("bb_n", "m5", mirror(half.plate))]
     for text, layer, box in labels:

@@ -63,11 +63,16 @@ def fixture(header, netlist):
     return "\n".join(cell_includes(header, netlist) + [".include %s" % (ROOT / "benches" / "fixture.spice")])
 
 
-def search_deck(header, netlist):
+def current_mode(low):
+    """The control line that raises lp for the low-current mode, or none for the normal mode."""
+    return ["alterparam low=1"] if low else []
+
+
+def search_deck(header, netlist, low=False):
     # The operating point holds the LO pulses at their first levels, lo_p low and lo_n high,
     # and the baseband sources at 0 V behind their 25 ohm, so each code is swept with pair A on.
     lines = [
-        "* sacupmixer tank trim search",
+        "* sacupmixer tank trim search" + (", lp high" if low else ""),
         fixture(header, netlist),
         "IAC out_n out_p DC 0 AC 1",
         "",
@@ -75,7 +80,7 @@ def search_deck(header, netlist):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-    ]
+    ] + current_mode(low)
     for code in range(8):
         lines += [
             "alterparam trim_code=%d" % code,
@@ -88,9 +93,9 @@ def search_deck(header, netlist):
     return "\n".join(lines)
 
 
-def tone_deck(header, netlist, code, f_bb, stop):
+def tone_deck(header, netlist, code, f_bb, stop, low=False):
     return "\n".join([
-        "* sacupmixer conversion at %g MHz" % (f_bb / 1e6),
+        "* sacupmixer conversion at %g MHz" % (f_bb / 1e6) + (", lp high" if low else ""),
         fixture(header, netlist),
         "",
         ".save v(out_p) v(out_n) v(bb_p) v(bb_n)",
@@ -106,6 +111,7 @@ def tone_deck(header, netlist, code, f_bb, stop):
         "alterparam trim_code=%d" % code,
         "alterparam tone=%g" % TONE_PEAK,
         "alterparam f_bb=%g" % f_bb,
+    ] + current_mode(low) + [
         "reset",
         "tran %g %g 0 %g" % (MAX_STEP, stop, MAX_STEP),
         "wrdata tone.txt v(out_p) v(out_n) v(bb_p) v(bb_n)",
@@ -143,23 +149,23 @@ def choose_code(responses):
     return index
 
 
-def trim_search(folder, header, netlist):
+def trim_search(folder, header, netlist, low=False):
     """Sweep every code at 1.8 V and 27 C; return the chosen code, each response and each sweep."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     trimmed = folder / "header.spice"
     trimmed.write_text(trim_header(Path(header).read_text()))
-    run(search_deck(trimmed, netlist), folder, name="search")
+    run(search_deck(trimmed, netlist, low), folder, name="search")
     sweeps = [read_sweep(folder / ("code%d.txt" % code)) for code in range(8)]
     responses = [response_at(frequency, magnitude, F_TRIM) for frequency, magnitude in sweeps]
     return choose_code(responses), responses, sweeps
 
 
-def tone_gain(folder, header, netlist, code, f_bb, window):
+def tone_gain(folder, header, netlist, code, f_bb, window, low=False):
     """Run one baseband tone at a code and return its conversion gain to the upper sideband in dB."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    run(tone_deck(header, netlist, code, f_bb, SETTLE + window), folder, name="tone")
+    run(tone_deck(header, netlist, code, f_bb, SETTLE + window, low), folder, name="tone")
     time, columns = sideband.read_wrdata(folder / "tone.txt", ["v(out_p)", "v(out_n)", "v(bb_p)", "v(bb_n)"])
     return sideband.conversion_gain_db(
         time, columns["v(out_p)"], columns["v(out_n)"], columns["v(bb_p)"], columns["v(bb_n)"],

@@ -67,6 +67,11 @@ TWO_TONE_CORNERS = two_tone.DEFAULT_CORNERS
 TWO_TONE_LEVELS = two_tone.DEFAULT_LEVELS
 SPECTRUM_SPAN = 14e6
 
+# Low-current mode, the project's own rows and its bench
+LOW_ROWS = ("low_power", "low_gain")
+LOW_BENCH = "low"
+LOW_FIGURES = ("trim_code", "cg_10m_db", "power_mw", "quad_on_ma")
+
 # Model bench figures
 OFFSETS = {"1m": 1e6, "10m": 10e6, "40m": 40e6}
 TERMS = {"source": "source", "white": "quad white noise", "flicker": "quad flicker noise",
@@ -135,6 +140,24 @@ def read_figures(path):
 
 def bench_figures(results, bench, corners):
     return {corner: read_figures(Path(results) / bench / corner / "command.log") for corner in corners}
+
+
+def low_figures(path):
+    """Return the low bench's figures from its command.log, each of LOW_FIGURES present."""
+    figures = read_figures(path)
+    absent = [name for name in LOW_FIGURES if name not in figures]
+    if absent:
+        raise InputError(f"{path}: no {', '.join(absent)}")
+    return figures
+
+
+def low_rows(settings):
+    """Return the rows of the low-current mode from the project's configuration, in LOW_ROWS order."""
+    rows = {row.get("name"): row for row in settings.get("spec", [])}
+    absent = [name for name in LOW_ROWS if name not in rows]
+    if absent:
+        raise InputError(f"{CONFIG}: no row {', '.join(absent)}")
+    return [rows[name] for name in LOW_ROWS]
 
 
 def limit_text(row):
@@ -367,9 +390,10 @@ def admittance_deck(header, netlist, code, vdd, pair):
     trims = [f"VT{bit} trim{bit} 0 {vdd * ((code >> bit) & 1):g}" for bit in range(3)]
     lines = [f"* sacupmixer input admittance, pair {pair} on"] + conversion.cell_includes(header, netlist) + [
         "",
-        "* Supply, enable and trim",
+        "* Supply, enable, current mode and trim",
         f"VDD vdd 0 {vdd:g}",
         f"VEN en 0 {vdd:g}",
+        "VLOW lp 0 0",
         *trims,
         "",
         "* LO held through 100 ohm",
@@ -385,7 +409,7 @@ def admittance_deck(header, netlist, code, vdd, pair):
         f"RBN bb_src_n bb_n {SOURCE_LEG_OHMS:g}",
         "",
         "* Mixer and PA-driver load",
-        "XDUT bb_p bb_n lo_p lo_n trim0 trim1 trim2 en out_p out_n vdd 0 sacupmixer",
+        "XDUT bb_p bb_n lo_p lo_n trim0 trim1 trim2 en lp out_p out_n vdd 0 sacupmixer",
         "XLOAD out_p out_n 0 pa_load",
         "",
         ".control",
@@ -785,6 +809,8 @@ def ports_section(data, words):
         "bit. Code 4 is the untrimmed default | static, not measured |",
         "| en | input | static enable at vdd level. Low turns the bias off and parks both source rails at vdd, so "
         "only leakage flows with the LO running | static, not measured |",
+        "| lp | input | static current mode at vdd level. High runs the quad at about half its current, for less "
+        "supply power at a lower gain. Set it while en is low | static, not measured |",
         "| out_p, out_n | output | RF output at vdd DC, for the PA driver, whose input is 150 fF to vss on each side "
         f"and 2 kohm across | {outputs} to vss, core wiring |",
         "",
@@ -968,6 +994,44 @@ def startup_section(data, words):
     ]
 
 
+def low_section(data, words):
+    low = data["low"]
+    lines = [
+        "## Low-current mode",
+        "",
+        "With lp high the bias block puts R_low in series with the reference resistor, and each quad device "
+        "conducts about half its normal current. The mode saves supply power at the cost of gain. Its noise figure "
+        "is not estimated here, and it rises with the quad's lower gm. lp is static. Set it while en is low, so "
+        "that the start-up bypass settles the gates when en rises. With en high the gates follow a change of lp "
+        "only through their 1.5 Mohm resistors, so allow them their 30 us time constant to settle.",
+        "",
+        f"The rows below are the project's own, from {words['signoff']}, on {words['view']}. The low bench "
+        "searches the trim with lp high, converts a 0.1 V peak tone at 10 MHz and takes the supply power over 20 LO "
+        "cycles with the baseband at bias.",
+        "",
+        "| Row | Limit | Figure | Margin | Status |",
+        "|---|---|---|---|---|",
+    ]
+    for line in data["low_lines"]:
+        row = line["row"]
+        unit = row.get("unit", "")
+        figure = value_text(line["worst"], unit) if line["worst"] is not None else "no value"
+        margin_text = value_text(line["margin"], unit, sign=True) if line["margin"] is not None else ""
+        lines.append(f"| {row['name']} | {limit_text(row)} | {figure} at {', '.join(line['taken'])} | "
+                     f"{margin_text} | {line['status']} |")
+    lines += [
+        "",
+        f"At {TYPICAL} the low bench chose trim code {low['trim_code']:.0f} and printed a quad on-current of "
+        f"{low['quad_on_ma']:.3f} mA a device while it conducts, a supply power of {low['power_mw']:.2f} mW and a "
+        f"conversion gain of {low['cg_10m_db']:.2f} dB.",
+    ]
+    normal = {line["row"]["name"]: line["at"].get(TYPICAL) for line in data["result_lines"]}
+    if normal.get("power") is not None and normal.get("cg_10m_typical") is not None:
+        lines[-1] += (f" With lp low the same run gave {normal['power']:.2f} mW and {normal['cg_10m_typical']:.2f} dB "
+                      "there.")
+    return lines + [""]
+
+
 def layout_section(data, words):
     return [
         "## Layout",
@@ -1144,13 +1208,14 @@ def problems_section(data, words):
         "## Run",
         "",
         f"The runs of this page took {data['cpu_seconds'] / 60:.1f} CPU minutes in {data['wall_seconds'] / 60:.1f} "
-        f"minutes, {PARALLEL_RUNS} simulations at a time. Their decks, logs and records are under `build/datasheet`.",
+        f"minutes, {data['parallel']} simulations at a time. Their decks, logs and records are under `build/datasheet`.",
         "",
     ]
 
 
 SECTIONS = (heading_section, design_section, ports_section, results_section, gain_section, tank_section,
-            noise_section, two_tone_section, startup_section, layout_section, limits_section, problems_section)
+            noise_section, two_tone_section, startup_section, low_section, layout_section, limits_section,
+            problems_section)
 
 
 def write_page(path, data):
@@ -1179,13 +1244,19 @@ def parse_arguments(argv):
     parser.add_argument("--two-tone", type=Path, default=TWO_TONE, help="two-tone records (default: build/two_tone)")
     parser.add_argument("--work", type=Path, default=WORK, help="run folder (default: build/datasheet)")
     parser.add_argument("--doc", type=Path, default=DOC, help="page and plot folder (default: doc)")
-    return parser.parse_args(argv)
+    parser.add_argument("--parallel", type=int, default=PARALLEL_RUNS,
+                        help=f"simulations at a time, one core each (default: {PARALLEL_RUNS})")
+    arguments = parser.parse_args(argv)
+    if arguments.parallel < 1:
+        parser.error(f"--parallel {arguments.parallel}: at least one simulation must run at a time")
+    return arguments
 
 
 def read_inputs(arguments):
     """Read every input of the page, or raise InputError naming the first that is missing or unparsed."""
     try:
         limits = crossing.read_toml(LIMITS)
+        project = crossing.read_toml(CONFIG)
         stress_settings = crossing.read_toml(STRESS_CONFIG)
         entries = kit.corners(LIMITS)
     except (ValueError, kit.KitError) as error:
@@ -1202,6 +1273,7 @@ def read_inputs(arguments):
     # read signoff's results
     values = read_values(arguments.values)
     conversion_figures = bench_figures(arguments.logs, "conversion", corners)
+    low = low_figures(Path(arguments.logs) / LOW_BENCH / TYPICAL / "command.log")
     model = bench_figures(arguments.logs, "model", corners)
     for corner in corners:
         if "trim_code" not in conversion_figures[corner]:
@@ -1223,6 +1295,7 @@ def read_inputs(arguments):
                         + [cell["name"] for cell in stress_settings.get("cell", [])],
         "startup_limit": float(startup_rows[0]["max"]),
         "result_lines": result_rows(rows, values, corners),
+        "low_lines": result_rows(low_rows(project), values, corners), "low": low,
         "trim_codes": {corner: conversion_figures[corner]["trim_code"] for corner in corners},
         "model": model, "two_tone": records,
         "signoff_date": datetime.date.fromtimestamp(Path(arguments.values).stat().st_mtime).isoformat(),
@@ -1356,6 +1429,7 @@ def main(argv=None):
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     data["date"] = datetime.date.today().isoformat()
+    data["parallel"] = arguments.parallel
     data["problems"] = []
     for corner in data["corners"]:
         absent = [name for name in ("iip3_dbm", "cg_model_10m_db", "cg_error_db") if name not in data["model"][corner]]
@@ -1377,10 +1451,10 @@ def main(argv=None):
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
-    # run the simulations two at a time
-    with ProcessPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+    # run the simulations
+    with ProcessPoolExecutor(max_workers=arguments.parallel) as pool:
         futures = submit_runs(pool, data, work, netlist)
-        log(f"{len(futures)} runs submitted, {PARALLEL_RUNS} at a time")
+        log(f"{len(futures)} runs submitted, {arguments.parallel} at a time")
         collect_runs(futures, data)
     try:
         two_tone.check_unchanged(shared)

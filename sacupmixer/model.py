@@ -417,9 +417,10 @@ def frozen_deck(header, netlist, pair, code, offsets, tank):
     bits = [(code >> bit) & 1 for bit in range(3)]
     lines = [f"* sacupmixer frozen LO, pair {pair} on"] + conversion.cell_includes(header, netlist, tank) + [
         "",
-        "* Supply, enable and trim",
+        "* Supply, enable, current mode and trim",
         "VDD vdd 0 {vdd}",
         "VEN en 0 {vdd}",
+        "VLOW lp 0 0",
     ] + [f"VT{bit} trim{bit} 0 {'{vdd}' if level else '0'}" for bit, level in enumerate(bits)] + [
         "",
         "* LO held through 100 ohm",
@@ -438,7 +439,7 @@ def frozen_deck(header, netlist, pair, code, offsets, tank):
     if tank:
         lines += [
             "* Mixer with its coil and the PA-driver load",
-            "XDUT bb_p bb_n lo_p lo_n trim0 trim1 trim2 en out_p out_n vdd 0 sacupmixer",
+            "XDUT bb_p bb_n lo_p lo_n trim0 trim1 trim2 en lp out_p out_n vdd 0 sacupmixer",
             "XLOAD out_p out_n 0 pa_load",
             "IAC out_n out_p DC 0 AC 0",
             "",
@@ -448,7 +449,7 @@ def frozen_deck(header, netlist, pair, code, offsets, tank):
         # The drains sit on 0 V sources, so the output is the pair's differential current.
         lines += [
             "* Bias and core with the drains held at vdd",
-            "XB bb_p bb_n g_p g_n en vdd 0 bias",
+            "XB bb_p bb_n g_p g_n en lp vdd 0 bias",
             "XC lo_p lo_n en g_p g_n trim0 trim1 trim2 out_p out_n vdd 0 core",
             "VOP vdd out_p 0",
             "VON vdd out_n 0",

@@ -59,6 +59,14 @@ RREF_STEPS = 20
 RREF_TOLERANCE = 0.01
 RREF_GRID = 0.01
 
+# R_low is drawn in R_ref's strip width, so both track over process and temperature
+RLOW_W = RREF_W
+RLOW_RANGE = (10.0, 100.0)
+RLOW_SHARE = 0.5
+RLOW_STEPS = 20
+RLOW_TOLERANCE = 0.005
+RLOW_GRID = 0.01
+
 
 def finger_round(width, fingers, step=FINGER_STEP):
     finger = max(step, round(width / fingers / step) * step)
@@ -190,6 +198,15 @@ def format_sizes(groups, values, extra=None):
     if extra:
         lines.append(".param " + " ".join(f"{name}={number(value)}" for name, value in extra.items()))
     return "\n".join(lines) + "\n"
+
+
+def add_missing(groups, names):
+    """Append one .param card for the names that no card holds yet, leaving every card as it is."""
+    present = {name for group in groups for name, _ in group}
+    missing = [name for name in names if name not in present]
+    if missing:
+        groups.append([(name, "") for name in missing])
+    return missing
 
 
 def number(value):
@@ -403,11 +420,11 @@ def check_trim(tables, existing):
     return {"trim_mim_w": round(side, 2), "trim_mim_l": round(side, 2)}
 
 
-# R_ref
-def rref_deck(step):
+# R_ref and R_low
+def rref_deck(step, low=False):
     process, vdd, temp = CORNERS[TYPICAL]
     return "\n".join([
-        f"* Quad on-current against R_ref, step {step}",
+        f"* Quad on-current against the reference resistors, step {step}, lp {'high' if low else 'low'}",
         f".lib {spice.library()} {process}",
         f".temp {temp}",
         f".include {CELLS / 'bias.spice'}",
@@ -417,6 +434,7 @@ def rref_deck(step):
         "* Supplies and static pins",
         f"VDD vdd 0 {vdd:g}",
         f"VEN en 0 {vdd:g}",
+        f"VLOW lp 0 {vdd if low else 0:g}",
         "VLOA lo_a 0 0",
         f"VLOB lo_b 0 {vdd:g}",
         f"VOUTP out_p 0 {vdd:g}",
@@ -425,7 +443,7 @@ def rref_deck(step):
         "RBBN bb_n 0 25",
         "",
         "* Bias, chains and quad",
-        "XB bb_p bb_n g_p g_n en vdd 0 bias",
+        "XB bb_p bb_n g_p g_n en lp vdd 0 bias",
         "XLA lo_a en cs_a vdd 0 lo_chain",
         "XLB lo_b en cs_b vdd 0 lo_chain",
         "XQ out_p out_n g_p g_n cs_a cs_b 0 quad",
@@ -451,6 +469,23 @@ def rref_deck(step):
     ]) + "\n"
 
 
+def quad_point(folder, groups, values, step, low):
+    """Run one .op of the quad at tt with these sizes and lp low or high; return M1's operating point."""
+    folder = Path(folder)
+    (folder / "quad.txt").unlink(missing_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sizes.spice").write_text(format_sizes(groups, values, extra={"sizes_step": step}))
+    spice.run(rref_deck(step, low), folder, name="rref")
+    fields = (folder / "quad.txt").read_text().split() if (folder / "quad.txt").is_file() else []
+    try:
+        current, gm, gds, gate, source, check = (float(field) for field in fields)
+    except ValueError:
+        raise RuntimeError(f"{folder}: quad operating point not written ({' '.join(fields)!r})") from None
+    if round(check) != step:
+        raise RuntimeError(f"{folder}: the cells read sizes step {check:g}, not this step's copy")
+    return {"current": current, "gm": gm, "gds": gds, "gate": gate, "source": source}
+
+
 def size_rref(groups, values, work, runs):
     if not (CELLS / "bias.spice").is_file():
         raise RuntimeError(f"{CELLS / 'bias.spice'}: no such file, the R_ref fit needs the bias cell")
@@ -459,19 +494,8 @@ def size_rref(groups, values, work, runs):
     def simulate(length):
         step = len(results) + 1
         folder = Path(work) / "rref" / f"step{step:02d}"
-        (folder / "quad.txt").unlink(missing_ok=True)
-        folder.mkdir(parents=True, exist_ok=True)
-        trial = dict(values, rref_l=length)
-        (folder / "sizes.spice").write_text(format_sizes(groups, trial, extra={"sizes_step": step}))
-        spice.run(rref_deck(step), folder, name="rref")
-        fields = (folder / "quad.txt").read_text().split() if (folder / "quad.txt").is_file() else []
-        try:
-            current, gm, gds, gate, source, check = (float(field) for field in fields)
-        except ValueError:
-            raise RuntimeError(f"{folder}: quad operating point not written ({' '.join(fields)!r})") from None
-        if round(check) != step:
-            raise RuntimeError(f"{folder}: the cells read sizes step {check:g}, not this step's copy")
-        results[length] = {"current": current, "gm": gm, "gds": gds, "gate": gate, "source": source}
+        results[length] = quad_point(folder, groups, dict(values, rref_l=length), step, low=False)
+        current, gm, gds, gate, source = (results[length][key] for key in ("current", "gm", "gds", "gate", "source"))
         runs.append(f"{folder}: .op at {TYPICAL}, rref_l {length:g} um, M1 {current * 1e3:.3f} mA")
         log(
             f"run {folder}: rref_l {length:g} um, M1 ID {current * 1e3:.3f} mA, gm {gm * 1e3:.2f} mS, "
@@ -488,6 +512,39 @@ def size_rref(groups, values, work, runs):
         f"rref_l: {length:g} um (res_high_po w {RREF_W:g} um), because the quad's simulated on-current at tt is "
         f"{current * 1e3:.3f} mA against {QUAD_CURRENT * 1e3:.1f} mA within {RREF_TOLERANCE:.0%}, "
         f"after {len(history)} runs; M1 gm {point['gm'] * 1e3:.2f} mS, rds {1 / point['gds'] / 1e3:.2f} kohm"
+    )
+    return round(length, 2)
+
+
+def size_rlow(groups, values, work, runs):
+    # take the normal on-current with the fitted R_ref, then fit R_low with lp high
+    folder = Path(work) / "rlow" / "normal"
+    normal = quad_point(folder, groups, values, 1, low=False)["current"]
+    runs.append(f"{folder}: .op at {TYPICAL}, lp low, M1 {normal * 1e3:.3f} mA")
+    log(f"run {folder}: lp low, M1 ID {normal * 1e3:.3f} mA")
+    target = RLOW_SHARE * normal
+    results = {}
+
+    def simulate(length):
+        step = len(results) + 1
+        folder = Path(work) / "rlow" / f"step{step:02d}"
+        results[length] = quad_point(folder, groups, dict(values, rlow_l=length), step, low=True)
+        point = results[length]
+        runs.append(f"{folder}: .op at {TYPICAL}, lp high, rlow_l {length:g} um, M1 {point['current'] * 1e3:.3f} mA")
+        log(
+            f"run {folder}: lp high, rlow_l {length:g} um, M1 ID {point['current'] * 1e3:.3f} mA, "
+            f"gm {point['gm'] * 1e3:.2f} mS, gate {point['gate']:.3f} V, cs_a {point['source'] * 1e3:.1f} mV"
+        )
+        return point["current"]
+
+    length, current, history = bisect(
+        simulate, *RLOW_RANGE, target, RLOW_TOLERANCE, RLOW_STEPS,
+        snap=lambda value: round(value / RLOW_GRID) * RLOW_GRID,
+    )
+    log(
+        f"rlow_l: {length:g} um (res_high_po w {RLOW_W:g} um), because with lp high the quad's simulated on-current "
+        f"at tt is {current * 1e3:.3f} mA against {RLOW_SHARE:g} of the normal {normal * 1e3:.3f} mA within "
+        f"{RLOW_TOLERANCE:.1%}, after {len(history)} runs; M1 gm {results[length]['gm'] * 1e3:.2f} mS"
     )
     return round(length, 2)
 
@@ -518,19 +575,26 @@ def main(argv=None):
         values.update(size_replica(quad, switch))
         values.update(check_trim(tables, existing))
         values["rref_w"] = RREF_W
+        values["rlow_w"] = RLOW_W
 
-        # keep exactly the names already in the file
-        if "rref_l" not in existing:
-            groups.append([("rref_l", "")])
-        unused = sorted(set(values) - set(existing) - {"rref_l"})
+        # keep exactly the names already in the file, and add a card for the fitted ones it lacks
+        fitted = {"rref_l", "rlow_w", "rlow_l"}
+        added = add_missing(groups, ["rref_l"]) + add_missing(groups, ["rlow_w", "rlow_l"])
+        if added:
+            log(f"added to {arguments.sizes}: {', '.join(added)}")
+        unused = sorted(set(values) - set(existing) - fitted)
         if unused:
             log(f"not written, no such parameter in {arguments.sizes}: {', '.join(unused)}")
-        kept = [name for name in existing if name not in values and name != "rref_l"]
+        kept = [name for name in existing if name not in values and name not in fitted]
         if kept:
             log(f"kept as they are: {', '.join(kept)}")
         values = {name: values.get(name, existing.get(name)) for group in groups for name, _ in group}
 
+        # fit R_ref with lp low, then R_low with lp high
+        # R_low starts at the top of its range where the file has none; lp low shorts it in the R_ref fit.
+        values["rlow_l"] = float(existing.get("rlow_l") or RLOW_RANGE[1])
         values["rref_l"] = size_rref(groups, values, arguments.work, runs)
+        values["rlow_l"] = size_rlow(groups, values, arguments.work, runs)
     except (RuntimeError, ValueError) as error:
         log(f"size: FAILED: {error}")
         return 1

@@ -105,6 +105,13 @@ def test_a_missing_unit_fails(models):
         check_bias(models)
 
 
+@pytest.mark.parametrize("name", ["XMLOW", "XRLOW"])
+def test_a_missing_low_current_device_fails(models, name):
+    del models[name]
+    with pytest.raises(ValueError, match=name):
+        check_bias(models)
+
+
 def test_an_instance_outside_the_floorplan_fails(models):
     models["XMEXTRA"] = models["XMEN"]
     with pytest.raises(ValueError, match="XMEXTRA"):

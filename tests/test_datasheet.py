@@ -238,3 +238,65 @@ def test_reported_view_names_the_extracted_rest():
         datasheet.reported_view({"Schematic of coil", "Schematic of bias, coil"}, cells)
     with pytest.raises(datasheet.InputError):
         datasheet.reported_view({"Schematic of trim"}, cells)
+
+
+# low-current mode
+
+LOW_POWER = {"name": "low_power", "figure": "low.power_mw", "unit": "mW", "max": 18, "corners": ["tt_1v80_27C"]}
+LOW_GAIN = {"name": "low_gain", "figure": "low.cg_10m_db", "unit": "dB", "min": 5, "corners": ["tt_1v80_27C"]}
+POWER = {"name": "power", "figure": "power.power_mw", "unit": "mW", "max": 25, "corners": ["tt_1v80_27C"]}
+LOW_VALUES = VALUES + "low_power,tt_1v80_27C,19.25,mW,schematic\nlow_gain,tt_1v80_27C,7.125,dB,schematic\n" \
+                      "power,tt_1v80_27C,22.28,mW,schematic\n"
+LOW_LOG = "low: trim search with lp high at 1.8 V, 27 C\ntrim_code = 4\ncg_10m_db = 7.125\npower_mw = 19.250\n" \
+          "quad_on_ma = 1.4884\n"
+
+
+def test_low_rows_come_in_their_order_from_the_configuration():
+    settings = {"spec": [LOW_GAIN, GAIN, LOW_POWER]}
+    assert datasheet.low_rows(settings) == [LOW_POWER, LOW_GAIN]
+    with pytest.raises(datasheet.InputError, match="low_gain"):
+        datasheet.low_rows({"spec": [LOW_POWER, GAIN]})
+
+
+def test_low_figures_are_read_from_the_bench_log(tmp_path):
+    figures = datasheet.low_figures(write(tmp_path, "command.log", LOW_LOG))
+    assert figures["quad_on_ma"] == pytest.approx(1.4884) and figures["power_mw"] == pytest.approx(19.25)
+
+
+def test_a_low_log_without_a_figure_fails(tmp_path):
+    path = write(tmp_path, "command.log", LOW_LOG.replace("power_mw = 19.250\n", ""))
+    with pytest.raises(datasheet.InputError, match="no power_mw"):
+        datasheet.low_figures(path)
+
+
+def test_the_low_current_part_gives_each_row_its_figure_and_verdict(tmp_path):
+    values = table(tmp_path, LOW_VALUES)
+    data = {
+        "low": datasheet.low_figures(write(tmp_path, "command.log", LOW_LOG)),
+        "low_lines": datasheet.result_rows([LOW_POWER, LOW_GAIN], values, CORNERS),
+        "result_lines": datasheet.result_rows([GAIN, POWER], values, CORNERS),
+    }
+    text = "\n".join(datasheet.low_section(data, {"signoff": "the signoff run", "view": "the extracted core"}))
+    assert "| low_power | at most 18 mW | 19.25 mW at tt_1v80_27C | -1.25 mW | missed |" in text
+    assert "| low_gain | at least 5 dB | 7.125 dB at tt_1v80_27C | +2.125 dB | met |" in text
+    assert "1.488 mA a device" in text
+    assert "lp low" not in text
+
+
+def test_the_low_current_part_names_the_normal_mode_where_the_run_has_it(tmp_path):
+    values = table(tmp_path, LOW_VALUES + "cg_10m_typical,tt_1v80_27C,10.009,dB,schematic\n")
+    typical = {"name": "cg_10m_typical", "figure": "conversion.cg_10m_db", "unit": "dB", "min": 5,
+               "corners": ["tt_1v80_27C"]}
+    data = {
+        "low": datasheet.low_figures(write(tmp_path, "command.log", LOW_LOG)),
+        "low_lines": datasheet.result_rows([LOW_POWER, LOW_GAIN], values, CORNERS),
+        "result_lines": datasheet.result_rows([typical, POWER], values, CORNERS),
+    }
+    text = "\n".join(datasheet.low_section(data, {"signoff": "the signoff run", "view": "the extracted core"}))
+    assert "With lp low the same run gave 22.28 mW and 10.01 dB there." in text
+
+
+def test_parallel_runs_must_be_positive():
+    assert datasheet.parse_arguments(["--parallel", "6"]).parallel == 6
+    with pytest.raises(SystemExit):
+        datasheet.parse_arguments(["--parallel", "0"])

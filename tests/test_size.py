@@ -2,7 +2,7 @@
 
 import pytest
 
-from sacupmixer.size import bisect, finger_round, format_sizes, read_sizes
+from sacupmixer.size import add_missing, bisect, finger_round, format_sizes, read_sizes
 from sacupmixer.tables import junction
 
 
@@ -93,3 +93,19 @@ def test_read_sizes_fails_on_a_garbled_file(tmp_path, text, message):
 def test_read_sizes_fails_on_a_missing_file(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         read_sizes(tmp_path / "absent.spice")
+
+
+# fitted parameters
+def test_a_missing_fit_gets_a_card_of_its_own(tmp_path):
+    groups = read_sizes(write(tmp_path, ".param a_w=1.5 a_l=0.15\n.param rref_w=1.41 rref_l=33.36\n"))
+    assert add_missing(groups, ["rlow_w", "rlow_l"]) == ["rlow_w", "rlow_l"]
+    text = format_sizes(groups, {"a_w": 1.5, "a_l": 0.15, "rref_w": 1.41, "rref_l": 33.36, "rlow_w": 1.41,
+                                 "rlow_l": 46.56})
+    assert text.splitlines()[2:] == [".param a_w=1.5 a_l=0.15", ".param rref_w=1.41 rref_l=33.36",
+                                     ".param rlow_w=1.41 rlow_l=46.56"]
+
+
+def test_a_fit_already_in_the_file_keeps_its_card(tmp_path):
+    groups = read_sizes(write(tmp_path, ".param rlow_w=1.41 rlow_l=46.56 rref_l=33.36\n"))
+    assert add_missing(groups, ["rref_l"]) == []
+    assert groups == [[("rlow_w", "1.41"), ("rlow_l", "46.56"), ("rref_l", "33.36")]]
