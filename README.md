@@ -10,7 +10,7 @@ The circuit is transistor level on the sky130A kit, with the kit's MIM capacitor
    +--------+     v      v                                  |
    |  bias  |---->[ 20 pF coupling, 1.5 Mohm gate   ]    +---+---+
    +--------+     [ resistors, start-up bypass      ]    |  coil |  8 nH across, Q 8
-       ^ en            |g_p     |g_n                    +---+---+
+       ^ en, lp        |g_p     |g_n                    +---+---+
                        v        v                           |
  lo_p -->[ lo_chain A ]--cs_a-->+--------+---out_p------+---+----+--> out_p
                                 |  quad  |              | trim   |
@@ -89,7 +89,7 @@ The trim bank's 50 kohm bias resistors are drawn as ten series segments, and the
 
 ![bias block layout](doc/bias_layout.png)
 
-The bias block is 158 by 185 um (29,225 um²), most of it the two coupling banks, each 16 units of 25 um square with the m3_2 units stacked over the m3_1 units. Each side's bank, gate resistor and bypass gate are drawn once and placed again as their mirror image about the block's centre line, so g_p and g_n carry 27.19 and 27.30 fF to vss and 0.006 fF to each other (extracted). The replica's devices sit side by side. The 1.5 Mohm gate resistors are 20 series segments each. R_ref stays one segment, because the kit's model gives every segment a head of about 220 ohm, which would move the bias off its fit. `make bias` draws it and runs `signoff run signoff/bias.toml`, which passes DRC, LVS, extraction and its one row: both gates settle within 1 % of the replica's gate 782 ns after en rises at ss_1v62_n40C (the worst corner, at most 5000 ns). With the drawn block in place, `signoff sim` gave 2906 ns of start-up at tt (2890 ns with the schematic) and 3286 ns at ss_1v62_n40C (3245 ns), and a conversion gain of 10.00 dB at tt.
+The bias block is 158 by 203 um (32,051 um²), most of it the two coupling banks, each 16 units of 25 um square with the m3_2 units stacked over the m3_1 units. Each side's bank, gate resistor and bypass gate are drawn once and placed again as their mirror image about the block's centre line, so g_p and g_n carry 27.19 and 27.30 fF to vss and 0.006 fF to each other (extracted). The replica's devices sit side by side. The 1.5 Mohm gate resistors are 20 series segments each. R_ref and R_low stay one segment each, because the kit's model gives every segment a head of about 220 ohm, which would move the bias off its fit. `make bias` draws it and runs `signoff run signoff/bias.toml`, which passes DRC, LVS, extraction and its one row: both gates settle within 1 % of the replica's gate 782 ns after en rises at ss_1v62_n40C (the worst corner, at most 5000 ns). With the drawn block in place, `signoff sim` gave 2906 ns of start-up at tt (2890 ns with the schematic) and 3286 ns at ss_1v62_n40C (3245 ns), and a conversion gain of 10.00 dB at tt.
 
 ## Ports
 
@@ -100,9 +100,23 @@ The bias block is 158 by 185 um (29,225 um²), most of it the two coupling banks
 | lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty. Each input loads the LO buffer with 86 fF (58 fF of gate and 28 fF of extracted wiring) |
 | trim0, trim1, trim2 | input | static tank code at vdd levels, binary, code 4 is the untrimmed default |
 | en | input | static enable at vdd level. Low turns the bias off and parks both source rails at vdd, so only leakage flows with the LO running. en must stay low until vdd has settled (see below) |
+| lp | input | static current mode at vdd level. Low is the normal mode. High runs each quad device at about half its current (see Low-current mode). Set it while en is low |
 | out_p, out_n | output | RF output at vdd DC, for the PA driver (150 fF to vss on each side, 2 kohm across) |
 
 The gate-bias resistors are 1.5 Mohm on 20 pF, a 30 us time constant, so a bypass closes across them for about 1 us after en rises. The pulse is timed by an RC copy of en. If en is tied to vdd and vdd ramps slowly, the copy follows en and the pulse is lost before the bias is alive. A run at tt with a 20 us ramp left the gates at 26 % of their value when vdd reached 90 %. Raise en only once vdd has settled. With en tied to vdd, a linear ramp from 0 V of 1 us or less settles the gates within the specification's start-up limit at every corner, and a 2 us ramp does not at three of them (`benches/ramp.sp` in the datasheet's runs of 2026-12-25, extracted core, bias block and coil as schematics).
+
+## Low-current mode
+
+With lp high, the bias block puts a second resistor, R_low, in series with R_ref, and each quad device conducts about half its normal current. A 288/0.15 um PMOS shorts R_low while lp is low. It sits at the top of the reference branch, where its gate has the whole supply as drive, so it drops 1.4 mV and costs the normal mode 0.1 % of the quad's current. `make size` fits R_low's length (46.56 um at 1.41 um wide) by bisection on the quad's simulated on-current at tt with lp high.
+
+The mode is judged by two rows of the project's own at tt, on the extracted core and bias block, by the `low` bench. It searches the trim with lp high, converts a 0.1 V peak tone at 10 MHz and takes the supply power over 20 LO cycles with the baseband at bias.
+
+| Row | Limit | Figure (signoff sim at tt, before the final run) |
+|---|---|---|
+| low_power | at most 18 mW | 17.78 mW, against 22.27 mW with lp low |
+| low_gain | at least 5 dB, the specification's typical bar | 7.53 dB, against 10.00 dB with lp low |
+
+The quad then runs at 1.487 mA a device while it conducts (2.978 mA with lp low). The mode's noise figure, IIP3 and start-up have not been simulated, and its rows are not taken at the other corners. Set lp while en is low, so that the start-up bypass settles the gates when en rises. With en high, the gates follow a change of lp only through their 1.5 Mohm resistors, so allow them their 30 us time constant.
 
 ## Tools
 
@@ -135,7 +149,7 @@ Run the targets from the project's root. Each one builds `.venv` first if it is 
 | `make test` | runs the tests (`.venv/bin/python -m pytest -q`) |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
 
-`make size` needs the tables, and takes a minute because R_ref is fitted by bisection on the quad's simulated on-current at tt. The generated `cells/sizes.spice` is committed, so you only need to run it after a change to the tables or the sizing rules. The simulation, the layout script and signoff's view of the cells all read that one file.
+`make size` needs the tables, and takes about two minutes because R_ref and R_low are fitted by bisection on the quad's simulated on-current at tt. The generated `cells/sizes.spice` is committed, so you only need to run it after a change to the tables or the sizing rules. The simulation, the layout script and signoff's view of the cells all read that one file.
 
 The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its own venv, runs the tests, draws the core and the bias block, prints `signoff/pending` and then runs `signoff run` on each configuration.
 
@@ -155,6 +169,7 @@ The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its o
 | conversion | trim search at 1.8 V and 27 C for the corner's process, then transients with 0.1 V peak tones at 10 and 40 MHz | cg_10m_db, cg_40m_db, flatness_db, trim_code, code 0, 4 and 7 resonances |
 | feedthrough | 50 LO cycles with the baseband at bias and code 4, then a 10 MHz reference tone, in one mismatch sample | lo_feedthrough_dbc |
 | power | 20 LO cycles after settling, then en low with the LO running | power_mw, quad_on_ma, cs_low_mv, replica_rs_mv, en_low_ua |
+| low | trim search, the 10 MHz conversion and the supply power over 20 LO cycles, each with lp high | cg_10m_db, power_mw, quad_on_ma, trim_code |
 | startup | a 200 ns ramp with en tied to vdd, and a 20 us ramp with en raised 0.5 us after it, both timed from 90 % of supply against a copy held at its operating point; no settle_ns is printed if a gate ends the record outside 1 % | settle_ns |
 | model | trim search, frozen-LO `.noise` with each pair on at 1, 10 and 40 MHz and at RF with the tank, the tank across 2.2 to 2.7 GHz, the quad's gm against its source voltage, 20 LO cycles of the source rails, a quad device's drain current over gate, drain and source voltage, the switch's Ro, and the transistors' 10 MHz conversion at the same code | nf_ssb_db, iip3_dbm, cg_error_db, nf at each offset with every term, g1, g2, g3, Ro, each third-order term, the model's and the transistors' gain, c, e, α_s, α_d, the overlap and the gap |
 | bias_op (signoff/bias.toml) | the extracted bias block alone, loaded by the quad's gates, against a copy held at its operating point | settle_ns |
