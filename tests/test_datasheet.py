@@ -269,14 +269,18 @@ def test_a_low_log_without_a_figure_fails(tmp_path):
         datasheet.low_figures(path)
 
 
-def test_the_low_current_part_gives_each_row_its_figure_and_verdict(tmp_path):
-    values = table(tmp_path, LOW_VALUES)
+def low_part(tmp_path, values, normal_rows):
+    values = table(tmp_path, values)
     data = {
         "low": datasheet.low_figures(write(tmp_path, "command.log", LOW_LOG)),
         "low_lines": datasheet.result_rows([LOW_POWER, LOW_GAIN], values, CORNERS),
-        "result_lines": datasheet.result_rows([GAIN, POWER], values, CORNERS),
+        "result_lines": datasheet.result_rows(normal_rows, values, CORNERS),
     }
-    text = "\n".join(datasheet.low_section(data, {"signoff": "the signoff run", "view": "the extracted core"}))
+    return "\n".join(datasheet.low_section(data, {"signoff": "the signoff run", "view": "the extracted core"}))
+
+
+def test_the_low_current_part_gives_each_row_its_figure_and_verdict(tmp_path):
+    text = low_part(tmp_path, LOW_VALUES, [GAIN, POWER])
     assert "| low_power | at most 18 mW | 19.25 mW at tt_1v80_27C | -1.25 mW | missed |" in text
     assert "| low_gain | at least 5 dB | 7.125 dB at tt_1v80_27C | +2.125 dB | met |" in text
     assert "1.488 mA a device" in text
@@ -284,15 +288,9 @@ def test_the_low_current_part_gives_each_row_its_figure_and_verdict(tmp_path):
 
 
 def test_the_low_current_part_names_the_normal_mode_where_the_run_has_it(tmp_path):
-    values = table(tmp_path, LOW_VALUES + "cg_10m_typical,tt_1v80_27C,10.009,dB,schematic\n")
     typical = {"name": "cg_10m_typical", "figure": "conversion.cg_10m_db", "unit": "dB", "min": 5,
                "corners": ["tt_1v80_27C"]}
-    data = {
-        "low": datasheet.low_figures(write(tmp_path, "command.log", LOW_LOG)),
-        "low_lines": datasheet.result_rows([LOW_POWER, LOW_GAIN], values, CORNERS),
-        "result_lines": datasheet.result_rows([typical, POWER], values, CORNERS),
-    }
-    text = "\n".join(datasheet.low_section(data, {"signoff": "the signoff run", "view": "the extracted core"}))
+    text = low_part(tmp_path, LOW_VALUES + "cg_10m_typical,tt_1v80_27C,10.009,dB,schematic\n", [typical, POWER])
     assert "With lp low the same run gave 22.28 mW and 10.01 dB there." in text
 
 
