@@ -261,3 +261,14 @@ NF figures are estimates from the model bench, as the specification defines them
        charge at the LO's harmonics) and is not in the model.
      - The model bench's iip3 beside ``make two-tone`` on the extracted core: 0.81 dB high at tt
        and 0.19 dB high at ff_1v98_n40C.
+   * - S11
+     - The low-current mode (lp high) needs a switch across R_low that costs the normal mode
+       nothing. At the bias end of the reference branch a PMOS switch dropped up to 226 mV at
+       ss_1v62_n40C and took 22 % of the quad's current in normal mode.
+     - medium
+     - R_low and a 288/0.15 um PMOS sit at the top of the branch, below the enable PMOS
+       (``doc/failures/low-current-switch-at-bias-end.md``). R_low's length is fitted by
+       ``make size`` on the quad's on-current at tt with lp high.
+     - Operating points of the bias schematic at every corner: normal mode within 0.13 % of
+       the quad's current without the switch, and 0.49 to 0.51 of it with lp high. The low
+       bench at tt (``signoff sim``, extracted core and bias): 17.78 mW and 7.53 dB.
