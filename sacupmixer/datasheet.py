@@ -68,9 +68,9 @@ TWO_TONE_LEVELS = two_tone.DEFAULT_LEVELS
 SPECTRUM_SPAN = 14e6
 
 # Low-current mode, the project's own rows and its bench
-LOW_ROWS = ("low_power", "low_gain")
+LOW_ROWS = ("low_power", "low_gain", "low_iip3", "low_nf_ssb", "low_model_agreement")
 LOW_BENCH = "low"
-LOW_FIGURES = ("trim_code", "cg_10m_db", "power_mw", "quad_on_ma")
+LOW_FIGURES = ("trim_code", "cg_10m_db", "power_mw", "quad_on_ma", "iip3_dbm", "nf_ssb_db", "cg_model_10m_db")
 
 # Model bench figures
 OFFSETS = {"1m": 1e6, "10m": 10e6, "40m": 40e6}
@@ -1000,14 +1000,14 @@ def low_section(data, words):
         "## Low-current mode",
         "",
         "With lp high the bias block puts R_low in series with the reference resistor, and each quad device "
-        "conducts about half its normal current. The mode saves supply power at the cost of gain. Its noise figure "
-        "is not estimated here, and it rises with the quad's lower gm. lp is static. Set it while en is low, so "
+        "conducts about half its normal current. The mode saves supply power at the cost of gain, noise and "
+        "linearity. lp is static. Set it while en is low, so "
         "that the start-up bypass settles the gates when en rises. With en high the gates follow a change of lp "
         "only through their 1.5 Mohm resistors, so allow them their 30 us time constant to settle.",
         "",
         f"The rows below are the project's own, from {words['signoff']}, on {words['view']}. The low bench "
-        "searches the trim with lp high, converts a 0.1 V peak tone at 10 MHz and takes the supply power over 20 LO "
-        "cycles with the baseband at bias.",
+        "runs the model with lp high, which searches the trim, converts a 0.1 V peak tone at 10 MHz on the "
+        "transistors at the chosen code and takes the supply power over 20 LO cycles with the baseband at bias.",
         "",
         "| Row | Limit | Figure | Margin | Status |",
         "|---|---|---|---|---|",
@@ -1023,7 +1023,8 @@ def low_section(data, words):
         "",
         f"At {TYPICAL} the low bench chose trim code {low['trim_code']:.0f} and printed a quad on-current of "
         f"{low['quad_on_ma']:.3f} mA a device while it conducts, a supply power of {low['power_mw']:.2f} mW and a "
-        f"conversion gain of {low['cg_10m_db']:.2f} dB.",
+        f"conversion gain of {low['cg_10m_db']:.2f} dB. The model gave {low['cg_model_10m_db']:.2f} dB of gain, "
+        f"an IIP3 of {low['iip3_dbm']:+.1f} dBm and an NF estimate of {low['nf_ssb_db']:.1f} dB at the worst offset.",
     ]
     normal = {line["row"]["name"]: line["at"].get(TYPICAL) for line in data["result_lines"]}
     if normal.get("power") is not None and normal.get("cg_10m_typical") is not None:

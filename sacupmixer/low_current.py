@@ -1,11 +1,12 @@
 # Low-current mode bench
 
+import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from sacupmixer import conversion, sideband
+from sacupmixer import conversion, model, sideband
 from sacupmixer.spice import run
 
 F_LO = conversion.F_LO
@@ -100,28 +101,31 @@ def supply_power(folder, header, netlist):
 
 
 def main():
-    env = conversion.environment()
+    env = model.environment()
     work = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"])
     netlist = Path(env["SIGNOFF_NETLIST"])
 
-    # Search the trim with lp high, as the conversion bench does
-    log("trim search with lp high at %g V, %g C" % (conversion.TRIM_VDD, conversion.TRIM_TEMP))
-    code, responses, _ = conversion.trim_search(work / "trim", header, netlist, low=True)
-    for index, response in enumerate(responses):
-        log("code %d, %.0f ohm at 2.45 GHz" % (index, response))
+    # Run the model with lp high, which searches the trim as the conversion bench does
+    figures = model.estimate(work / "model", header, netlist, float(env["SIGNOFF_TEMP"]) + model.CELSIUS,
+                             float(env["SIGNOFF_VDD"]), low=True)
+    code = figures["code"]
 
-    # Convert the 10 MHz tone
+    # Convert the 10 MHz tone on the transistors at the same code
     f_bb, window = conversion.TONES[TONE]
     log("%g MHz tone, code %d" % (f_bb / 1e6, code))
     gain = conversion.tone_gain(work / "tone", header, netlist, code, f_bb, window, low=True)
+    modelled = 20 * math.log10(figures["gains"][TONE])
 
     # Take the supply power with the baseband at bias
     log("supply power over %d LO cycles from %g ns" % (POWER_CYCLES, POWER_START * 1e9))
     quad, power = supply_power(work / "power", header, netlist)
 
-    print("trim_code = %d" % code)
+    log("the NF figures are estimates from frozen-LO .noise and the simulated switching function")
+    for name, value in model.report(figures).items():
+        print("%s = %s" % (name, value))
     print("cg_10m_db = %.3f" % gain)
+    print("cg_error_db = %.3f" % abs(modelled - gain))
     print("power_mw = %.3f" % power)
     print("quad_on_ma = %.4f" % quad)
 

@@ -411,21 +411,21 @@ def quad_instance():
     return device_card("quad", "XM1")
 
 
-def frozen_deck(header, netlist, pair, code, offsets, tank):
+def frozen_deck(header, netlist, pair, code, offsets, tank, low=False):
     """LO held with one pair on; held outputs for baseband noise, or the tank at RF."""
-    low, high = ("0", "{vdd}") if pair == "a" else ("{vdd}", "0")
+    lo_p, lo_n = ("0", "{vdd}") if pair == "a" else ("{vdd}", "0")
     bits = [(code >> bit) & 1 for bit in range(3)]
     lines = [f"* sacupmixer frozen LO, pair {pair} on"] + conversion.cell_includes(header, netlist, tank) + [
         "",
         "* Supply, enable, current mode and trim",
         "VDD vdd 0 {vdd}",
         "VEN en 0 {vdd}",
-        "VLOW lp 0 0",
+        f"VLOW lp 0 {'{vdd}' if low else '0'}",
     ] + [f"VT{bit} trim{bit} 0 {'{vdd}' if level else '0'}" for bit, level in enumerate(bits)] + [
         "",
         "* LO held through 100 ohm",
-        f"VLP lo_src_p 0 {low}",
-        f"VLN lo_src_n 0 {high}",
+        f"VLP lo_src_p 0 {lo_p}",
+        f"VLN lo_src_n 0 {lo_n}",
         "RLP lo_src_p lo_p 100",
         "RLN lo_src_n lo_n 100",
         "",
@@ -561,7 +561,7 @@ def ro_deck(header, vdd, current):
     ])
 
 
-def waveform_deck(header, netlist, code):
+def waveform_deck(header, netlist, code, low=False):
     stop = (SETTLE_CYCLES + WINDOW_CYCLES) / F_LO + 10 * MAX_STEP
     return "\n".join(
         [f"* sacupmixer source rails, code {code}"]
@@ -575,6 +575,7 @@ def waveform_deck(header, netlist, code):
             "set wr_singlescale",
             "set wr_vecnames",
             f"alterparam trim_code={code}",
+            *conversion.current_mode(low),
             "reset",
             f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
             "wrdata rails.txt v(xdut.xc.cs_a) v(xdut.xc.cs_b)",
@@ -586,9 +587,9 @@ def waveform_deck(header, netlist, code):
 
 
 # bench steps
-def frozen_run(work, header, netlist, pair, code, offsets, tank):
+def frozen_run(work, header, netlist, pair, code, offsets, tank, low=False):
     folder = work / (f"rf_{pair}" if tank else f"baseband_{pair}")
-    deck, core, bias = frozen_deck(header, netlist, pair, code, offsets, tank)
+    deck, core, bias = frozen_deck(header, netlist, pair, code, offsets, tank, low)
     run(deck, folder, name="frozen")
     operating = read_raw(folder / "op.raw")
     results = {"op": {name: float(one_value(operating, name, folder / "op.raw").real) for name in operating}}
@@ -646,9 +647,9 @@ def ro_sweep(work, header, vdd, current):
     return slope(currents, columns["v(drain)"], current)
 
 
-def rail_waveforms(work, header, netlist, code):
+def rail_waveforms(work, header, netlist, code, low=False):
     folder = work / "rails"
-    run(waveform_deck(header, netlist, code), folder, name="rails")
+    run(waveform_deck(header, netlist, code, low), folder, name="rails")
     time, columns = sideband.read_wrdata(folder / "rails.txt", ["v(xdut.xc.cs_a)", "v(xdut.xc.cs_b)"])
     return time, columns["v(xdut.xc.cs_a)"], columns["v(xdut.xc.cs_b)"]
 
@@ -662,24 +663,24 @@ def tank_at(tank, frequency):
 
 
 # the model
-def estimate(work, header, netlist, temperature, vdd):
-    """Every figure of the model at one corner."""
+def estimate(work, header, netlist, temperature, vdd, low=False):
+    """Every figure of the model at one corner, in the low-current mode where low is set."""
     work = Path(work)
 
     # Choose the trim as the conversion bench does
-    log("model: trim search at 1.8 V and 27 C")
-    code, _, _ = conversion.trim_search(work / "trim", header, netlist)
+    log("model: trim search at 1.8 V and 27 C" + (", lp high" if low else ""))
+    code, _, _ = conversion.trim_search(work / "trim", header, netlist, low)
 
     # Run the frozen-LO noise at each baseband offset, pair A on, then pair B as a check
     log(f"model: frozen-LO noise at the baseband offsets, code {code}")
-    frozen = {pair: frozen_run(work, header, netlist, pair, code, OFFSETS, tank=False) for pair in "ab"}
+    frozen = {pair: frozen_run(work, header, netlist, pair, code, OFFSETS, False, low) for pair in "ab"}
     operating = frozen["a"]["op"]
     gate_volts, on_volts = operating["v(g_p)"], operating["v(xc.cs_a)"]
 
     # Tank and load at f_LO plus each offset, and across the band
     log("model: frozen-LO noise and tank impedance at RF")
     rf_offsets = {name: F_LO + frequency for name, frequency in OFFSETS.items()}
-    tank = frozen_run(work, header, netlist, "a", code, rf_offsets, tank=True)
+    tank = frozen_run(work, header, netlist, "a", code, rf_offsets, True, low)
     drain_volts = tank["op"]["v(xdut.core_p)"]
     frequencies, impedance = tank["tank"]
     resonance = conversion.peak_frequency(frequencies, np.abs(impedance))
@@ -691,7 +692,7 @@ def estimate(work, header, netlist, temperature, vdd):
     source_volts, gm = gm_sweep(work, header, gate_volts, vdd)
     gm_on = float(np.interp(on_volts, source_volts, gm))
     log(f"model: cs waveforms over {WINDOW_CYCLES} LO cycles")
-    time, cs_a, cs_b = rail_waveforms(work, header, netlist, code)
+    time, cs_a, cs_b = rail_waveforms(work, header, netlist, code, low)
     a, b = pair_waveforms(time, cs_a, cs_b, source_volts, gm, gm_on, F_LO, SETTLE_CYCLES / F_LO, WINDOW_CYCLES)
     switch = switching_terms(a, b, WINDOW_CYCLES)
 
@@ -856,7 +857,8 @@ def arguments(argv):
                         f"50 ohm (default {DEFAULT_LEVEL:g})")
     parser.add_argument("--view", choices=two_tone.VIEWS, default="extracted",
                         help="the core as extracted by signoff extract (default) or its schematic")
-    parser.add_argument("--work", type=Path, help="run folder (default build/model/CORNER)")
+    parser.add_argument("--low", action="store_true", help="the low-current mode, lp high")
+    parser.add_argument("--work", type=Path, help="run folder (default build/model/CORNER, or CORNER_low)")
     options = parser.parse_args(argv)
 
     # check the request before any run
@@ -893,7 +895,8 @@ def command(argv):
     kit.kit_folder()
     if tones and not 2 * tones[0] - tones[1] > 0:
         raise UsageError("the lower third-order product 2 f1 - f2 falls at or below zero")
-    work = (options.work or ROOT / "build" / "model" / corner.name).resolve()
+    folder = corner.name + ("_low" if options.low else "")
+    work = (options.work or ROOT / "build" / "model" / folder).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
     # write the corner's header and the cells of the view asked for
@@ -903,11 +906,12 @@ def command(argv):
         two_tone.copy_extracted(cells)
     netlist = work / "cells.spice"
     netlist.write_text(two_tone.cells_text(cells, options.view))
-    log(f"model: {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, the core's {options.view} view, in {work}")
+    mode = "low-current mode" if options.low else "normal mode"
+    log(f"model: {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, {mode}, the core's {options.view} view, in {work}")
 
-    figures = estimate(work, header, netlist, corner.temp + CELSIUS, corner.vdd)
+    figures = estimate(work, header, netlist, corner.temp + CELSIUS, corner.vdd, options.low)
     lines = report(figures)
-    print(f"Model of the mixer at {corner.name}, core {options.view}, trim code {figures['code']}")
+    print(f"Model of the mixer at {corner.name}, {mode}, core {options.view}, trim code {figures['code']}")
     print(f"  conversion gain at 10 MHz   {lines['cg_model_10m_db']} dB (40 MHz: {lines['cg_model_40m_db']} dB)")
     print(f"  IIP3                        {float(lines['iip3_dbm']):+.2f} dBm per tone into 50 ohm "
           f"(the on-state expression alone {float(lines['iip3_gate_dbm']):+.2f} dBm)")

@@ -244,18 +244,22 @@ def test_reported_view_names_the_extracted_rest():
 
 LOW_POWER = {"name": "low_power", "figure": "low.power_mw", "unit": "mW", "max": 18, "corners": ["tt_1v80_27C"]}
 LOW_GAIN = {"name": "low_gain", "figure": "low.cg_10m_db", "unit": "dB", "min": 5, "corners": ["tt_1v80_27C"]}
+LOW_MODEL = [{"name": name, "figure": f"low.{figure}", "unit": unit, limit: value, "corners": ["tt_1v80_27C"]}
+             for name, figure, unit, limit, value in (("low_iip3", "iip3_dbm", "dBm", "min", 5),
+                                                     ("low_nf_ssb", "nf_ssb_db", "dB", "max", 15),
+                                                     ("low_model_agreement", "cg_error_db", "dB", "max", 1))]
 POWER = {"name": "power", "figure": "power.power_mw", "unit": "mW", "max": 25, "corners": ["tt_1v80_27C"]}
 LOW_VALUES = VALUES + "low_power,tt_1v80_27C,19.25,mW,schematic\nlow_gain,tt_1v80_27C,7.125,dB,schematic\n" \
                       "power,tt_1v80_27C,22.28,mW,schematic\n"
-LOW_LOG = "low: trim search with lp high at 1.8 V, 27 C\ntrim_code = 4\ncg_10m_db = 7.125\npower_mw = 19.250\n" \
-          "quad_on_ma = 1.4884\n"
+LOW_LOG = "model: trim search at 1.8 V and 27 C, lp high\ntrim_code = 4\niip3_dbm = 11.511\ncg_model_10m_db = 7.104\n" \
+          "nf_ssb_db = 13.364\ncg_10m_db = 7.125\ncg_error_db = 0.021\npower_mw = 19.250\nquad_on_ma = 1.4884\n"
 
 
 def test_low_rows_come_in_their_order_from_the_configuration():
-    settings = {"spec": [LOW_GAIN, GAIN, LOW_POWER]}
-    assert datasheet.low_rows(settings) == [LOW_POWER, LOW_GAIN]
+    settings = {"spec": [*LOW_MODEL[::-1], LOW_GAIN, GAIN, LOW_POWER]}
+    assert datasheet.low_rows(settings) == [LOW_POWER, LOW_GAIN, *LOW_MODEL]
     with pytest.raises(datasheet.InputError, match="low_gain"):
-        datasheet.low_rows({"spec": [LOW_POWER, GAIN]})
+        datasheet.low_rows({"spec": [LOW_POWER, GAIN, *LOW_MODEL]})
 
 
 def test_low_figures_are_read_from_the_bench_log(tmp_path):
@@ -284,6 +288,7 @@ def test_the_low_current_part_gives_each_row_its_figure_and_verdict(tmp_path):
     assert "| low_power | at most 18 mW | 19.25 mW at tt_1v80_27C | -1.25 mW | missed |" in text
     assert "| low_gain | at least 5 dB | 7.125 dB at tt_1v80_27C | +2.125 dB | met |" in text
     assert "1.488 mA a device" in text
+    assert "an IIP3 of +11.5 dBm and an NF estimate of 13.4 dB" in text
     assert "lp low" not in text
 
 

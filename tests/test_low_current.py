@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from sacupmixer import conversion, low_current
+from sacupmixer import conversion, low_current, model
 
 F_LO = 2.44e9
 
@@ -89,3 +89,14 @@ def test_the_conversion_decks_raise_lp_only_in_the_low_current_mode(tmp_path, ne
     assert search.index("alterparam low=1") < search.index("reset")
     for deck in (conversion.tone_deck(header, netlist, 4, 10e6, 120e-9), conversion.search_deck(header, netlist)):
         assert "alterparam low=1" not in deck.splitlines()
+
+
+def test_the_model_decks_raise_lp_only_in_the_low_current_mode(tmp_path, netlist):
+    header = tmp_path / "header.spice"
+    rails = model.waveform_deck(header, netlist, 4, low=True).splitlines()
+    assert rails.index("alterparam low=1") < rails.index("reset")
+    assert "alterparam low=1" not in model.waveform_deck(header, netlist, 4).splitlines()
+    for tank in (False, True):
+        low, _, _ = model.frozen_deck(header, netlist, "a", 4, {"1m": 1e6}, tank, low=True)
+        normal, _, _ = model.frozen_deck(header, netlist, "a", 4, {"1m": 1e6}, tank)
+        assert "VLOW lp 0 {vdd}" in low.splitlines() and "VLOW lp 0 0" in normal.splitlines()
