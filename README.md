@@ -109,14 +109,17 @@ The gate-bias resistors are 1.5 Mohm on 20 pF, a 30 us time constant, so a bypas
 
 With lp high, the bias block puts a second resistor, R_low, in series with R_ref, and each quad device conducts about half its normal current. A 288/0.15 um PMOS shorts R_low while lp is low. It sits at the top of the reference branch, where its gate has the whole supply as drive, so it drops 1.4 mV and costs the normal mode 0.1 % of the quad's current. `make size` fits R_low's length (46.56 um at 1.41 um wide) by bisection on the quad's simulated on-current at tt with lp high.
 
-The mode is judged by two rows of the project's own at tt, on the extracted core and bias block, by the `low` bench. It searches the trim with lp high, converts a 0.1 V peak tone at 10 MHz and takes the supply power over 20 LO cycles with the baseband at bias.
+The mode is judged by five rows of the project's own at tt, on the extracted core and bias block, by the `low` bench. It runs the model with lp high, which searches the trim, then converts a 0.1 V peak tone at 10 MHz on the transistors at the chosen code and takes the supply power over 20 LO cycles with the baseband at bias. The limits are the specification's own bars for the normal mode, except the power, which must fall below 18 mW.
 
-| Row | Limit | Figure (signoff sim at tt, before the final run) |
-|---|---|---|
-| low_power | at most 18 mW | 17.78 mW, against 22.27 mW with lp low |
-| low_gain | at least 5 dB, the specification's typical bar | 7.53 dB, against 10.00 dB with lp low |
+| Row | Limit | lp high | lp low, for comparison |
+|---|---|---|---|
+| low_power | at most 18 mW | 17.78 mW | 22.27 mW |
+| low_gain | at least 5 dB | 7.53 dB | 10.00 dB |
+| low_iip3 | at least +5 dBm, model | +11.5 dBm | +13.5 dBm |
+| low_nf_ssb | at most 15 dB, model estimate | 13.4 dB | 12.4 dB |
+| low_model_agreement | at most 1 dB | 0.43 dB | 0.38 dB |
 
-The quad then runs at 1.487 mA a device while it conducts (2.978 mA with lp low). The mode's noise figure, IIP3 and start-up have not been simulated, and its rows are not taken at the other corners. Set lp while en is low, so that the start-up bypass settles the gates when en rises. With en high, the gates follow a change of lp only through their 1.5 Mohm resistors, so allow them their 30 us time constant.
+These are `signoff sim` figures at tt_1v80_27C, taken before the final CI run. The quad then runs at 1.487 mA a device while it conducts (2.978 mA with lp low). The mode's start-up has not been simulated, and its rows are not taken at the other corners. `python -m sacupmixer.model --corner tt --low` prints the model in this mode. Set lp while en is low, so that the start-up bypass settles the gates when en rises. With en high, the gates follow a change of lp only through their 1.5 Mohm resistors, so allow them their 30 us time constant.
 
 ## Tools
 
@@ -169,7 +172,7 @@ The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its o
 | conversion | trim search at 1.8 V and 27 C for the corner's process, then transients with 0.1 V peak tones at 10 and 40 MHz | cg_10m_db, cg_40m_db, flatness_db, trim_code, code 0, 4 and 7 resonances |
 | feedthrough | 50 LO cycles with the baseband at bias and code 4, then a 10 MHz reference tone, in one mismatch sample | lo_feedthrough_dbc |
 | power | 20 LO cycles after settling, then en low with the LO running | power_mw, quad_on_ma, cs_low_mv, replica_rs_mv, en_low_ua |
-| low | trim search, the 10 MHz conversion and the supply power over 20 LO cycles, each with lp high | cg_10m_db, power_mw, quad_on_ma, trim_code |
+| low | the model bench's runs, the transistors' 10 MHz conversion and the supply power over 20 LO cycles, each with lp high | cg_10m_db, power_mw, quad_on_ma, cg_error_db and every figure of the model |
 | startup | a 200 ns ramp with en tied to vdd, and a 20 us ramp with en raised 0.5 us after it, both timed from 90 % of supply against a copy held at its operating point; no settle_ns is printed if a gate ends the record outside 1 % | settle_ns |
 | model | trim search, frozen-LO `.noise` with each pair on at 1, 10 and 40 MHz and at RF with the tank, the tank across 2.2 to 2.7 GHz, the quad's gm against its source voltage, 20 LO cycles of the source rails, a quad device's drain current over gate, drain and source voltage, the switch's Ro, and the transistors' 10 MHz conversion at the same code | nf_ssb_db, iip3_dbm, cg_error_db, nf at each offset with every term, g1, g2, g3, Ro, each third-order term, the model's and the transistors' gain, c, e, α_s, α_d, the overlap and the gap |
 | bias_op (signoff/bias.toml) | the extracted bias block alone, loaded by the quad's gates, against a copy held at its operating point | settle_ns |
