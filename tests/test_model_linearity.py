@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from sacupmixer.model import (
+    arguments,
     conversion_gain,
     intercept_volts,
     peak_volts,
@@ -213,3 +214,9 @@ def test_command_line_needs_the_kit(tmp_path):
     assert result.returncode == 1
     assert "does not hold" in result.stderr
     assert "Traceback" not in result.stderr
+
+
+def test_command_line_takes_the_low_current_mode():
+    options, tones = arguments(["--corner", "tt", "--low", "--two-tone", "10.5e6", "9.5e6"])
+    assert options.low and tones == [9.5e6, 10.5e6]
+    assert not arguments(["--corner", "tt"])[0].low
