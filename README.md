@@ -62,7 +62,7 @@ To see the model at one corner with its two-tone products, run for example:
 .venv/bin/python -m sacupmixer.model --two-tone 9.5e6 10.5e6 --corner ff --level -10
 ```
 
-The corner is a name from the corner table or a process alone, the kit is read from `PDK_ROOT`, and `--view schematic` takes the schematics of the core and the bias block instead of their extraction (`signoff extract signoff/sacupmixer.toml core bias` writes that). The run takes under a minute on the schematic and about two on the extracted views. A corner that does not exist, a frequency that is not positive, a count of tones other than two or a missing kit ends it with a message and exit status 1.
+The corner is a name from the corner table or a process alone, the kit is read from `PDK_ROOT`, and `--view schematic` takes the schematics of the core and the bias block instead of their extraction (`signoff extract signoff/sacupmixer.toml core bias` writes that). `--low` runs the model in the low-current mode. The run takes under a minute on the schematic and about two on the extracted views. A corner that does not exist, a frequency that is not positive, a count of tones other than two or a missing kit ends it with a message and exit status 1.
 
 The two-tone transients (`make two-tone`, extracted core, bias block and coil as schematics, 2 us of whole cycles at -16 dBm per tone) against the model bench (`signoff sim`, same views, 2026-12-25):
 
@@ -73,7 +73,7 @@ The two-tone transients (`make two-tone`, extracted core, bias block and coil as
 
 At -10 dBm per tone the transients gave +12.95 and +12.03 dBm, with IM3 slopes of 2.91 to 2.97 dB/dB between the two levels, and each run took 69 to 85 CPU minutes. The expression in the on state alone reads 2.4 to 3.2 dB high. The switching transitions (where each pair's g3 and source impedance leave their on-state values) and, at ff_1v98_n40C, the drain side at the largest swing make up most of that, as `doc/failures/iip3-model-on-state.md` explains. The model's worst corner is ss_1v62_n40C at +10.8 dBm, where the pairs leave a 5.5 % gap in each cycle.
 
-In that earlier run the power bench also printed, at tt, a quad on-current of 2.98 mA per device, a source-rail low level of 39.0 mV beside the replica's 37.1 mV, and 0.82 uA of supply current with en low and the LO running. The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.19, 2.47 and 2.17 GHz at tt.
+In that earlier run the power bench also printed, at tt, a quad on-current of 2.98 mA per device, a source-rail low level of 39.0 mV beside the replica's 37.1 mV, and 0.82 uA of supply current with en low and the LO running. With the low-current switch in the bias block, that last figure reads 2.47 uA (`signoff sim` at tt), because the bench reads it 20 ns after en falls while the switch's well junctions still discharge. In runs of the extracted bias block alone, the supply current with en low was 19 nA after 200 ns, with or without the switch. The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.19, 2.47 and 2.17 GHz at tt.
 
 The crossing runs (`make crossing`) put the short benches at four corners that the locked ones leave out, and record the device voltages at ff_1v98_n40C. Their figures and misses are in `doc/crossing.md`. Note that at 1.98 V and -40 C the quad's drain-source voltage reaches 2.31 V with a 0.1 V peak tone, against the 1.95 V of the kit's device pages.
 
