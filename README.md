@@ -21,21 +21,23 @@ The circuit is transistor level on the sky130A kit, with the kit's MIM capacitor
 
 ## Results
 
-Every figure below is from the `signoff run signoff/sacupmixer.toml` in the final `.ci/run` of 2026-12-25 (a clean clone, SIGNOFF PASS), on the extracted core and bias block (capacitance only) with the coil as a schematic. signoff's table marks every row 'on the schematic', while its notes name only the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF.
+Every figure below is from the `signoff run signoff/sacupmixer.toml` that `make datasheet` ran in a clean clone on 2026-12-25 (SIGNOFF PASS), on the extracted core and bias block (capacitance only) with the coil as a schematic. The final `.ci/run` repeats that run on the same circuits and benches. signoff's table marks every row 'on the schematic', while its notes name only the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF. The datasheet (`doc/datasheet.md`) gives every row at every corner with its margin.
 
 | Row | Specification's limit | Figure | Where | Source |
 |---|---|---|---|---|
 | cg_10m_typical | at least 5 dB | 10.00 dB | tt_1v80_27C | extracted core and bias |
-| cg_10m_corners | at least 2 dB | 7.18 dB (worst, from 7.18 to 12.70) | ss_1v62_85C | extracted core and bias |
-| cg_flatness | at most 1 dB | 0.10 dB (worst, from 0.01 to 0.10) | ss_1v62_n40C | extracted core and bias |
+| cg_10m_corners | at least 2 dB | 7.17 dB (worst, from 7.17 to 12.68) | ss_1v62_85C | extracted core and bias |
+| cg_flatness | at most 1 dB | 0.09 dB (worst, from 0.01 to 0.09) | ss_1v62_n40C | extracted core and bias |
 | iip3 | at least +5 dBm, model | +10.8 dBm (worst, from 10.8 to 13.5) | ss_1v62_n40C | model on the extracted core and bias |
 | nf_ssb | at most 15 dB | 14.4 dB (worst, from 10.6 to 14.4) | ss_1v62_85C | model on the extracted core and bias |
 | nf_ssb_stretch | at most 12 dB, stretch | missed, 14.4 dB | ss_1v62_85C | model on the extracted core and bias |
-| model_agreement | at most 1 dB | 0.37 dB (worst, from 0.09 to 0.37) | tt_1v80_27C | model against the extracted core and bias |
-| lo_feedthrough | at most -15 dBc | -36.7 dBc (worst of 20 samples, from -54.8 to -36.7) | tt_1v80_27C | extracted core and bias |
-| lo_feedthrough_stretch | at most -25 dBc, stretch | met, -36.7 dBc | tt_1v80_27C | extracted core and bias |
+| model_agreement | at most 1 dB | 0.38 dB (worst, from 0.08 to 0.38) | tt_1v80_27C | model against the extracted core and bias |
+| lo_feedthrough | at most -15 dBc | -33.2 dBc (worst of 20 samples, from -55.2 to -33.2) | tt_1v80_27C | extracted core and bias |
+| lo_feedthrough_stretch | at most -25 dBc, stretch | met, -33.2 dBc | tt_1v80_27C | extracted core and bias |
 | power | at most 25 mW | 22.3 mW | tt_1v80_27C | extracted core and bias |
-| bias_startup | at most 5000 ns | 3286 ns (worst, from 2761 to 3286) | ss_1v62_n40C | extracted core and bias |
+| bias_startup | at most 5000 ns | 3284 ns (worst, from 2759 to 3284) | ss_1v62_n40C | extracted core and bias |
+
+Each mismatch sample draws its random values device by device in netlist order, and the bias block comes before the core, so the two devices added to it for the low-current mode gave every sample new values for the quad. The worst feedthrough moved from -36.7 to -33.2 dBc between the runs before and after that change. The bench's step change, made at the same time, had moved the first six samples by 0.09 dB at most on the earlier circuit.
 
 The noise estimate at each offset, from the same run:
 
