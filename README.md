@@ -121,7 +121,7 @@ The mode is judged by five rows of the project's own at tt, on the extracted cor
 | low_nf_ssb | at most 15 dB, model estimate | 13.4 dB | 12.4 dB |
 | low_model_agreement | at most 1 dB | 0.43 dB | 0.38 dB |
 
-These are `signoff sim` figures at tt_1v80_27C, taken before the final CI run. The quad then runs at 1.487 mA a device while it conducts (2.978 mA with lp low). The mode's start-up has not been simulated, and its rows are not taken at the other corners. `python -m sacupmixer.model --corner tt --low` prints the model in this mode. Set lp while en is low, so that the start-up bypass settles the gates when en rises. With en high, the gates follow a change of lp only through their 1.5 Mohm resistors, so allow them their 30 us time constant.
+These figures are from the signoff run of the Results section, at tt_1v80_27C. The quad then runs at 1.487 mA a device while it conducts (2.978 mA with lp low). The mode's start-up has not been simulated, and its rows are not taken at the other corners. `python -m sacupmixer.model --corner tt --low` prints the model in this mode. Set lp while en is low, so that the start-up bypass settles the gates when en rises. With en high, the gates follow a change of lp only through their 1.5 Mohm resistors, so allow them their 30 us time constant.
 
 ## Tools
 
