@@ -91,7 +91,7 @@ The trim bank's 50 kohm bias resistors are drawn as ten series segments, and the
 
 ![bias block layout](doc/bias_layout.png)
 
-The bias block is 158 by 203 um (32,051 um²), most of it the two coupling banks, each 16 units of 25 um square with the m3_2 units stacked over the m3_1 units. Each side's bank, gate resistor and bypass gate are drawn once and placed again as their mirror image about the block's centre line, so g_p and g_n carry 27.19 and 27.30 fF to vss and 0.006 fF to each other (extracted). The replica's devices sit side by side. The 1.5 Mohm gate resistors are 20 series segments each. R_ref and R_low stay one segment each, because the kit's model gives every segment a head of about 220 ohm, which would move the bias off its fit. `make bias` draws it and runs `signoff run signoff/bias.toml`, which passes DRC, LVS, extraction and its one row: both gates settle within 1 % of the replica's gate 782 ns after en rises at ss_1v62_n40C (the worst corner, at most 5000 ns). With the drawn block in place, `signoff sim` gave 2906 ns of start-up at tt (2890 ns with the schematic) and 3286 ns at ss_1v62_n40C (3245 ns), and a conversion gain of 10.00 dB at tt.
+The bias block is 158 by 203 um (32,051 um²), most of it the two coupling banks, each 16 units of 25 um square with the m3_2 units stacked over the m3_1 units. Each side's bank, gate resistor and bypass gate are drawn once and placed again as their mirror image about the block's centre line, so g_p and g_n carry 27.27 and 27.57 fF to vss and 0.006 fF to each other (extracted with the low-current switch in place). The replica's devices sit side by side. The 1.5 Mohm gate resistors are 20 series segments each. R_ref and R_low stay one segment each, because the kit's model gives every segment a head of about 220 ohm, which would move the bias off its fit. `make bias` draws it and runs `signoff run signoff/bias.toml`, which passes DRC, LVS, extraction and its one row: both gates settle within 1 % of the replica's gate 781 ns after en rises at ss_1v62_n40C (the worst corner, at most 5000 ns). With the drawn block in place, `signoff sim` gave 2906 ns of start-up at tt (2890 ns with the schematic) and 3286 ns at ss_1v62_n40C (3245 ns), and a conversion gain of 10.00 dB at tt.
 
 ## Ports
 
