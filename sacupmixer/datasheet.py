@@ -639,7 +639,12 @@ def plot_noise(path, model, corners, worst_corner):
     left.set_xlabel("offset (MHz)")
     left.set_ylabel("SSB NF estimate (dB)")
     left.grid(True, which="both", alpha=0.3)
-    left.legend(fontsize=8, loc="upper right")
+
+    # leave room above the curves for the legend
+    highest = max(model[corner][f"nf_{name}_db"] for corner in corners for name in OFFSETS)
+    lowest = min(model[corner][f"nf_{name}_db"] for corner in corners for name in OFFSETS)
+    left.set_ylim(lowest - 0.3, highest + 0.15 * (highest - lowest) + 0.2)
+    left.legend(fontsize=8, loc="upper right", ncol=2)
     bottom = np.zeros(len(OFFSETS))
     places = np.arange(len(OFFSETS))
     for term, label in TERMS.items():
@@ -649,7 +654,8 @@ def plot_noise(path, model, corners, worst_corner):
     right.set_xticks(places)
     right.set_xticklabels([f"{frequency / 1e6:g} MHz" for frequency in OFFSETS.values()])
     right.set_ylabel(f"noise factor terms, {worst_corner}")
-    right.legend(fontsize=8)
+    right.set_ylim(0, 1.35 * bottom.max())
+    right.legend(fontsize=8, loc="upper center", ncol=2)
     return save(pyplot, picture, path)
 
 
