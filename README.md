@@ -105,7 +105,7 @@ The bias block is 158 by 203 um (32,051 um²), most of it the two coupling banks
 | lp | input | static current mode at vdd level. Low is the normal mode. High runs each quad device at about half its current (see Low-current mode). Set it while en is low |
 | out_p, out_n | output | RF output at vdd DC, for the PA driver (150 fF to vss on each side, 2 kohm across) |
 
-The gate-bias resistors are 1.5 Mohm on 20 pF, a 30 us time constant, so a bypass closes across them for about 1 us after en rises. The pulse is timed by an RC copy of en. If en is tied to vdd and vdd ramps slowly, the copy follows en and the pulse is lost before the bias is alive. A run at tt with a 20 us ramp left the gates at 26 % of their value when vdd reached 90 %. Raise en only once vdd has settled. With en tied to vdd, a linear ramp from 0 V of 1 us or less settles the gates within the specification's start-up limit at every corner, and a 2 us ramp does not at three of them (`benches/ramp.sp` in the datasheet's runs of 2026-12-25, extracted core, bias block and coil as schematics).
+The gate-bias resistors are 1.5 Mohm on 20 pF, a 30 us time constant, so a bypass closes across them for about 1 us after en rises. The pulse is timed by an RC copy of en. If en is tied to vdd and vdd ramps slowly, the copy follows en and the pulse is lost before the bias is alive. A run at tt with a 20 us ramp left the gates at 26 % of their value when vdd reached 90 %. Raise en only once vdd has settled. With en tied to vdd, a linear ramp from 0 V of 1 us or less settles the gates within the specification's start-up limit at every corner, and a 2 us ramp does not at ss_1v62_n40C and ff_1v98_n40C (`benches/ramp.sp` in the datasheet's runs of 2026-12-25, extracted core and bias block, coil as a schematic).
 
 ## Low-current mode
 
