@@ -189,7 +189,7 @@ cells/       one block a file, with sizes.spice written by make size
 benches/     ngspice decks, the shared fixture and load, the crossing configuration
 sacupmixer/  tables, sizing, both layouts, sideband measurement, model, conversion, two-tone, crossing runs and the datasheet
 signoff/     configurations (the mixer, the core, the bias block), locked limits, pending rows
-doc/         design review, crossing record, layout picture and failure notes
+doc/         datasheet and its plots (written by make datasheet), design review, crossing record, layout pictures and failure notes
 tests/       tests, their cases and the planted faults
 ```
 
