@@ -72,3 +72,66 @@ def run(deck, folder, name="deck", limits=None):
             if FAILURE.search(line) and not RECOVERED.match(line.strip()):
                 raise RuntimeError(f"{path}:{number}: {line.strip()}")
     return folder
+
+
+# Netlist reader
+KIT_PREFIX = "sky130_fd_pr__"
+MOS = re.compile(r"^sky130_fd_pr__([np])fet_", re.I)
+
+
+def cards(text):
+    """Logical lines of a netlist, lower-cased, with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise ValueError(f"continuation with nothing before it: {raw.strip()}")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return [line.lower() for line in lines]
+
+
+def instance(words):
+    """Name, nodes, model and parameters of one X card split into words."""
+    plain = [word for word in words if "=" not in word]
+    parameters = dict(word.split("=", 1) for word in words if "=" in word)
+    if len(plain) < 3:
+        raise ValueError(f"unparsed instance {' '.join(words)}")
+    return plain[0], plain[1:-1], plain[-1], parameters
+
+
+def subcircuits(text):
+    """Every .subckt of a netlist: name to (ports, instances)."""
+    found, current = {}, None
+    for line in cards(text):
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = found[words[1]] = (ports, [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            current[1].append(instance(words))
+    return found
+
+
+def flatten(cells, name, nets, path):
+    """Every kit device under an instance of a cell, as (path, model, nets, parameters), inner nets named as ngspice does."""
+    ports, members = cells[name]
+    if len(ports) != len(nets):
+        raise ValueError(f"{path}: {len(nets)} nets for the {len(ports)} ports of {name}")
+    mapping = dict(zip(ports, nets))
+    devices = []
+    for member, nodes, model, parameters in members:
+        local = [mapping.get(node, f"{path}.{node}") for node in nodes]
+        if model in cells:
+            devices += flatten(cells, model, local, f"{path}.{member}")
+        elif model.startswith(KIT_PREFIX):
+            devices.append((f"{path}.{member}", model, local, parameters))
+        else:
+            raise ValueError(f"{path}.{member}: no subcircuit {model}")
+    return devices
