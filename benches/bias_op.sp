@@ -11,14 +11,14 @@ VEN en 0 PWL(0 0 1u 0 1.01u {vdd})
 RBP bb_p 0 25
 RBN bb_n 0 25
 XDUT bb_p bb_n g_p g_n en 0 vdd 0 bias
-XQ vdd vdd g_p g_n 0 vdd 0 quad
+XQ vdd vdd g_p g_n 0 vdd vdd 0 quad
 
 * Steady copy with en high from the start, which holds the replica's operating point
 * The disturbed block's own vb dips for a few ns when the bypass opens, so it is no reference.
 RRP ref_p 0 25
 RRN ref_n 0 25
 XREF ref_p ref_n ref_gp ref_gn vdd 0 vdd 0 bias
-XQREF vdd vdd ref_gp ref_gn 0 vdd 0 quad
+XQREF vdd vdd ref_gp ref_gn 0 vdd vdd 0 quad
 
 * Flag samples where a gate is outside 1 % of the replica's operating point
 BOUT out 0 V={(abs(v(g_p)-v(xref.vb)) > 0.01*v(xref.vb)) + (abs(v(g_n)-v(xref.vb)) > 0.01*v(xref.vb))}

@@ -7,8 +7,8 @@ XLA lo_p en cs_a vdd vss lo_chain
 XLB lo_n en cs_b vdd vss lo_chain
 
 * Transconductor quad
-XQ out_p out_n g_p g_n cs_a cs_b vss quad
+XQ out_p out_n g_p g_n cs_a cs_b vdd vss quad
 
 * Tank trim
-XT out_p out_n trim0 trim1 trim2 vdd vss trim_bank
+XT out_p out_n trim0 trim1 trim2 en vdd vss trim_bank
 .ends core

@@ -13,6 +13,7 @@ import numpy as np
 from sacupmixer import conversion, kit, sideband, two_tone
 from sacupmixer.size import size_values
 from sacupmixer.spice import run
+from sacupmixer import stress
 
 ROOT = Path(__file__).resolve().parents[1]
 F_LO = conversion.F_LO
@@ -411,8 +412,23 @@ def quad_instance():
     return device_card("quad", "XM1")
 
 
+def drain_nodes(netlist):
+    """The quad's drain nodes in the fixture, as the sources of the cascodes on out_p and out_n."""
+    cells, devices = stress.mixer_devices(netlist)
+    ports, members = cells["core"]
+    outputs = dict(zip(("p", "n"), sorted(stress.output_nets(cells), key=lambda net: not net.endswith("_p"))))
+    found = {}
+    for side, output in outputs.items():
+        sources = {nodes[2] for _, model, nodes, _ in devices
+                   if stress.spice.MOS.match(model) and nodes[1] == "vdd" and nodes[0] == output}
+        if len(sources) != 1:
+            raise ValueError(f"expected one cascode source on {output}, found {sorted(sources)}")
+        found[side] = sources.pop()
+    return found["p"], found["n"]
+
+
 def frozen_deck(header, netlist, pair, code, offsets, tank, low=False):
-    """LO held with one pair on; held outputs for baseband noise, or the tank at RF."""
+    """LO held with one pair on; held outputs for baseband noise, or the tank at RF fed at the quad's drains."""
     lo_p, lo_n = ("0", "{vdd}") if pair == "a" else ("{vdd}", "0")
     bits = [(code >> bit) & 1 for bit in range(3)]
     lines = [f"* sacupmixer frozen LO, pair {pair} on"] + conversion.cell_includes(header, netlist, tank) + [
@@ -437,14 +453,17 @@ def frozen_deck(header, netlist, pair, code, offsets, tank, low=False):
         "",
     ]
     if tank:
+        # The test current enters at the quad's drains, so the transimpedance to the outputs carries
+        # the cascodes' loss at RF and the drain nodes give the quad's own swing.
+        drain_p, drain_n = drain_nodes(netlist)
         lines += [
             "* Mixer with its coil and the PA-driver load",
             "XDUT bb_p bb_n lo_p lo_n trim0 trim1 trim2 en lp out_p out_n vdd 0 sacupmixer",
             "XLOAD out_p out_n 0 pa_load",
-            "IAC out_n out_p DC 0 AC 0",
+            f"IAC {drain_n} {drain_p} DC 0 AC 0",
             "",
         ]
-        output, probes = "v(out_p,out_n)", "v(out_p,out_n)"
+        output, probes = "v(out_p,out_n)", f"v(out_p,out_n) v({drain_p},{drain_n})"
     else:
         # The drains sit on 0 V sources, so the output is the pair's differential current.
         lines += [
@@ -462,7 +481,7 @@ def frozen_deck(header, netlist, pair, code, offsets, tank, low=False):
     bias = "xdut.xb" if tank else "xb"
     top = "xdut." if tank else ""
     lines += [".control", "set num_threads=1", "set filetype=ascii", "", "* Operating point", "op"]
-    lines.append(f"write op.raw v({core}.cs_a) v({core}.cs_b) v({top}g_p)" + (" v(xdut.core_p)" if tank else ""))
+    lines.append(f"write op.raw v({core}.cs_a) v({core}.cs_b) v({top}g_p)" + (f" v({drain_p})" if tank else ""))
     lines.append("destroy all")
     for name, frequency in offsets.items():
         lines += ["", f"* {name} offset, {frequency:g} Hz"]
@@ -480,14 +499,14 @@ def frozen_deck(header, netlist, pair, code, offsets, tank, low=False):
     return "\n".join(lines), core, bias
 
 
-def gm_deck(header, gate_volts, vdd):
+def gm_deck(header, gate_volts, drain_volts, vdd):
     model, sizes = quad_instance()
     device = " ".join(["XQ drain gate source 0", model] + sizes)
     return "\n".join([
         "* quad gm against source voltage",
         f".include {header}",
         f".include {ROOT / 'cells' / 'sizes.spice'}",
-        "VD drain 0 {vdd}",
+        f"VD drain 0 {drain_volts:.6g}",
         f"VG gate 0 {gate_volts:.6g}",
         "VS source 0 0",
         device,
@@ -591,6 +610,7 @@ def frozen_run(work, header, netlist, pair, code, offsets, tank, low=False):
     folder = work / (f"rf_{pair}" if tank else f"baseband_{pair}")
     deck, core, bias = frozen_deck(header, netlist, pair, code, offsets, tank, low)
     run(deck, folder, name="frozen")
+    drain_probe = "v({},{})".format(*drain_nodes(netlist)) if tank else None
     operating = read_raw(folder / "op.raw")
     results = {"op": {name: float(one_value(operating, name, folder / "op.raw").real) for name in operating}}
     model, _ = quad_instance()
@@ -599,6 +619,7 @@ def frozen_run(work, header, netlist, pair, code, offsets, tank, low=False):
         response = read_raw(path)
         if tank:
             results[f"ac_{name}"] = complex(one_value(response, "v(out_p,out_n)", path))
+            results[f"drain_{name}"] = complex(one_value(response, drain_probe, path))
         else:
             results[f"ac_{name}"] = complex(one_value(response, "v(sense)", path))
             pins = complex(one_value(response, "v(bb_p,bb_n)", path))
@@ -610,15 +631,16 @@ def frozen_run(work, header, netlist, pair, code, offsets, tank, low=False):
             read_raw(folder / f"noise_{name}.raw"), core, bias, ("rbp", "rbn"), model)
     if tank:
         sweep = read_raw(folder / "tank.raw")
-        if "frequency" not in sweep or "v(out_p,out_n)" not in sweep:
+        if "frequency" not in sweep or "v(out_p,out_n)" not in sweep or drain_probe not in sweep:
             raise ValueError(f"{folder / 'tank.raw'}: no tank response")
         results["tank"] = (sweep["frequency"].real, sweep["v(out_p,out_n)"])
+        results["drain"] = (sweep["frequency"].real, sweep[drain_probe])
     return results
 
 
-def gm_sweep(work, header, gate_volts, vdd):
+def gm_sweep(work, header, gate_volts, drain_volts, vdd):
     folder = work / "gm"
-    deck, model = gm_deck(header, gate_volts, vdd)
+    deck, model = gm_deck(header, gate_volts, drain_volts, vdd)
     run(deck, folder, name="gm")
     source_volts, columns = sideband.read_wrdata(folder / "gm.txt", [f"@m.xq.m{model}[gm]"])
     return source_volts, columns[f"@m.xq.m{model}[gm]"]
@@ -681,15 +703,15 @@ def estimate(work, header, netlist, temperature, vdd, low=False):
     log("model: frozen-LO noise and tank impedance at RF")
     rf_offsets = {name: F_LO + frequency for name, frequency in OFFSETS.items()}
     tank = frozen_run(work, header, netlist, "a", code, rf_offsets, True, low)
-    drain_volts = tank["op"]["v(xdut.core_p)"]
+    drain_volts = tank["op"][f"v({drain_nodes(netlist)[0]})"]
     frequencies, impedance = tank["tank"]
     resonance = conversion.peak_frequency(frequencies, np.abs(impedance))
     r_diff = abs(tank_at(tank["tank"], resonance))
-    z_lo = tank_at(tank["tank"], F_LO)
+    z_lo = tank_at(tank["drain"], F_LO)
 
     # Switching function from the quad's gm and the cs waveforms
-    log(f"model: quad gm against source voltage, gate at {gate_volts:.4f} V")
-    source_volts, gm = gm_sweep(work, header, gate_volts, vdd)
+    log(f"model: quad gm against source voltage, gate at {gate_volts:.4f} V, drain at {drain_volts:.4f} V")
+    source_volts, gm = gm_sweep(work, header, gate_volts, drain_volts, vdd)
     gm_on = float(np.interp(on_volts, source_volts, gm))
     log(f"model: cs waveforms over {WINDOW_CYCLES} LO cycles")
     time, cs_a, cs_b = rail_waveforms(work, header, netlist, code, low)
@@ -788,7 +810,7 @@ def report(figures):
     # tank and gain
     lines["f_tank_ghz"] = f"{figures['resonance'] / 1e9:.4f}"
     lines["r_diff_ohm"] = f"{figures['r_diff']:.1f}"
-    lines["z_lo_ohm"] = f"{abs(figures['z_lo']):.1f}"
+    lines["z_drain_lo_ohm"] = f"{abs(figures['z_lo']):.1f}"
     for name, gain in figures["gains"].items():
         lines[f"cg_model_{name}_db"] = f"{20 * math.log10(gain):.3f}"
 

@@ -31,6 +31,19 @@ QUAD_RDS_MIN = 1.5e3
 QUAD_VOV_MIN = 0.24
 QUAD_GM_TOLERANCE = 0.05
 
+# The cascode's pole at the quad's drain node: gm of about 36 mS on about 0.45 pF is near 12 GHz
+CASCODE_DEVICE = "nfet"
+CASCODE_L = 0.15
+CASCODE_FINGERS = 32
+CASCODE_GM_ID = 12.0
+
+# Bank levels: mid at half the supply, low near 0.2 V, from one divider of about 180 kohm
+LEVEL_STRIP = 0.35
+LEVEL_KOHM_PER_UM = 1.0
+LEVEL_TOTAL_KOHM = 180.0
+LEVEL_MID = 0.5
+LEVEL_LOW = 0.11
+
 SWITCH_L = 0.15
 SWITCH_FINGERS = 32
 SWITCH_CURRENT = 6e-3
@@ -48,7 +61,12 @@ ENABLE_P_FRACTION = 4.1
 DRIVER_FINGERS = {"drv_n": 2, "drv_p": 8, "drv_e": 24}
 
 TRIM_LSB = 52e-15
-TRIM_TOLERANCE = 0.10
+TRIM_L = 0.15
+TRIM_FINGER = 1.5
+TRIM_FINGER_COUNTS = range(10, 82, 4)
+TRIM_BIAS_L = 50
+TRIM_Q_MIN = 40
+F_UNIT = 2.44e9
 MIM_AREA = 2e-15
 MIM_PERIMETER = 0.19e-15
 MIM_SIDES = np.arange(3.0, 20.0 + 0.025, 0.05)
@@ -279,6 +297,37 @@ def size_quad(tables):
     return device("quad", width, QUAD_L, QUAD_FINGERS)
 
 
+# cascode
+def size_cascode(tables):
+    curve = tables[TYPICAL][CASCODE_DEVICE][CASCODE_L]
+    vgs = gate_level(curve["vgs_v"], curve["gm_id_per_v"], CASCODE_GM_ID)
+    density = float(np.interp(vgs, curve["vgs_v"], curve["id_a"])) / TABLE_WIDTH
+    width = finger_round(QUAD_CURRENT / density, CASCODE_FINGERS)
+    point = operating_point(curve, width, QUAD_CURRENT)
+    log(
+        f"cascode: {CASCODE_DEVICE} W {width:g} um ({CASCODE_FINGERS} x {width / CASCODE_FINGERS:g} um), "
+        f"L {CASCODE_L:g} um: gm/ID {CASCODE_GM_ID:g} /V at {QUAD_CURRENT * 1e3:.1f} mA at tt gives gm "
+        f"{point['gm'] * 1e3:.1f} mS and Vgs {point['vgs']:.3f} V, so the quad's drains sit near "
+        f"{CORNERS[TYPICAL][1] - point['vgs']:.2f} V"
+    )
+    return device("casc", width, CASCODE_L, CASCODE_FINGERS)
+
+
+# bank levels
+def size_levels():
+    lengths = {
+        "trim_div_top": (1 - LEVEL_MID) * LEVEL_TOTAL_KOHM,
+        "trim_div_mid": (LEVEL_MID - LEVEL_LOW) * LEVEL_TOTAL_KOHM,
+        "trim_div_low": LEVEL_LOW * LEVEL_TOTAL_KOHM,
+    }
+    lengths = {name: round(kohm / LEVEL_KOHM_PER_UM, 1) for name, kohm in lengths.items()}
+    log(
+        f"trim levels: res_high_po {LEVEL_STRIP:g} um wide, {lengths['trim_div_top']:g}, {lengths['trim_div_mid']:g} "
+        f"and {lengths['trim_div_low']:g} um, for mid at {LEVEL_MID:g} and low at {LEVEL_LOW:g} of the supply"
+    )
+    return lengths
+
+
 # source switch
 def switch_deck(corner):
     process, vdd, temp = CORNERS[corner]
@@ -397,27 +446,72 @@ def size_replica(quad, switch):
 
 
 # trim bank
-def check_trim(tables, existing):
+def trim_deck(candidates):
+    process, vdd, temp = CORNERS[SLOW_HOT]
+    lines = [
+        f"* Trim unit Q with the switch on, {SLOW_HOT}",
+        f".lib {spice.library()} {process}",
+        f".temp {temp}",
+        f"VG gate 0 {vdd:g}",
+        f"VL level 0 {LEVEL_LOW * vdd:g}",
+    ]
+    for index, (fingers, side) in enumerate(candidates):
+        width = fingers * TRIM_FINGER
+        lines += [
+            f"XCP{index} p{index} a{index} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}",
+            f"XCN{index} 0 b{index} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}",
+            instance(f"XS{index}", f"a{index}", "gate", f"b{index}", "0", "nfet", width, TRIM_L, fingers),
+            f"XRA{index} a{index} level 0 sky130_fd_pr__res_high_po w=0.35 l={TRIM_BIAS_L:g}",
+            f"XRB{index} b{index} level 0 sky130_fd_pr__res_high_po w=0.35 l={TRIM_BIAS_L:g}",
+            f"RP{index} p{index} 0 1g",
+            f"I{index} 0 p{index} DC 0 AC 1",
+        ]
+    lines += [".control", "set num_threads=1", f"ac lin 1 {F_UNIT:g} {F_UNIT:g}"]
+    for index in range(len(candidates)):
+        lines.append(f"let q{index} = abs(imag(v(p{index}))/real(v(p{index})))")
+        lines.append(f'echo "$&q{index}" >> q.txt')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def size_trim(tables, work, runs):
+    # Take each switch width's MIM for the LSB, then the narrowest switch whose unit keeps its Q at 1.62 V
+    # with its terminals on the low level.
+    curve = tables[TYPICAL]["nfet"][TRIM_L]
+    candidates = []
+    for fingers in TRIM_FINGER_COUNTS:
+        width = fingers * TRIM_FINGER
+        side = min(MIM_SIDES, key=lambda value: abs(trim_lsb(value, value, width, curve)[0] - TRIM_LSB))
+        candidates.append((fingers, round(side, 2)))
+    folder = Path(work) / "trim"
+    (folder / "q.txt").unlink(missing_ok=True)
+    spice.run(trim_deck(candidates), folder, name="trim")
+    text = (folder / "q.txt").read_text().split() if (folder / "q.txt").is_file() else []
     try:
-        length, width, mim_width, mim_length = (
-            float(existing[name]) for name in ("trim_sw_l", "trim_sw_w", "trim_mim_w", "trim_mim_l")
-        )
-        curve = tables[TYPICAL]["nfet"][length]
-    except (KeyError, ValueError) as error:
-        raise ValueError(f"trim: no usable trim switch or MIM size in the sizes file ({error})") from None
-    lsb, on, parasitic = trim_lsb(mim_width, mim_length, width, curve)
+        quality = [float(value) for value in text]
+    except ValueError:
+        raise RuntimeError(f"{folder / 'q.txt'}: unparsed values {text}") from None
+    if len(quality) != len(candidates):
+        raise RuntimeError(f"{folder / 'q.txt'}: {len(quality)} results for {len(candidates)} units")
+    runs.append(f"{folder}: ac at {SLOW_HOT}, unit Q of {len(candidates)} switch widths")
+    log(f"run {folder}: unit Q at {F_UNIT / 1e9:g} GHz, {SLOW_HOT}, terminals at {LEVEL_LOW:g} of vdd: " + ", ".join(
+        f"{fingers * TRIM_FINGER:g} um with {side:g} um MIMs Q {value:.1f}"
+        for (fingers, side), value in zip(candidates, quality)))
+    passing = [(candidate, value) for candidate, value in zip(candidates, quality) if value >= TRIM_Q_MIN]
+    if not passing:
+        raise RuntimeError(f"trim: no switch up to {candidates[-1][0] * TRIM_FINGER:g} um keeps Q {TRIM_Q_MIN:g}")
+    (fingers, side), value = passing[0]
+    width = fingers * TRIM_FINGER
+    lsb, on, parasitic = trim_lsb(side, side, width, curve)
     log(
-        f"trim: two {mim_width:g} x {mim_length:g} um MIMs in series give {on * 1e15:.1f} fF differential with the "
-        f"switch on, the switch adds {parasitic * 1e15:.1f} fF per side when off, so the LSB is {lsb * 1e15:.1f} fF "
-        f"(target {TRIM_LSB * 1e15:.0f} fF within {TRIM_TOLERANCE:.0%})"
+        f"trim: switch {width:g} um ({fingers} x {TRIM_FINGER:g} um), L {TRIM_L:g} um, the narrowest with unit Q at "
+        f"least {TRIM_Q_MIN:g} ({value:.1f}); two {side:g} um MIMs in series give {on * 1e15:.1f} fF differential "
+        f"with the switch on, the switch adds {parasitic * 1e15:.1f} fF per side when off, so the LSB is "
+        f"{lsb * 1e15:.1f} fF (target {TRIM_LSB * 1e15:.0f} fF)"
     )
-    if abs(lsb - TRIM_LSB) <= TRIM_TOLERANCE * TRIM_LSB:
-        log("trim: kept as it is")
-        return {}
-    side = min(MIM_SIDES, key=lambda value: abs(trim_lsb(value, value, width, curve)[0] - TRIM_LSB))
-    lsb = trim_lsb(side, side, width, curve)[0]
-    log(f"trim: MIM resized to {side:g} x {side:g} um, LSB {lsb * 1e15:.1f} fF")
-    return {"trim_mim_w": round(side, 2), "trim_mim_l": round(side, 2)}
+    values = device("trim_sw", width, TRIM_L, fingers)
+    values.update({"trim_mim_w": side, "trim_mim_l": side})
+    return values
 
 
 # R_ref and R_low
@@ -446,7 +540,7 @@ def rref_deck(step, low=False):
         "XB bb_p bb_n g_p g_n en lp vdd 0 bias",
         "XLA lo_a en cs_a vdd 0 lo_chain",
         "XLB lo_b en cs_b vdd 0 lo_chain",
-        "XQ out_p out_n g_p g_n cs_a cs_b 0 quad",
+        "XQ out_p out_n g_p g_n cs_a cs_b vdd 0 quad",
         "",
         "* Sizes file check",
         # ngspice looks for a relative .include in its working folder before the including file's
@@ -570,10 +664,12 @@ def main(argv=None):
         quad = size_quad(tables)
         switch, _ = size_switch(arguments.work, runs)
         values.update(quad)
+        values.update(size_cascode(tables))
+        values.update(size_levels())
         values.update(switch)
         values.update(size_drivers(tables, switch["sw_n_w"]))
         values.update(size_replica(quad, switch))
-        values.update(check_trim(tables, existing))
+        values.update(size_trim(tables, arguments.work, runs))
         values["rref_w"] = RREF_W
         values["rlow_w"] = RLOW_W
 

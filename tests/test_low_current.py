@@ -1,9 +1,13 @@
 # Tests of the low-current mode bench
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from sacupmixer import conversion, low_current, model
+
+ROOT = Path(__file__).resolve().parents[1]
 
 F_LO = 2.44e9
 
@@ -70,8 +74,10 @@ def test_a_missing_quad_file_fails(tmp_path):
 # decks
 @pytest.fixture
 def netlist(tmp_path):
+    # the leaf cells' schematics, which the tank deck walks to find the quad's drains
     path = tmp_path / "cells.spice"
-    path.write_text("* cells\n.subckt core a b\n.ends core\n")
+    cells = ROOT / "cells"
+    path.write_text("".join((cells / f"{name}.spice").read_text() for name in ("quad", "lo_chain", "trim_bank", "bias", "coil")))
     return path
 
 
