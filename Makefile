@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_1v80_27C
 BENCHES = startup conversion power feedthrough model low
 GDS = build/core/core.gds
-LAYOUT_INPUTS = sacupmixer/layout.py $(wildcard cells/*.spice)
+LAYOUT_INPUTS = sacupmixer/layout.py sacupmixer/draw.py sacupmixer/spice.py $(wildcard cells/*.spice)
 BIAS_GDS = build/bias/bias.gds
 CONFIGS = $(wildcard signoff/*.toml)
 
@@ -50,7 +50,7 @@ core: venv $(GDS)
 	signoff run signoff/core.toml
 
 # The drawn bias block, which the benches simulate as extracted
-$(BIAS_GDS): sacupmixer/bias_layout.py sacupmixer/layout.py cells/bias.spice cells/sizes.spice | venv
+$(BIAS_GDS): sacupmixer/bias_layout.py sacupmixer/draw.py sacupmixer/spice.py cells/bias.spice cells/sizes.spice | venv
 	$(PYTHON) -m sacupmixer.bias_layout
 
 bias: venv $(BIAS_GDS)

@@ -9,9 +9,10 @@ from pathlib import Path
 
 import gdstk
 
-from sacupmixer.layout import (GRID, LAYERS, PICTURE_LAYERS, RESISTOR_CELLS, draw_picture, STACK, TRACK, TRACK_PITCH, Block, Device, boxes, centre,
-                               generate, height, instances, log, mim, mos, overlap, parameter, rect, ring_body,
-                               series, terminals, width, wire_mos, write_gds)
+from sacupmixer.draw import (GRID, LAYERS, PICTURE_LAYERS, RESISTOR_CELLS, STACK, TRACK, TRACK_PITCH, Block, Device,
+                             boxes, centre, draw_picture, generate, height, log, mim, mos, overlap, parameter, rect,
+                             ring_body, series, terminals, width, wire_mos, write_gds)
+from sacupmixer.spice import instances
 from sacupmixer.size import size_values
 
 ROOT = Path(__file__).resolve().parents[1]

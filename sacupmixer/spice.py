@@ -135,3 +135,14 @@ def flatten(cells, name, nets, path):
         else:
             raise ValueError(f"{path}.{member}: no subcircuit {model}")
     return devices
+
+
+def instances(path):
+    """Instance name, upper-cased, to (nodes, model, parameters) for every X card of a cell file's subcircuits."""
+    found = {}
+    for _, members in subcircuits(Path(path).read_text()).values():
+        for name, nodes, model, parameters in members:
+            found[name.upper()] = (nodes, model, parameters)
+    if not found:
+        raise ValueError(f"{path}: no instances")
+    return found

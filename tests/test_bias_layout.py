@@ -5,7 +5,8 @@ import pytest
 
 from sacupmixer.bias_layout import (CELLS, bank_centres, check_bias, mirror, mirrored, resistor_ends, shapes,
                                     trunk_spans)
-from sacupmixer.layout import LAYERS, Block, Device, centre, instances, overlap
+from sacupmixer.draw import LAYERS, Block, Device, centre, overlap
+from sacupmixer.spice import instances
 
 
 # mirror about the centre line

@@ -1,10 +1,13 @@
 # Tests of the layout helpers
 
+import gdstk
 import pytest
 
-from sacupmixer import layout
-from sacupmixer.layout import (CELLS, chain_along, check_units, cut_grid, drop, even_split, extraction_values,
-                               instances, line, parameter, solve)
+from sacupmixer import draw
+from sacupmixer.draw import (Block, Device, chain_along, channel, cut_grid, drop, even_split, extraction_values, line,
+                             moved, parameter, solve)
+from sacupmixer.layout import CELLS, QUAD_ROWS, check_bank
+from sacupmixer.spice import instances
 
 
 # resistor networks
@@ -83,7 +86,7 @@ def test_cuts_fill_a_region_on_the_grid():
         assert x1 - x0 == pytest.approx(0.15) and y1 - y0 == pytest.approx(0.15)
         assert 0.0 <= x0 and x1 <= 1.0 and 0.0 <= y0 and y1 <= 0.5
         for value in (x0, y0):
-            assert round(value / layout.GRID, 6) == round(value / layout.GRID)
+            assert round(value / draw.GRID, 6) == round(value / draw.GRID)
     xs = sorted({cut[0] for cut in cuts})
     assert min(b - a for a, b in zip(xs, xs[1:])) >= 0.15 + 0.17 - 1e-9
 
@@ -95,12 +98,12 @@ def test_a_region_smaller_than_a_cut_fails():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_channel_trunks_stack_away_from_the_start(sign):
-    block = layout.Block("channel_test")
-    trunks, edge = layout.channel(block, (("first", 0.5), ("second", 0.8)), 1.0, sign, 0.0, 10.0)
+    block = Block("channel_test")
+    trunks, edge = channel(block, (("first", 0.5), ("second", 0.8)), 1.0, sign, 0.0, 10.0)
     spans = [(trunks[net][1], trunks[net][3]) for net in ("first", "second")]
     expected = [(1.0, 1.5), (1.9, 2.7)] if sign > 0 else [(0.5, 1.0), (-0.7, 0.1)]
     assert spans == [pytest.approx(span) for span in expected]
-    assert edge == pytest.approx(1.0 + sign * (0.5 + 0.8 + 2 * layout.CHANNEL_SPACE))
+    assert edge == pytest.approx(1.0 + sign * (0.5 + 0.8 + 2 * draw.CHANNEL_SPACE))
 
 
 # kit values
@@ -150,7 +153,7 @@ def test_extraction_values_fail_without_an_extract_section(tmp_path):
 
 
 def test_the_kits_tech_file_gives_its_metal_values():
-    values = extraction_values(layout.kit_root() / layout.MAGIC_TECH)
+    values = extraction_values(draw.kit_root() / draw.MAGIC_TECH)
     assert values["m1"] == pytest.approx(0.125)
     assert values["m3"] == pytest.approx(0.047)
     assert values["via1"] == pytest.approx(4.5)
@@ -191,6 +194,69 @@ def test_fingers_that_do_not_split_evenly_fail(fingers, parts):
         even_split(fingers, parts, "test")
 
 
+def test_a_garbled_instance_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text("* garbled\n.subckt garbled a\nXM1 sky130_fd_pr__nfet_01v8\n.ends garbled\n")
+    with pytest.raises(ValueError, match="unparsed instance"):
+        instances(path)
+
+
+def test_continued_cards_are_joined(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* cell\n.subckt cell a b\nXR1 a b vss\n+ sky130_fd_pr__res_high_po w=0.35 l=5\n.ends cell\n")
+    assert instances(path)["XR1"] == (["a", "b", "vss"], "sky130_fd_pr__res_high_po", {"w": "0.35", "l": "5"})
+
+
+# placement
+@pytest.mark.parametrize("mirror, flip, expected", [
+    (False, False, (11.0, 22.0, 13.0, 25.0)),
+    (True, False, (11.0, 15.0, 13.0, 18.0)),
+    (False, True, (7.0, 22.0, 9.0, 25.0)),
+    (True, True, (7.0, 15.0, 9.0, 18.0)),
+])
+def test_placed_boxes_follow_the_reference(mirror, flip, expected):
+    cell = gdstk.Cell(f"box_{mirror}_{flip}")
+    cell.add(gdstk.rectangle((1.0, 2.0), (3.0, 5.0)))
+    block = Block(f"top_{mirror}_{flip}")
+    placed = block.place(Device("box", cell, (1.0, 2.0, 3.0, 5.0)), 10.0, 20.0, mirror, flip)
+    assert placed.box == pytest.approx(expected)
+    (x0, y0), (x1, y1) = block.cell.references[0].bounding_box()
+    assert (x0, y0, x1, y1) == pytest.approx(expected)
+
+
+def test_flipping_twice_returns_the_box():
+    box = (-2.5, 1.0, 4.0, 3.5)
+    assert moved(0, 0, False, moved(0, 0, False, box, True), True) == box
+
+
+def test_flipped_strips_read_left_to_right():
+    cell = gdstk.Cell("strips")
+    device = Device("strips", cell, (0.0, 0.0, 5.0, 2.0), strips=[(0.0, 0.0, 0.5, 2.0), (2.0, 0.0, 2.5, 2.0),
+                                                                  (4.5, 0.0, 5.0, 2.0)])
+    placed = Block("strips_top").place(device, 0.0, 0.0, flip=True)
+    assert [box[0] for box in placed.strips] == [-5.0, -2.5, -0.5]
+
+
+# quad floorplan
+@pytest.mark.parametrize("row", [0, 1])
+def test_each_row_centres_both_devices_and_mirrors_into_itself(row):
+    drains = {name: nodes[0] for name, (nodes, _, _) in instances(CELLS / "quad.spice").items()}
+    names = QUAD_ROWS[row]
+    for name in set(names):
+        positions = [index for index, other in enumerate(names) if other == name]
+        assert sum(positions) / len(positions) == pytest.approx((len(names) - 1) / 2)
+    for name, mirrored in zip(names, reversed(names)):
+        assert {drains[name], drains[mirrored]} == {"d_p", "d_n"}
+
+
+def test_every_column_shares_its_drain_and_splits_its_gates():
+    nodes = {name: nodes for name, (nodes, _, _) in instances(CELLS / "quad.spice").items()}
+    for upper, lower in zip(*QUAD_ROWS):
+        assert nodes[upper][0] == nodes[lower][0]
+        assert nodes[upper][1] != nodes[lower][1]
+        assert {nodes[upper][2], nodes[lower][2]} == {"cs_a", "cs_b"}
+
+
 # trim bank schematic
 def bank_with(tmp_path, old, new):
     text = (CELLS / "trim_bank.spice").read_text()
@@ -201,7 +267,7 @@ def bank_with(tmp_path, old, new):
 
 
 def test_the_project_bank_fits_the_floorplan():
-    check_units(instances(CELLS / "trim_bank.spice"))
+    check_bank(instances(CELLS / "trim_bank.spice"))
 
 
 @pytest.mark.parametrize("old, new", [
@@ -211,21 +277,37 @@ def test_the_project_bank_fits_the_floorplan():
 ])
 def test_a_capacitor_with_the_wrong_plates_fails(tmp_path, old, new):
     with pytest.raises(ValueError, match="top plate"):
-        check_units(bank_with(tmp_path, old, new))
+        check_bank(bank_with(tmp_path, old, new))
 
 
-def test_a_fixed_capacitor_fails(tmp_path):
-    fixed = "XCF out_p out_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8\n"
-    with pytest.raises(ValueError, match="XCF is not sized"):
-        check_units(bank_with(tmp_path, "* Bit 0 level shift\n", fixed + "* Bit 0 level shift\n"))
+def test_a_third_fixed_capacitor_fails(tmp_path):
+    fixed = "XCF3 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8\n"
+    with pytest.raises(ValueError, match="XCF3"):
+        check_bank(bank_with(tmp_path, "* Bias levels", fixed + "* Bias levels"))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XCF2 out_n out_p sky130_fd_pr__cap_mim_m3_1", "XCF2 out_p out_n sky130_fd_pr__cap_mim_m3_1"),
+    ("XCF2 out_n out_p sky130_fd_pr__cap_mim_m3_1 w={trim_fix_w}", "XCF2 out_n out_p sky130_fd_pr__cap_mim_m3_1 w=5"),
+])
+def test_fixed_capacitors_that_are_not_a_crossed_pair_fail(tmp_path, old, new):
+    with pytest.raises(ValueError, match="XCF1 and XCF2"):
+        check_bank(bank_with(tmp_path, old, new))
 
 
 def test_a_unit_of_another_size_fails(tmp_path):
     with pytest.raises(ValueError, match="XRB2D is not sized"):
-        check_units(bank_with(tmp_path, "XRB2d b2d off2 vss sky130_fd_pr__res_high_po w=0.35 l={trim_rb_l}",
-                              "XRB2d b2d off2 vss sky130_fd_pr__res_high_po w=0.35 l=40"))
+        check_bank(bank_with(tmp_path, "XRB2d b2d level2 vss sky130_fd_pr__res_high_po w=0.35 l={trim_rb_l}",
+                             "XRB2d b2d level2 vss sky130_fd_pr__res_high_po w=0.35 l=40"))
 
 
-def test_a_missing_unit_fails(tmp_path):
-    with pytest.raises(ValueError, match="differ from the floorplan"):
-        check_units(bank_with(tmp_path, "XS2d a2d trim2 b2d vss", "XT2d a2d trim2 b2d vss"))
+def test_a_resistor_on_another_level_fails(tmp_path):
+    with pytest.raises(ValueError, match="not to level1"):
+        check_bank(bank_with(tmp_path, "XRA1b a1b level1 vss", "XRA1b a1b level2 vss"))
+
+
+@pytest.mark.parametrize("old, new", [("XS2d a2d trim2 b2d vss", "XT2d a2d trim2 b2d vss"),
+                                      ("XMLE foot en vss vss", "XMLF foot en vss vss")])
+def test_a_missing_instance_fails(tmp_path, old, new):
+    with pytest.raises(ValueError, match="floorplan"):
+        check_bank(bank_with(tmp_path, old, new))
