@@ -2,7 +2,7 @@
 
 PYTHON ?= .venv/bin/python
 CORNER ?= tt_1v80_27C
-BENCHES = startup conversion power feedthrough model low
+BENCHES = startup conversion power feedthrough model low stress
 GDS = build/core/core.gds
 LAYOUT_INPUTS = sacupmixer/layout.py $(wildcard cells/*.spice)
 BIAS_GDS = build/bias/bias.gds

@@ -104,12 +104,13 @@ NF figures are estimates from the model bench, as the specification defines them
      - A 0.1 V peak tone swings the drains well above the supply, beyond the 1.8 V devices'
        rating, and no row checks device voltages.
      - medium
-     - The device-voltage record (``benches/stress.sp`` in ``make crossing``) prints the peak
-       drain-source, drain-gate and gate-source voltages of the quad and the switch devices.
-     - ``doc/crossing.md``: at ff_1v98_n40C and 0.1 V peak the quad's drain-source reaches
-       2.31 V and its drain-gate 1.53 V, against 1.95 V in the kit's device pages, and the
-       switch devices reach 2.0 V with the LO alone. The datasheet is to state them with the
-       input level at which the rating is reached (pending, datasheet).
+     - The stress bench probes every MOS of the extracted core and bias block and prints the
+       largest drain-source, gate-drain or gate-source voltage of the MOS on the output swing
+       and of the rest, each with its worst devices. Two rows of the project's own hold them
+       at ff_1v98_n40C, and ``make crossing`` and ``make datasheet`` run the same bench.
+     - ``signoff sim`` of the stress bench at ff_1v98_n40C and 0.1 V peak: 2.303 V on a trim
+       bank switch and 2.302 V drain-source on the quad, so stress_swing (at most 1.98 V) is
+       missed and pending, and 2.033 V on the rest, within stress_other (at most 2.08 V).
    * - R10
      - The tank's noise term was taken from the frozen run at the baseband offset, where the
        coil is nearly a short, and without the conversion gain.

@@ -15,13 +15,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("benches/crossing.toml")
 LIMITS = Path("signoff/sacupmixer.limits.toml")
+PROJECT = Path("signoff/sacupmixer.toml")
 WORK = Path("build/crossing")
 PAGE = Path("doc/crossing.md")
 COMMAND = "make crossing"
 PARALLEL_RUNS = 2
 
-BENCHES = ("power", "startup", "conversion", "model")
-TITLES = {"power": "Power", "startup": "Start-up", "conversion": "Conversion", "model": "Model"}
+BENCHES = ("power", "startup", "conversion", "model", "stress")
+TITLES = {"power": "Power", "startup": "Start-up", "conversion": "Conversion", "model": "Model",
+          "stress": "Device voltages"}
 
 # Figures shown beside the ones that the specification's rows use
 SHOWN = {
@@ -29,16 +31,12 @@ SHOWN = {
     "startup": ["settle_fast_ns", "settle_slow_ns", "settle_ns"],
     "conversion": ["trim_code", "f_code0_ghz", "f_code4_ghz", "f_code7_ghz", "cg_10m_db", "cg_40m_db", "flatness_db"],
     "model": ["trim_code", "gm_on_ms", "overlap_pct", "nf_1m_db", "nf_ssb_db"],
+    "stress": ["trim_code", "tone_v", "swing_max_v", "other_max_v", "junction_forward_v"],
 }
 
-# Device-voltage record
-# The record runs on the configured netlists, and once more on the schematic for the switch gates,
-# because the chain's drive node keeps its name on the schematic only.
+# Device-voltage bench
 STRESS_BENCH = "stress"
-STRESS_CORNER = "ff_1v98_n40C"
-STRESS_TONES = (0.0, 0.05, 0.1, 0.2, 0.3, 0.4)
-REFERENCE_TONE = 0.1
-SWITCH_GATES = ("msn_dg", "msn_gs", "msp_dg", "msp_gs")
+STRESS_CLASSES = ("swing", "other", "junction")
 
 # The SkyWater SKY130 PDK documentation (Device Details, the pages of the 1.8V NMOS FET, the
 # 1.8V low-VT NMOS FET and the 1.8V PMOS FET) gives 0 to 1.95 V of V_DS and V_GS as the range
@@ -49,24 +47,12 @@ RATING_SOURCE = (
     "the 1.8V low-VT NMOS FET and the 1.8V PMOS FET, under Operating Voltages where SPICE models are valid"
 )
 
-DEVICES = {
-    "m1": "XM1 (pair A, out_p, g_p)",
-    "m2": "XM2 (pair A, out_n, g_n)",
-    "m3": "XM3 (pair B, out_n, g_p)",
-    "m4": "XM4 (pair B, out_p, g_n)",
-    "msn": "XMSN (chain A, NMOS)",
-    "msp": "XMSP (chain A, PMOS)",
-}
-VOLTAGES = {"ds": "drain-source", "dg": "drain-gate", "gs": "gate-source"}
-DRAINS = {"out_p_b": "out_p to substrate (XM1, XM4)", "out_n_b": "out_n to substrate (XM2, XM3)"}
-GROUPS = {"quad": ["m1", "m2", "m3", "m4"], "switch": ["msn", "msp"]}
-GROUP_TITLES = {"quad": "Quad", "switch": "Source switch"}
-VOLTAGE_NAMES = [f"{device}_{kind}" for device in DEVICES for kind in VOLTAGES] + list(DRAINS)
-
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PAIR = re.compile(rf"^([a-z_]\w*)=({NUMBER}|none|\S+)$")
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 VIEW_LINE = re.compile(r"^Not a sign-off\. (.*?); runs in ")
+DEVICE_LINE = re.compile(rf"^stress (swing|other|junction): ({NUMBER}) V "
+                         r"(drain-source|gate-drain|gate-source|forward) on (\S+) (\S+) (\S+) (d=\S+ g=\S+ s=\S+)$")
 
 
 def log(message):
@@ -82,6 +68,7 @@ class Run:
     rows: dict = field(default_factory=dict)
     view: str = ""
     cut: bool = False
+    devices: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
 
 
@@ -110,16 +97,14 @@ def rows_of(bench, rows):
     return [row for row in rows if row.get("figure", "").split(".", 1)[0] == bench]
 
 
-def trim_source(corner, corners, candidates):
-    """Return the candidate whose trim search matches the corner's: same process, res and cap."""
-    def passives(entry):
-        return entry.get("process"), entry.get("res", "typical"), entry.get("cap", "typical")
-
-    wanted = passives(corners[corner])
-    for name in candidates:
-        if passives(corners[name]) == wanted:
-            return name
-    raise ValueError(f"no crossing corner shares the trim search of {corner} (process, res, cap {wanted})")
+def stress_rows(settings):
+    """Return {figure: row} of the project's own device-voltage rows, each with a max."""
+    rows = {row["figure"].split(".", 1)[1]: row for row in settings.get("spec", [])
+            if row.get("figure", "").startswith(STRESS_BENCH + ".")}
+    for figure in ("swing_max_v", "other_max_v"):
+        if "max" not in rows.get(figure, {}):
+            raise ValueError(f"no row with a max on {STRESS_BENCH}.{figure}")
+    return rows
 
 
 # What signoff prints
@@ -183,6 +168,34 @@ def read_values(path):
     return values
 
 
+def read_stress_log(path):
+    """Return {class: [device]} of the worst-device lines in a stress bench log."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such log")
+    found = {kind: [] for kind in STRESS_CLASSES}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not re.match(r"^stress (swing|other|junction):", line):
+            continue
+        match = DEVICE_LINE.match(line)
+        if not match or (match[1] == "junction") != (match[3] == "forward"):
+            raise ValueError(f"{path}:{number}: unparsed device line {line!r}")
+        kind, volts, pair, name, model, size, nets = match.groups()
+        found[kind].append({"volts": float(volts), "pair": pair, "name": name.removeprefix("xdut."),
+                            "model": model, "size": size, "nets": nets, "text": line.split(": ", 1)[1]})
+    absent = [kind for kind, devices in found.items() if not devices]
+    if absent:
+        raise ValueError(f"{path}: no 'stress {absent[0]}:' line")
+    return found
+
+
+def worst_device(devices):
+    """Return the device with the largest voltage."""
+    if not devices:
+        raise ValueError("no device")
+    return max(devices, key=lambda device: device["volts"])
+
+
 def row_value(values, row, corner):
     entries = [entry for entry in values.get(row, []) if entry[0] == corner]
     if len(entries) != 1:
@@ -196,21 +209,17 @@ def output_folder(corner, bench):
     return WORK / corner / bench
 
 
-def signoff_sim(bench, corner, at=(), schematic=False, label=None):
+def signoff_sim(bench, corner):
     """Run one bench at one corner, and return the stdout of signoff sim, or raise."""
-    label = label or bench
-    folder = output_folder(corner, label)
+    folder = output_folder(corner, bench)
     command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "-j", "1", "--out", str(folder)]
-    command += ["--schematic"] * schematic
-    for name, values in at:
-        command += ["--at", f"{name}=" + ",".join(f"{value:g}" for value in values)]
     (ROOT / WORK / corner).mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
-    log(f"crossing: {label} at {corner} started")
+    log(f"crossing: {bench} at {corner} started")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (ROOT / WORK / corner / f"{label}.log").write_text(
+    (ROOT / WORK / corner / f"{bench}.log").write_text(
         " ".join(command) + "\n\n" + result.stdout + "\n" + result.stderr)
-    log(f"crossing: {label} at {corner} ended after {time.monotonic() - started:.0f} s, exit {result.returncode}")
+    log(f"crossing: {bench} at {corner} ended after {time.monotonic() - started:.0f} s, exit {result.returncode}")
 
     # exit 1 is also a missed row, so only higher codes stop here
     if result.returncode > 1:
@@ -256,77 +265,24 @@ def collect(bench, corner, stdout, rows, values_path):
     return runs
 
 
-def run_bench(bench, corner, rows, at=(), schematic=False, label=None):
+def run_bench(bench, corner, rows):
     try:
-        stdout = signoff_sim(bench, corner, at, schematic, label)
+        stdout = signoff_sim(bench, corner)
     except (RuntimeError, OSError) as error:
         return [Run(bench, corner, problems=[f"did not run: {error}"])]
-    return collect(bench, corner, stdout, rows, ROOT / output_folder(corner, label or bench) / "spec" / "values.csv")
+    return collect(bench, corner, stdout, rows, ROOT / output_folder(corner, bench) / "spec" / "values.csv")
 
 
-def run_stress(conversion, source, rows, schematic):
-    """Run the device-voltage record at the trim code that the conversion bench chose at source."""
-    runs = conversion.result()
-    code = runs[0].figures.get("trim_code") if runs else None
-    if code is None:
-        return [Run(STRESS_BENCH, STRESS_CORNER, problems=[f"not run: the conversion bench at {source} chose no trim code"])]
-    at = [("stress_tone", STRESS_TONES), ("stress_trim", [int(code)]), ("stress_drive", [int(schematic)])]
-    label = STRESS_BENCH + "_schematic" * schematic
-    return run_bench(STRESS_BENCH, STRESS_CORNER, rows, at, schematic, label)
-
-
-# Device voltages
-
-def worst_of(figures, names):
-    """Return (value, name) of the largest figure among names."""
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ValueError(f"no figure {', '.join(missing)}")
-    name = max(names, key=lambda one: figures[one])
-    return figures[name], name
-
-
-def tone_at_rating(tones, peaks, rating=RATING_V):
-    """Return (kind, tone): 'below' the first tone, 'at' an interpolated tone, or 'beyond' the last."""
-    if len(tones) != len(peaks) or not tones:
-        raise ValueError(f"{len(tones)} tones against {len(peaks)} peaks")
-    if any(later <= earlier for earlier, later in zip(tones, tones[1:])):
-        raise ValueError("tones must rise")
-    if peaks[0] >= rating:
-        return "below", tones[0]
-    for index in range(1, len(tones)):
-        if peaks[index] >= rating:
-            low, high = peaks[index - 1], peaks[index]
-            share = (rating - low) / (high - low)
-            return "at", tones[index - 1] + share * (tones[index] - tones[index - 1])
-    return "beyond", tones[-1]
-
-
-def stress_levels(runs, names):
-    """Return {tone: {name: volts}} of the stress runs that printed every one of names."""
-    levels = {}
-    for run in runs:
-        if "stress_tone" not in run.conditions or not run.figures:
-            continue
-        missing = [name for name in names if name not in run.figures]
-        if missing:
-            run.problems.append(f"printed no {', '.join(missing[:4])}")
-            continue
-        levels[float(run.conditions["stress_tone"])] = {name: run.figures[name] for name in names}
-    return dict(sorted(levels.items()))
-
-
-def merge_levels(configured, schematic):
-    """Return the configured record with the switch gates from the schematic, at the tones that both hold."""
-    return {tone: configured[tone] | schematic[tone] for tone in configured if tone in schematic}
-
-
-def stress_code(runs):
-    """Return the trim code that the stress runs were given, as signoff labelled them, or None."""
-    codes = {float(run.conditions["stress_trim"]) for run in runs if "stress_trim" in run.conditions}
-    if len(codes) > 1:
-        raise ValueError(f"the stress runs were given trim codes {sorted(codes)}")
-    return int(codes.pop()) if codes else None
+def run_stress(bench, corner, rows):
+    """Run the device-voltage bench, and read its worst devices from the bench's own log."""
+    runs = run_bench(bench, corner, rows)
+    if runs[0].figures:
+        path = ROOT / output_folder(corner, bench) / "spec" / bench / corner / "command.log"
+        try:
+            runs[0].devices = read_stress_log(path)
+        except ValueError as error:
+            runs[0].problems.append(str(error))
+    return runs
 
 
 def brief_detail(detail):
@@ -335,19 +291,7 @@ def brief_detail(detail):
     return detail.split(" (only:")[0]
 
 
-def reach_text(kind, tone):
-    if kind == "below":
-        return "with the LO alone" if tone == 0 else f"at or below {tone:g} V peak"
-    if kind == "at":
-        return f"{tone:.2f} V peak"
-    return f"not within {tone:g} V peak"
-
-
 # Page
-
-def short_name(figure):
-    return DEVICES[figure.rsplit("_", 1)[0]].split(" (")[0]
-
 
 def number(value):
     if value == int(value) and abs(value) < 1e6:
@@ -403,54 +347,34 @@ def limit_text(row):
     return " and ".join(parts)
 
 
-def stress_section(levels, code, source, supply, source_words, gate_words):
-    lines = [f"## Device voltages at {STRESS_CORNER}", ""]
-    if not levels:
-        return lines + ["The device-voltage record did not run, so no device voltage is known (see below).", ""]
-    tones = list(levels)
-    lines += [
-        "The drains sit at vdd through the coil and swing above it, so the quad and the source switches are "
-        f"held to the kit's rating for its 1.8 V devices, {RATING_V:g} V. The rating is taken from {RATING_SOURCE}. "
-        "Those pages give it for V_DS and V_GS and give no drain-gate figure. The drain-gate voltage stresses the "
-        "same gate oxide, so it is held to the same rating here. No voltage table was found in the kit under PDK_ROOT."
-        + (f" Note that the corner's supply of {supply:g} V is itself above the rating, so every device that holds "
-           "the full supply exceeds it." if supply > RATING_V else ""),
+def stress_notes(runs, names, limits):
+    """Return the device-voltage section's notes and its table of the worst devices."""
+    swing, other = limits["swing_max_v"], limits["other_max_v"]
+    where = ", ".join(swing.get("corners", [])) or "the locked corners"
+    lines = [
+        "The bench runs the conversion bench's 10 MHz tone, differential from 25 ohm a leg, at the trim code of its "
+        "own search at each corner, and probes every MOS of the netlists. `swing_max_v` is the largest "
+        "drain-source, gate-drain or gate-source voltage of any MOS whose drain or source carries the output "
+        "swing, `other_max_v` the same for every other MOS, and `junction_forward_v` the most forward bias of "
+        "any drain or source junction.",
         "",
-        f"The record is the conversion bench's 10 MHz tone, differential from 25 ohm a leg, at trim code {code}. "
-        f"The conversion bench chose that code at {source}, whose trim search (1.8 V, 27 C, the corner's process, "
-        f"res and cap) is the one for {STRESS_CORNER}. Each value is the peak magnitude over one baseband cycle "
-        "after 20 ns of settling. The drains are probed at out_p and out_n, and the source rails at cs_a and cs_b. "
-        f"{source_words} The switch gate is the chain's drive node, whose name holds on the schematic only, so the "
-        "rows marked schematic come from a second run with `signoff sim --schematic` at the same trim code. "
-        f"{gate_words}",
+        f"The project's own rows hold these figures to {swing['max']:g} V ({swing['name']}) and {other['max']:g} V "
+        f"({other['name']}) at {where} only. signoff does not judge "
+        "them here, so the figures show where the crossings stand against them. For comparison, the kit's "
+        f"rating for its 1.8 V devices is {RATING_V:g} V, taken from {RATING_SOURCE}.",
         "",
-        "| Voltage | " + " | ".join(f"{tone:g} V peak" for tone in tones) + " |",
-        "|---" * (len(tones) + 1) + "|",
+        "| Corner | Worst swing-carrying MOS | Worst other MOS | Most forward junction |",
+        "|---|---|---|---|",
     ]
-    for device, title in DEVICES.items():
-        for kind, words in VOLTAGES.items():
-            name = f"{device}_{kind}"
-            mark = " (schematic)" * (name in SWITCH_GATES)
-            lines.append(f"| {title}, {words}{mark} | " + " | ".join(f"{levels[tone][name]:.3f} V" for tone in tones) + " |")
-    for name, title in DRAINS.items():
-        lines.append(f"| {title} | " + " | ".join(f"{levels[tone][name]:.3f} V" for tone in tones) + " |")
-
-    # find the worst of each group and where it reaches the rating
-    reference = min(tones, key=lambda tone: abs(tone - REFERENCE_TONE))
-    lines += ["", f"| Voltage | Worst at {reference:g} V peak | Reaches {RATING_V:g} V |", "|---|---|---|"]
-    everything = [f"{device}_{kind}" for device in DEVICES for kind in VOLTAGES]
-    for group, devices in GROUPS.items():
-        for kind, words in VOLTAGES.items():
-            names = [f"{device}_{kind}" for device in devices]
-            value, worst = worst_of(levels[reference], names)
-            kind_found, tone = tone_at_rating(tones, [worst_of(levels[one], names)[0] for one in tones])
-            lines.append(f"| {GROUP_TITLES[group]}, {words} | {value:.3f} V ({short_name(worst)}) | "
-                         f"{reach_text(kind_found, tone)} |")
-    value, worst = worst_of(levels[reference], everything)
-    kind_found, tone = tone_at_rating(tones, [worst_of(levels[one], everything)[0] for one in tones])
-    lines.append(f"| Every device, every voltage | {value:.3f} V ({short_name(worst)}, "
-                 f"{VOLTAGES[worst.rsplit('_', 1)[1]]}) | {reach_text(kind_found, tone)} |")
-    lines.append("")
+    for corner in names:
+        run = runs.get((STRESS_BENCH, corner))
+        if run is None:
+            continue
+        cells = [worst_device(run.devices[kind])["text"] if run.devices.get(kind) else "not printed"
+                 for kind in STRESS_CLASSES]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines += ["", "Each bench log lists the worst device of every model and size under "
+              f"`{WORK}/CORNER/{STRESS_BENCH}/spec/{STRESS_BENCH}/CORNER/command.log`.", ""]
     return lines
 
 
@@ -478,8 +402,7 @@ def view_text(views, cells, what="Every figure in the bench tables"):
             f"{', '.join(plain)}, as signoff reported for each run.")
 
 
-def write_page(path, corners, crossing, runs, rows, stress, code, source, problems, cpu_seconds, wall_seconds, date,
-               views, stress_views, gate_views, cells):
+def write_page(path, corners, crossing, runs, rows, limits, problems, cpu_seconds, wall_seconds, date, views, cells):
     source_words = view_text(views, cells)
     lines = [
         "# Crossing corners",
@@ -489,8 +412,9 @@ def write_page(path, corners, crossing, runs, rows, stress, code, source, proble
         "",
         "The four locked corners hold the specification's rows at the typical point and at three extremes of "
         "supply (1.62 to 1.98 V), temperature (-40 to 85 C) and process. The crossing runs put the shortest "
-        "bench of each block at the crossings of those ranges that the locked corners leave out, and set the "
-        "resistors and capacitors against the transistors, which moves the trim range and the bias current. "
+        "bench of each block and the device-voltage bench at the crossings of those ranges that the locked "
+        "corners leave out, and set the resistors and capacitors against the transistors, which moves the trim "
+        "range and the bias current. "
         f"CI does not run them. {source_words}",
         "",
         *corner_table(corners, crossing),
@@ -506,9 +430,8 @@ def write_page(path, corners, crossing, runs, rows, stress, code, source, proble
         lines += [f"## {TITLES[bench]}", "", *table, ""]
         if notes:
             lines += [" ".join(notes), ""]
-    lines += stress_section(stress, code, source, corners[STRESS_CORNER]["vdd"],
-                            view_text(stress_views, cells, "Every other voltage in these tables"),
-                            view_text(gate_views, cells, "That run"))
+        if bench == STRESS_BENCH:
+            lines += stress_notes(runs, crossing, limits)
     lines += ["## What did not run or was not measured", ""]
     lines += [f"- {problem}" for problem in problems] or ["Every run finished and printed the figures above."]
     lines += [
@@ -526,47 +449,33 @@ def main():
     started = time.monotonic()
     date = datetime.date.today().isoformat()
 
-    # read the corners and the specification's rows
+    # read the corners, the specification's rows and the project's device-voltage rows
     try:
         settings = read_toml(ROOT / CONFIG)
         limits = read_toml(ROOT / LIMITS)
+        stress_limits = stress_rows(read_toml(ROOT / PROJECT))
         crossing = list(corners_of(settings))
         cells = settings["library"]["cells"] + [entry["name"] for entry in settings.get("cell", [])]
         corners = corners_of(limits) | corners_of(settings)
         rows = limits.get("spec", [])
-        if not crossing or STRESS_CORNER not in corners:
-            raise ValueError(f"{CONFIG} holds no crossing corner, or {STRESS_CORNER} is unknown")
-        source = trim_source(STRESS_CORNER, corners, crossing)
+        if not crossing:
+            raise ValueError(f"{CONFIG} holds no crossing corner")
     except (ValueError, KeyError) as error:
         print(f"crossing: {error}", file=sys.stderr)
         return 1
-    log(f"crossing: {len(crossing)} corners, {len(BENCHES)} benches and {STRESS_BENCH} at {STRESS_CORNER}")
+    log(f"crossing: {len(crossing)} corners, {len(BENCHES)} benches")
 
-    # run the conversions first, then the record, which waits for one of them
-    # The record is the longest run, so it starts as early as its trim code allows.
-    jobs = [("conversion", corner) for corner in crossing]
+    # start the two longest benches first
+    order = sorted(BENCHES, key=lambda bench: bench not in ("model", STRESS_BENCH))
+    jobs = [(bench, corner) for bench in order for corner in crossing]
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {job: pool.submit(run_bench, *job, rows) for job in jobs}
-        conversion = futures[("conversion", source)]
-        stress_future = pool.submit(run_stress, conversion, source, rows, False)
-        gate_future = pool.submit(run_stress, conversion, source, rows, True)
-        jobs += [(bench, corner) for bench in BENCHES if bench != "conversion" for corner in crossing]
-        futures |= {job: pool.submit(run_bench, *job, rows) for job in jobs if job not in futures}
-        results = {job: future.result() for job, future in futures.items()}
-        stress_runs, gate_runs = stress_future.result(), gate_future.result()
+        futures = {job: pool.submit(run_stress if job[0] == STRESS_BENCH else run_bench, *job, rows) for job in jobs}
+        runs = {job: future.result()[0] for job, future in futures.items()}
 
-    # gather the figures and what failed
-    runs = {job: found[0] for job, found in results.items()}
-    configured = stress_levels(stress_runs, [name for name in VOLTAGE_NAMES if name not in SWITCH_GATES])
-    stress = merge_levels(configured, stress_levels(gate_runs, list(SWITCH_GATES)))
-    code = stress_code(stress_runs + gate_runs)
+    # gather what failed
     problems = []
-    if len(stress) < len(STRESS_TONES):
-        problems.append(f"{STRESS_BENCH} at {STRESS_CORNER}: device voltages at {len(stress)} of {len(STRESS_TONES)} tones")
-    for run in [*runs.values(), *stress_runs, *gate_runs]:
-        where = " ".join([run.corner, *(f"{key}={value}" for key, value in run.conditions.items())])
-        problems += [f"{run.bench} at {where}: {problem}" for problem in run.problems]
     for run in runs.values():
+        problems += [f"{run.bench} at {run.corner}: {problem}" for problem in run.problems]
         absent = "not in signoff's summary, which was cut" if run.cut else "not printed"
         problems += [f"{run.bench} at {run.corner}: {name} {absent}" for name in SHOWN[run.bench] if name not in run.figures]
         problems += [f"{run.bench} at {run.corner}: row {name} not measured, " + brief_detail(detail)
@@ -574,13 +483,11 @@ def main():
 
     # write the page
     views = {run.view for run in runs.values() if run.view}
-    stress_views = {run.view for run in stress_runs if run.view}
-    gate_views = {run.view for run in gate_runs if run.view}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_seconds = usage.ru_utime + usage.ru_stime
     wall_seconds = time.monotonic() - started
-    write_page(ROOT / PAGE, corners, crossing, runs, rows, stress, code, source, problems,
-               cpu_seconds, wall_seconds, date, views, stress_views, gate_views, cells)
+    write_page(ROOT / PAGE, corners, crossing, runs, rows, stress_limits, problems, cpu_seconds, wall_seconds, date,
+               views, cells)
     log(f"crossing: wrote {PAGE}, {cpu_seconds / 60:.1f} CPU minutes in {wall_seconds / 60:.1f} minutes")
 
     # report the misses and failures

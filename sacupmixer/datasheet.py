@@ -34,8 +34,6 @@ PAGE = DOC / "datasheet.md"
 PICTURES = {"core": DOC / "core_layout.png", "bias block": DOC / "bias_layout.png"}
 RAMP_DECK = ROOT / "benches" / "ramp.sp"
 STARTUP_DECK = ROOT / "benches" / "startup.sp"
-STRESS_DECK = ROOT / "benches" / "stress.sp"
-STRESS_CONFIG = ROOT / "benches" / "crossing.toml"
 COMMAND = "make datasheet"
 PARALLEL_RUNS = 2
 
@@ -57,10 +55,9 @@ RAMPS = (0.2e-6, 0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6)
 SUPPLY_SHARE = 0.9
 SETTLE_BAND = 0.01
 
-# Device voltages, at the corner where the drains swing most
-STRESS_CORNER = crossing.STRESS_CORNER
-STRESS_TONES = (0.0, 0.1, 0.2, 0.3)
-REFERENCE_TONE = crossing.REFERENCE_TONE
+# Device-voltage bench, one signoff sim for each tone in V peak
+STRESS_TONES = (0.1, 0.2, 0.3)
+STRESS_FIGURES = ("trim_code", "tone_v", "swing_max_v", "other_max_v", "junction_forward_v")
 
 # Two-tone records left by make two-tone
 TWO_TONE_CORNERS = two_tone.DEFAULT_CORNERS
@@ -522,12 +519,10 @@ def job_startup(folder, header, netlist):
     return {"figures": printed, "time": list(grid), "waves": waves, "cpu": child_cpu() - before}
 
 
-def job_stress(folder, code, schematic):
+def job_stress(folder, corner, tone):
     before = child_cpu()
-    command = ["signoff", "sim", str(STRESS_CONFIG.relative_to(ROOT)), crossing.STRESS_BENCH, "--corner", STRESS_CORNER, "-j", "1",
-               "--out", str(folder), "--at", "stress_tone=" + ",".join(f"{tone:g}" for tone in STRESS_TONES),
-               "--at", f"stress_trim={code}", "--at", f"stress_drive={int(schematic)}"]
-    command += ["--schematic"] * schematic
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), crossing.STRESS_BENCH, "--corner", corner,
+               "-j", "1", "--out", str(folder), "--at", f"stress_tone={tone:g}"]
     Path(folder).parent.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     Path(str(folder) + ".log").write_text(" ".join(command) + "\n\n" + result.stdout + "\n" + result.stderr)
@@ -536,7 +531,12 @@ def job_stress(folder, code, schematic):
     if result.returncode > 1:
         last = (result.stderr.strip().splitlines() or result.stdout.strip().splitlines() or ["no output"])[-1]
         raise RuntimeError(f"signoff sim exited {result.returncode}: {last}")
-    return {"stdout": result.stdout, "cpu": child_cpu() - before}
+
+    # read the worst devices from the bench's own log, in signoff's folder for the corner and tone
+    logs = sorted((Path(folder) / "spec" / crossing.STRESS_BENCH).glob(f"{corner}*/command.log"))
+    if len(logs) != 1:
+        raise RuntimeError(f"{folder}: {len(logs)} bench logs of {crossing.STRESS_BENCH} at {corner}, not one")
+    return {"stdout": result.stdout, "devices": crossing.read_stress_log(logs[0]), "cpu": child_cpu() - before}
 
 
 # Two-tone records
@@ -1151,60 +1151,114 @@ def ramp_section(data, words):
     return lines + [""]
 
 
+def tone_within(peaks, limit):
+    """Return (kind, tone, bracket) for the largest tone whose peak stays within limit, from {tone: peak}.
+
+    kind is 'exceeded' where the smallest tone is already above the limit, 'at' for a tone interpolated
+    linearly within bracket, the two tones around the first crossing, and 'not reached' up to the largest tone.
+    """
+    if not peaks:
+        raise ValueError("no tones")
+    tones = sorted(peaks)
+    if peaks[tones[0]] > limit:
+        return "exceeded", tones[0], None
+    for low, high in zip(tones, tones[1:]):
+        if peaks[high] > limit:
+            share = (limit - peaks[low]) / (peaks[high] - peaks[low])
+            return "at", low + share * (high - low), (low, high)
+    return "not reached", tones[-1], None
+
+
+def stress_results(results, corner, cells):
+    """Return ({tone: {figures, devices}}, view words, [problems]) of the device-voltage runs."""
+    levels, views, problems = {}, set(), []
+    for tone in STRESS_TONES:
+        result = results.get(("stress", tone))
+        if result is None:
+            continue
+        label = f"stress at {corner} and {tone:g} V peak"
+        run_, *others = crossing.collect(crossing.STRESS_BENCH, corner, result["stdout"], [], None)
+        problems += [f"{label}: {problem}" for problem in run_.problems]
+        absent = [name for name in STRESS_FIGURES if name not in run_.figures]
+        if others or absent:
+            problems.append(f"{label}: " + (f"no {', '.join(absent)}" if absent else "more than one summary"))
+            continue
+
+        # a tone that did not reach the bench would repeat its default
+        if not math.isclose(run_.figures["tone_v"], tone, rel_tol=1e-6):
+            problems.append(f"{label}: the bench ran {run_.figures['tone_v']:g} V peak")
+            continue
+        views.add(run_.view)
+        levels[tone] = {"figures": run_.figures, "devices": result["devices"]}
+    view = None
+    if levels:
+        try:
+            view = reported_view(views, cells)
+        except InputError as error:
+            problems.append(f"stress at {corner}: {error}")
+    if len(levels) < len(STRESS_TONES):
+        problems.append(f"stress at {corner}: device voltages at {len(levels)} of {len(STRESS_TONES)} tones")
+    return levels, view, problems
+
+
+def device_text(device):
+    words = f"{device['volts']:.3f} V"
+    if device["pair"] != "forward":
+        words += f" {device['pair']}"
+    return f"{words}, {device['name']} ({device['model']} {device['size']})"
+
+
 def stress_section(data, words):
+    corner = data["stress_corner"]
     levels = data.get("stress") or {}
-    lines = [f"### Device voltages at {STRESS_CORNER}", ""]
+    lines = [f"### Device voltages at {corner}", ""]
     if not levels:
         return lines + ["The device-voltage runs did not finish, so no device voltage is given.", ""]
-    tones = list(levels)
-    corner = data["corner_entries"][STRESS_CORNER]
-    rating = crossing.RATING_V
-    views = data.get("stress_views", {})
-    groups = [
-        ("Quad, drain-source", "quad", "ds"),
-        ("Quad, drain-gate", "quad", "dg"),
-        ("Source switch, drain-source", "switch", "ds"),
-        ("Source switch, drain-gate (schematic)", "switch", "dg"),
-    ]
+    swing, other = data["stress_rows"]["swing_max_v"], data["stress_rows"]["other_max_v"]
+    codes = sorted({int(level["figures"]["trim_code"]) for level in levels.values()})
     lines += [
-        "The drains sit at vdd through the coil and swing above it. The table gives the peak voltages at "
-        f"{STRESS_CORNER}, where the drains swing most, for the 10 MHz tone at each level and at trim code "
-        f"{data['stress_code']}, the conversion bench's code for that corner. Each figure is the worst device of its "
-        "group over one baseband cycle after 20 ns, from `benches/stress.sp` run through "
-        f"`signoff sim {STRESS_CONFIG.relative_to(ROOT)}` in the runs of this page on "
-        f"{views.get('stress', 'a view that signoff did not report')}. The switch's drain-gate row comes from a "
-        f"second run on {views.get('stress_schematic', 'a view that signoff did not report')}, because the "
-        "chain's drive node keeps its name only in the schematic.",
+        f"The drains sit at vdd through the coil and swing above it. The table gives the peak voltages at {corner}, "
+        "where the drains swing most, over one cycle of a 10 MHz tone after 20 ns, for each tone level. Every MOS "
+        "of the netlists is probed. The swing-carrying MOS are those whose drain or source carries the output "
+        "swing, such as the quad and the trim bank's switches, and each figure is the largest drain-source, gate-drain or "
+        "gate-source voltage of its class, with the device and terminal pair that set it. The junction figure is "
+        "the most forward bias of any drain or source junction.",
         "",
-        f"The rating is the {rating:g} V that the crossing record takes from {crossing.RATING_SOURCE}. The "
-        "drain-gate voltage is held to the same figure, because it stresses the same gate oxide.",
+        f"The table comes from the stress bench, run once for each tone with `signoff sim "
+        f"{CONFIG.relative_to(ROOT)} stress --corner {corner} --at stress_tone=V` in the runs of this page, on "
+        f"{data.get('stress_view') or 'a view that signoff did not report'}. The bench chose trim code "
+        f"{joined(str(code) for code in codes)} by its own trim search.",
         "",
-        "| Voltage | " + " | ".join(f"{tone:g} V peak" for tone in tones) + f" | Reaches {rating:g} V |",
-        "|---" * (len(tones) + 2) + "|",
+        "| Tone | Largest on a swing-carrying MOS | Largest on any other MOS | Most forward junction |",
+        "|---|---|---|---|",
     ]
-    reached = {}
-    for title, group, kind in groups:
-        names = [f"{device}_{kind}" for device in crossing.GROUPS[group]]
-        peaks = [crossing.worst_of(levels[tone], names)[0] for tone in tones]
-        found, tone = crossing.tone_at_rating(tones, peaks, rating)
-        reached[(group, kind)] = (found, tone, peaks)
-        text = "with no input" if found == "below" and tone == 0 else crossing.reach_text(found, tone)
-        lines.append(f"| {title} | " + " | ".join(f"{peak:.3f} V" for peak in peaks) + f" | {text} |")
+    for tone, level in sorted(levels.items()):
+        devices = level["devices"]
+        cells = [device_text(crossing.worst_device(devices[kind])) for kind in crossing.STRESS_CLASSES]
+        lines.append(f"| {tone:g} V peak | " + " | ".join(cells) + " |")
     lines.append("")
 
-    # say where the quad's voltages stand at the specification's tone
-    reference = min(tones, key=lambda tone: abs(tone - REFERENCE_TONE))
-    found, tone, peaks = reached[("quad", "ds")]
-    sentences = [f"At {corner.vdd:g} V and {corner.temp:g} C the quad's drain-source voltage reaches "
-                 f"{peaks[tones.index(reference)]:.2f} V with a {reference:g} V peak tone, against the {rating:g} V "
-                 "rating."]
-    if found == "below" and tone == 0:
-        sentences.append("It is above the rating with no input at all, because the drains sit at a supply that is "
-                         "itself above it.")
-    gate_found, gate_tone, _ = reached[("quad", "dg")]
-    if gate_found == "at":
-        sentences.append(f"The quad's drain-gate voltage reaches the rating at {gate_tone:.2f} V peak.")
-    return lines + [" ".join(sentences), ""]
+    # find the largest tone within the swing row's limit
+    limit = float(swing["max"])
+    kind, tone, bracket = tone_within({tone: level["figures"]["swing_max_v"] for tone, level in levels.items()},
+                                      limit)
+    if kind == "at":
+        reach = (f"The largest tone that keeps every swing-carrying MOS within {limit:g} V is {tone:.2f} V peak, "
+                 f"by linear interpolation between {bracket[0]:g} and {bracket[1]:g} V peak.")
+    elif kind == "exceeded":
+        reach = f"A swing-carrying MOS already exceeds {limit:g} V at {tone:g} V peak, the smallest tone of the table."
+    else:
+        reach = f"No swing-carrying MOS reaches {limit:g} V up to {tone:g} V peak, the largest tone of the table."
+    return lines + [
+        f"The project's own rows hold every swing-carrying MOS to {limit:g} V, the supply's maximum "
+        f"({swing['name']}), and every other MOS to {float(other['max']):g} V, which allows "
+        f"{float(other['max']) - limit:.2g} V of switching overshoot at the inverters' edges ({other['name']}). "
+        f"For comparison, the kit's rating for its 1.8 V devices is {crossing.RATING_V:g} V, taken from "
+        f"{crossing.RATING_SOURCE}.",
+        "",
+        reach,
+        "",
+    ]
 
 
 def problems_section(data, words):
@@ -1264,7 +1318,7 @@ def read_inputs(arguments):
     try:
         limits = crossing.read_toml(LIMITS)
         project = crossing.read_toml(CONFIG)
-        stress_settings = crossing.read_toml(STRESS_CONFIG)
+        stress_rows = crossing.stress_rows(project)
         entries = kit.corners(LIMITS)
     except (ValueError, kit.KitError) as error:
         raise InputError(str(error)) from None
@@ -1273,7 +1327,10 @@ def read_inputs(arguments):
     startup_rows = [row for row in rows if row.get("figure") == "startup.settle_ns" and "max" in row]
     if not rows or len(startup_rows) != 1:
         raise InputError(f"{LIMITS}: no rows, or not one startup.settle_ns row with a max")
-    for path in (EXTRACTED, EXTRACTED_BIAS, STRESS_DECK, RAMP_DECK, STARTUP_DECK, *PICTURES.values()):
+    stress_corners = stress_rows["swing_max_v"].get("corners", [])
+    if len(stress_corners) != 1 or stress_corners[0] not in corners:
+        raise InputError(f"{CONFIG}: the row {stress_rows['swing_max_v']['name']} is not taken at one locked corner")
+    for path in (EXTRACTED, EXTRACTED_BIAS, RAMP_DECK, STARTUP_DECK, *PICTURES.values()):
         if not path.is_file():
             raise InputError(f"{path}: no such file")
 
@@ -1298,8 +1355,8 @@ def read_inputs(arguments):
     return {
         "corners": corners, "corner_entries": entries, "rows": rows,
         "signoff_view": view_words(signoff_view(arguments.netlists)),
-        "stress_cells": stress_settings.get("library", {}).get("cells", [])
-                        + [cell["name"] for cell in stress_settings.get("cell", [])],
+        "stress_corner": stress_corners[0], "stress_rows": stress_rows,
+        "stress_cells": project.get("library", {}).get("cells", []) + [cell["name"] for cell in project.get("cell", [])],
         "startup_limit": float(startup_rows[0]["max"]),
         "result_lines": result_rows(rows, values, corners),
         "low_lines": result_rows(low_rows(project), values, corners), "low": low,
@@ -1318,9 +1375,9 @@ def submit_runs(pool, data, work, netlist):
                for corner in data["corners"]}
     codes = {corner: int(data["trim_codes"][corner]) for corner in data["corners"]}
     jobs = {}
-    stress = work / STRESS_CORNER
-    jobs["stress"] = (job_stress, stress / "stress", codes[STRESS_CORNER], False)
-    jobs["stress_schematic"] = (job_stress, stress / "stress_schematic", codes[STRESS_CORNER], True)
+    stress_corner = data["stress_corner"]
+    for tone in STRESS_TONES:
+        jobs[("stress", tone)] = (job_stress, work / stress_corner / f"stress_{tone:g}", stress_corner, tone)
     for frequency in GAIN_TONES:
         for corner in data["corners"]:
             jobs[("gain", corner, frequency)] = (job_tone, work / corner / f"gain_{two_tone.tag(frequency)}",
@@ -1336,6 +1393,14 @@ def submit_runs(pool, data, work, netlist):
     return {pool.submit(*job): key for key, job in jobs.items()}
 
 
+def job_label(key):
+    if isinstance(key, str):
+        return key
+    if key[0] == "stress":
+        return f"stress {key[1]:g} V peak"
+    return " ".join([key[0], key[1], f"{key[2] / 1e6:g} MHz" if key[0] == "gain" else f"{key[2] * 1e6:g} us"])
+
+
 def collect_runs(futures, data):
     """Wait for every run and put its results into data, with a problem for each that failed."""
     problems = data["problems"]
@@ -1343,8 +1408,7 @@ def collect_runs(futures, data):
     cpu = 0.0
     for future in as_completed(futures):
         key = futures[future]
-        label = key if isinstance(key, str) else " ".join(
-            [key[0], key[1], f"{key[2] / 1e6:g} MHz" if key[0] == "gain" else f"{key[2] * 1e6:g} us"])
+        label = job_label(key)
         try:
             results[key] = future.result()
         except Exception as error:
@@ -1379,26 +1443,9 @@ def collect_runs(futures, data):
             if name not in data["startup"]["figures"]:
                 problems.append(f"startup at {TYPICAL}: printed no {name}")
 
-    # read the device voltages as the crossing record does
-    data["stress_code"] = int(data["trim_codes"][STRESS_CORNER])
-    stress = {}
-    for key, names in (("stress", [name for name in crossing.VOLTAGE_NAMES if name not in crossing.SWITCH_GATES]),
-                       ("stress_schematic", list(crossing.SWITCH_GATES))):
-        if key not in results:
-            continue
-        runs = crossing.collect(crossing.STRESS_BENCH, STRESS_CORNER, results[key]["stdout"], [], None)
-        stress[key] = crossing.stress_levels(runs, names)
-        try:
-            data.setdefault("stress_views", {})[key] = reported_view({run_.view for run_ in runs}, data["stress_cells"])
-        except InputError as error:
-            problems.append(f"{key} at {STRESS_CORNER}: {error}")
-        problems += [f"{key} at {STRESS_CORNER}: {problem}" for run_ in runs for problem in run_.problems]
-    data["stress"] = {}
-    if len(stress) == 2:
-        data["stress"] = crossing.merge_levels(stress["stress"], stress["stress_schematic"])
-    if len(data["stress"]) < len(STRESS_TONES):
-        problems.append(f"stress at {STRESS_CORNER}: device voltages at {len(data['stress'])} of "
-                        f"{len(STRESS_TONES)} tones")
+    # read the device voltages
+    data["stress"], data["stress_view"], found = stress_results(results, data["stress_corner"], data["stress_cells"])
+    problems += found
 
 
 def render(data, doc):

@@ -12,12 +12,35 @@ ROWS = [
 
 CORNERS = {
     "ff_1v98_n40C": {"name": "ff_1v98_n40C", "process": "ff", "vdd": 1.98, "temp": -40, "res": "low", "cap": "low"},
-    "ff_1v80_27C_rc_high": {"name": "ff_1v80_27C_rc_high", "process": "ff", "vdd": 1.8, "temp": 27,
-                            "res": "high", "cap": "high"},
-    "ss_1v80_27C_rc_low": {"name": "ss_1v80_27C_rc_low", "process": "ss", "vdd": 1.8, "temp": 27,
-                           "res": "low", "cap": "low"},
     "ff_1v62_85C": {"name": "ff_1v62_85C", "process": "ff", "vdd": 1.62, "temp": 85, "res": "low", "cap": "low"},
 }
+
+STRESS_ROWS = {
+    "swing_max_v": {"name": "stress_swing", "figure": "stress.swing_max_v", "unit": "V", "max": 1.98,
+                    "corners": ["ff_1v98_n40C"]},
+    "other_max_v": {"name": "stress_other", "figure": "stress.other_max_v", "unit": "V", "max": 2.08,
+                    "corners": ["ff_1v98_n40C"]},
+}
+
+STRESS_LOG = """\
+stress: 512 MOS on 47 nets, 262 of them on the output swing
+stress: 0.1 V peak at code 5
+trim_code = 5
+tone_v = 0.1
+stress swing: 2.303 V gate-source on xdut.xc.x23 nfet_01v8 1.5/0.15 d=xc.net_96_795_9_22 g=trim1 s=xc.net_96_795_n11_38
+stress swing: 2.302 V drain-source on xdut.xc.x14 nfet_01v8_lvt 3.5/0.6 d=core_n g=g_n s=xc.cs_a
+swing_max_v = 2.3031
+stress other: 2.033 V drain-source on xdut.xc.x108 pfet_01v8 0.84/0.15 d=xc.xla_en_b g=en s=vdd
+stress other: 1.980 V gate-source on xdut.xb.x19 nfet_01v8 2.5/0.15 d=xb.rs g=vdd s=0
+other_max_v = 2.0333
+stress junction: 0.092 V forward on xdut.xc.x46 nfet_01v8 1.5/0.15 d=xc.net_86_185_9_22 g=trim2 s=xc.net_86_185_n11_38
+junction_forward_v = 0.0922
+"""
+
+STRESS_OUTPUT = """\
+stress ff_1v62_85C: trim_code=5, tone_v=0.1, swing_max_v=2.3031, other_max_v=2.0333, junction_forward_v=0.0922
+Not a sign-off. Schematic of coil; runs in build/crossing/ff_1v62_85C/stress/spec
+"""
 
 CONVERSION_OUTPUT = """\
 conversion ff_1v62_85C: trim_code=4, f_code0_ghz=3.2217, cg_10m_db=12.758, flatness_db=0.209
@@ -31,11 +54,6 @@ row,where,value,unit,netlist
 cg_10m_corners,ff_1v62_85C,12.75812,dB,schematic
 cg_flatness,ff_1v62_85C,1.20913,dB,schematic
 """
-
-
-def every_voltage(value):
-    names = [f"{device}_{kind}" for device in crossing.DEVICES for kind in crossing.VOLTAGES]
-    return {name: value for name in names + list(crossing.DRAINS)}
 
 
 # summaries that signoff prints
@@ -72,8 +90,8 @@ def test_output_gives_summaries_rows_and_view():
 
 
 def test_output_keeps_the_conditions_of_each_point():
-    text = ("stress ff_1v98_n40C stress_tone=0.1 stress_trim=4.0: tone_v=0.1, m1_ds=2.3731\n"
-            "stress ff_1v98_n40C stress_tone=0.2 stress_trim=4.0: tone_v=0.2, m1_ds=2.7486\n")
+    text = ("stress ff_1v98_n40C stress_tone=0.1: tone_v=0.1, swing_max_v=2.3031\n"
+            "stress ff_1v98_n40C stress_tone=0.2: tone_v=0.2, swing_max_v=2.6704\n")
     summaries, _, _ = crossing.parse_output(text, "stress")
     assert [summary[1]["stress_tone"] for summary in summaries] == ["0.1", "0.2"]
     assert all(summary[0] == "ff_1v98_n40C" for summary in summaries)
@@ -143,22 +161,20 @@ def test_collect_with_no_summary_fails(tmp_path):
 
 # corners
 
-def test_trim_source_matches_process_res_and_cap():
-    candidates = ["ff_1v80_27C_rc_high", "ss_1v80_27C_rc_low", "ff_1v62_85C"]
-    assert crossing.trim_source("ff_1v98_n40C", CORNERS, candidates) == "ff_1v62_85C"
-
-
-def test_trim_source_without_a_match_fails():
-    with pytest.raises(ValueError, match="trim search"):
-        crossing.trim_source("ff_1v98_n40C", CORNERS, ["ff_1v80_27C_rc_high", "ss_1v80_27C_rc_low"])
-
-
 def test_crossing_config_holds_only_crossing_corners():
     settings = crossing.read_toml(crossing.ROOT / crossing.CONFIG)
     limits = crossing.read_toml(crossing.ROOT / crossing.LIMITS)
     own, locked = crossing.corners_of(settings), crossing.corners_of(limits)
     assert own and not set(own) & set(locked)
-    assert crossing.STRESS_CORNER in locked
+
+
+def test_crossing_stress_bench_is_the_project_command():
+    settings = crossing.read_toml(crossing.ROOT / crossing.CONFIG)
+    project = crossing.read_toml(crossing.ROOT / crossing.PROJECT)
+    (own,) = [bench for bench in settings["bench"] if bench["name"] == crossing.STRESS_BENCH]
+    (theirs,) = [bench for bench in project["bench"] if bench["name"] == crossing.STRESS_BENCH]
+    assert own == theirs and own["cell"] == ["core", "bias", "coil"]
+    assert set(crossing.BENCHES) <= {bench["name"] for bench in settings["bench"]}
 
 
 def test_repeated_corner_fails():
@@ -168,80 +184,113 @@ def test_repeated_corner_fails():
 
 # device voltages
 
-def test_worst_picks_the_larger_in_either_order():
-    assert crossing.worst_of({"m1_ds": 2.1, "m3_ds": 2.4}, ["m1_ds", "m3_ds"]) == (2.4, "m3_ds")
-    assert crossing.worst_of({"m1_ds": 2.4, "m3_ds": 2.1}, ["m1_ds", "m3_ds"]) == (2.4, "m1_ds")
+def test_stress_rows_come_from_the_project():
+    rows = crossing.stress_rows(crossing.read_toml(crossing.ROOT / crossing.PROJECT))
+    assert rows["swing_max_v"]["max"] == 1.98 and rows["other_max_v"]["max"] == 2.08
 
 
-def test_worst_of_a_missing_figure_fails():
-    with pytest.raises(ValueError, match="m4_ds"):
-        crossing.worst_of({"m1_ds": 2.1}, ["m1_ds", "m4_ds"])
+def test_stress_rows_without_a_max_fail():
+    with pytest.raises(ValueError, match="other_max_v"):
+        crossing.stress_rows({"spec": [STRESS_ROWS["swing_max_v"]]})
+    without = dict(STRESS_ROWS["swing_max_v"])
+    del without["max"]
+    with pytest.raises(ValueError, match="swing_max_v"):
+        crossing.stress_rows({"spec": [without, STRESS_ROWS["other_max_v"]]})
 
 
-def test_tone_at_rating_interpolates():
-    # peaks of 1.0 + 5 V per V of tone cross 1.95 V at 0.19 V
-    tones = [0.0, 0.1, 0.2, 0.3]
-    peaks = [1.0 + 5 * tone for tone in tones]
-    kind, tone = crossing.tone_at_rating(tones, peaks, 1.95)
-    assert kind == "at"
-    assert tone == pytest.approx(0.19)
+def test_stress_log_gives_each_class_with_its_devices(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(STRESS_LOG)
+    devices = crossing.read_stress_log(path)
+    assert [device["name"] for device in devices["swing"]] == ["xc.x23", "xc.x14"]
+    first = devices["swing"][0]
+    assert (first["volts"], first["pair"], first["model"], first["size"]) == (2.303, "gate-source", "nfet_01v8",
+                                                                             "1.5/0.15")
+    assert first["text"].startswith("2.303 V gate-source on xdut.xc.x23")
+    assert devices["junction"][0]["pair"] == "forward"
+    assert len(devices["other"]) == 2
 
 
-def test_tone_at_rating_below_and_beyond():
-    assert crossing.tone_at_rating([0.0, 0.1], [2.0, 2.4], 1.95) == ("below", 0.0)
-    assert crossing.tone_at_rating([0.0, 0.1], [1.2, 1.3], 1.95) == ("beyond", 0.1)
+def test_worst_device_in_either_order():
+    low = {"volts": 2.302, "name": "xc.x14"}
+    high = {"volts": 2.303, "name": "xc.x23"}
+    assert crossing.worst_device([low, high]) is high
+    assert crossing.worst_device([high, low]) is high
+    with pytest.raises(ValueError):
+        crossing.worst_device([])
 
 
-def test_tone_at_rating_refuses_bad_input():
-    with pytest.raises(ValueError, match="rise"):
-        crossing.tone_at_rating([0.2, 0.1], [1.0, 2.0])
-    with pytest.raises(ValueError, match="against"):
-        crossing.tone_at_rating([0.1, 0.2], [1.0])
+def test_missing_stress_log_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such log"):
+        crossing.read_stress_log(tmp_path / "command.log")
 
 
-def test_stress_levels_need_every_voltage():
-    complete = crossing.Run("stress", "ff_1v98_n40C", conditions={"stress_tone": "0.1"}, figures=every_voltage(2.0))
-    partial = crossing.Run("stress", "ff_1v98_n40C", conditions={"stress_tone": "0.2"}, figures={"m1_ds": 2.5})
-    levels = crossing.stress_levels([partial, complete], crossing.VOLTAGE_NAMES)
-    assert list(levels) == [0.1]
-    assert partial.problems and not complete.problems
+def test_stress_log_without_a_class_fails(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("\n".join(line for line in STRESS_LOG.splitlines() if not line.startswith("stress junction")))
+    with pytest.raises(ValueError, match="stress junction"):
+        crossing.read_stress_log(path)
 
 
-def test_switch_gates_come_from_the_schematic_record():
-    configured = {0.0: {"m1_ds": 2.0, "msn_ds": 2.1}, 0.1: {"m1_ds": 2.3, "msn_ds": 2.1}}
-    schematic = {0.1: {"msn_dg": 2.0, "msn_gs": 2.04}, 0.2: {"msn_dg": 2.0, "msn_gs": 2.04}}
-    merged = crossing.merge_levels(configured, schematic)
-    assert merged == {0.1: {"m1_ds": 2.3, "msn_ds": 2.1, "msn_dg": 2.0, "msn_gs": 2.04}}
+@pytest.mark.parametrize("old, new", [
+    ("2.303 V gate-source", "2.3x3 V gate-source"),
+    ("2.303 V gate-source", "2.303 V source-gate"),
+    ("0.092 V forward", "0.092 V drain-source"),
+    (" s=xc.cs_a", ""),
+])
+def test_garbled_stress_line_fails(tmp_path, old, new):
+    path = tmp_path / "command.log"
+    path.write_text(STRESS_LOG.replace(old, new))
+    with pytest.raises(ValueError, match="unparsed device line"):
+        crossing.read_stress_log(path)
 
 
-def test_stress_code_reads_signoff_labels():
-    runs = [crossing.Run("stress", "ff_1v98_n40C", conditions={"stress_tone": "0.1", "stress_trim": "4.0"})]
-    assert crossing.stress_code(runs) == 4
-    assert crossing.stress_code([crossing.Run("stress", "ff_1v98_n40C")]) is None
-    runs.append(crossing.Run("stress", "ff_1v98_n40C", conditions={"stress_tone": "0.2", "stress_trim": "3.0"}))
-    with pytest.raises(ValueError, match="trim codes"):
-        crossing.stress_code(runs)
+def test_stress_run_reads_the_bench_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossing, "ROOT", tmp_path)
+    monkeypatch.setattr(crossing, "signoff_sim", lambda bench, corner: STRESS_OUTPUT)
+    folder = tmp_path / crossing.output_folder("ff_1v62_85C", "stress") / "spec" / "stress" / "ff_1v62_85C"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(STRESS_LOG)
+    (run,) = crossing.run_stress("stress", "ff_1v62_85C", ROWS)
+    assert run.figures["swing_max_v"] == pytest.approx(2.3031) and run.problems == []
+    assert crossing.worst_device(run.devices["other"])["name"] == "xc.x108"
+
+
+def test_stress_run_without_its_log_lists_a_problem(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossing, "ROOT", tmp_path)
+    monkeypatch.setattr(crossing, "signoff_sim", lambda bench, corner: STRESS_OUTPUT)
+    (run,) = crossing.run_stress("stress", "ff_1v62_85C", ROWS)
+    assert run.devices == {} and any("no such log" in problem for problem in run.problems)
 
 
 # page
 
 def test_page_says_it_is_generated_and_marks_misses(tmp_path):
     path = tmp_path / "crossing.md"
+    log = tmp_path / "command.log"
+    log.write_text(STRESS_LOG)
+    view = "Schematic of bias, coil, lo_chain, quad, trim_bank"
     run = crossing.Run("conversion", "ff_1v62_85C", figures={"trim_code": 4, "cg_10m_db": 12.75812},
-                       rows={"cg_10m_corners": ("met", ""), "cg_flatness": ("missed", "")},
-                       view="Schematic of bias, coil, lo_chain, quad, trim_bank")
-    levels = {tone: every_voltage(1.5 + 2 * tone) for tone in (0.0, 0.1, 0.2, 0.3)}
-    crossing.write_page(path, CORNERS, ["ff_1v62_85C"], {("conversion", "ff_1v62_85C"): run}, ROWS,
-                        levels, 4, "ff_1v62_85C", ["power at ff_1v62_85C: did not run"], 600.0, 300.0, "2026-01-01",
-                        {run.view}, {run.view}, {run.view}, ["lo_chain", "quad", "trim_bank", "bias", "coil"])
+                       rows={"cg_10m_corners": ("met", ""), "cg_flatness": ("missed", "")}, view=view)
+    stress = crossing.Run("stress", "ff_1v62_85C", figures={"trim_code": 5, "tone_v": 0.1, "swing_max_v": 2.3031,
+                                                            "other_max_v": 2.0333, "junction_forward_v": 0.0922},
+                          view=view, devices=crossing.read_stress_log(log))
+    runs = {("conversion", "ff_1v62_85C"): run, ("stress", "ff_1v62_85C"): stress}
+    crossing.write_page(path, CORNERS, ["ff_1v62_85C"], runs, ROWS, STRESS_ROWS,
+                        ["power at ff_1v62_85C: did not run"], 600.0, 300.0, "2026-01-01", {view},
+                        ["lo_chain", "quad", "trim_bank", "bias", "coil"])
     text = path.read_text()
     assert "generated" in text.splitlines()[2] and "make crossing" in text.splitlines()[2]
     assert "2026-01-01" in text
     assert "cg_flatness missed" in text and "One row of the specification is missed" in text
     assert "- power at ff_1v62_85C: did not run" in text
     assert "from the schematic" in text
-    # 1.5 + 2 * tone reaches 1.95 V at 0.225 V
-    assert "0.23 V peak" in text
+    assert "## Device voltages" in text
+    assert "| ff_1v62_85C | 5 | 0.1 | 2.303 | 2.033 | 0.0922 | none |" in text
+    assert "| ff_1v62_85C | 2.303 V gate-source on xdut.xc.x23 nfet_01v8 1.5/0.15" in text
+    assert "| 2.033 V drain-source on xdut.xc.x108 pfet_01v8 0.84/0.15" in text
+    assert "1.98 V (stress_swing) and 2.08 V (stress_other) at ff_1v98_n40C only" in text
+    assert "1.95 V" in text
     assert "10.0 CPU minutes" in text
 
 

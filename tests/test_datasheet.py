@@ -1,11 +1,13 @@
 # Datasheet tests
 
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from sacupmixer import datasheet, two_tone
+from sacupmixer import crossing, datasheet, two_tone
 
 CORNERS = ["tt_1v80_27C", "ss_1v62_85C", "ff_1v98_n40C"]
 GAIN = {"name": "cg_10m_corners", "figure": "conversion.cg_10m_db", "unit": "dB", "min": 2}
@@ -303,3 +305,138 @@ def test_parallel_runs_must_be_positive():
     assert datasheet.parse_arguments(["--parallel", "6"]).parallel == 6
     with pytest.raises(SystemExit):
         datasheet.parse_arguments(["--parallel", "0"])
+
+
+# device voltages
+
+STRESS_ROWS = {
+    "swing_max_v": {"name": "stress_swing", "figure": "stress.swing_max_v", "unit": "V", "max": 1.98,
+                    "corners": ["ff_1v98_n40C"]},
+    "other_max_v": {"name": "stress_other", "figure": "stress.other_max_v", "unit": "V", "max": 2.08,
+                    "corners": ["ff_1v98_n40C"]},
+}
+STRESS_CELLS = ["coil", "core", "bias"]
+STRESS_PEAKS = {0.1: 1.8, 0.2: 2.3, 0.3: 2.6}
+
+
+def stress_log(swing):
+    return ("trim_code = 5\n"
+            f"stress swing: {swing:.3f} V drain-source on xdut.xc.x14 nfet_01v8_lvt 3.5/0.6 d=core_n g=g_n s=xc.cs_a\n"
+            "stress swing: 1.500 V gate-drain on xdut.xc.x73 nfet_01v8 1.5/0.15 d=xc.n1 g=trim1 s=xc.n2\n"
+            "stress other: 2.033 V drain-source on xdut.xc.x108 pfet_01v8 0.84/0.15 d=xc.xla_en_b g=en s=vdd\n"
+            "stress junction: 0.092 V forward on xdut.xc.x46 nfet_01v8 1.5/0.15 d=xc.n3 g=trim2 s=xc.n4\n")
+
+
+def stress_stdout(tone, swing, view="Schematic of coil"):
+    return (f"stress ff_1v98_n40C stress_tone={tone:g}: trim_code=5, tone_v={tone:g}, swing_max_v={swing:.4f}, "
+            "other_max_v=2.0333, junction_forward_v=0.0922\n"
+            f"row stress_swing, missed on the schematic: {swing:.4f} V (at most 1.98) at ff_1v98_n40C\n"
+            f"Not a sign-off. {view}; runs in build/datasheet/ff_1v98_n40C/stress_{tone:g}/spec\n")
+
+
+def stress_result(tmp_path, tone, swing, **options):
+    log = write(tmp_path, f"command_{tone:g}.log", stress_log(swing))
+    return {"stdout": stress_stdout(tone, swing, **options), "devices": crossing.read_stress_log(log), "cpu": 1.0}
+
+
+def stress_inputs(tmp_path, peaks=STRESS_PEAKS):
+    return {("stress", tone): stress_result(tmp_path, tone, swing) for tone, swing in peaks.items()}
+
+
+@pytest.mark.parametrize("order", [sorted(STRESS_PEAKS), sorted(STRESS_PEAKS, reverse=True)])
+def test_tone_within_interpolates_the_bracket_in_either_order(order):
+    # 1.8 V at 0.1 and 2.3 V at 0.2 cross 1.98 V at 0.136 V
+    kind, tone, bracket = datasheet.tone_within({tone: STRESS_PEAKS[tone] for tone in order}, 1.98)
+    assert kind == "at" and bracket == (0.1, 0.2)
+    assert tone == pytest.approx(0.136)
+
+
+def test_tone_within_takes_the_first_crossing():
+    kind, tone, bracket = datasheet.tone_within({0.1: 1.9, 0.2: 2.0, 0.3: 1.9}, 1.98)
+    assert kind == "at" and bracket == (0.1, 0.2) and tone == pytest.approx(0.18)
+
+
+def test_tone_within_already_exceeded_or_not_reached():
+    assert datasheet.tone_within({0.1: 2.3, 0.2: 2.7}, 1.98) == ("exceeded", 0.1, None)
+    assert datasheet.tone_within({0.2: 1.7, 0.1: 1.5}, 1.98) == ("not reached", 0.2, None)
+    assert datasheet.tone_within({0.1: 1.98}, 1.98) == ("not reached", 0.1, None)
+    with pytest.raises(ValueError):
+        datasheet.tone_within({}, 1.98)
+
+
+def test_stress_results_read_every_tone(tmp_path):
+    levels, view, problems = datasheet.stress_results(stress_inputs(tmp_path), "ff_1v98_n40C", STRESS_CELLS)
+    assert problems == []
+    assert sorted(levels) == [0.1, 0.2, 0.3]
+    assert levels[0.2]["figures"]["swing_max_v"] == pytest.approx(2.3)
+    assert view == "the core and the bias block as extracted, the coil as a schematic"
+
+
+def test_stress_results_of_a_missing_run_are_a_problem(tmp_path):
+    results = stress_inputs(tmp_path)
+    del results[("stress", 0.3)]
+    levels, _, problems = datasheet.stress_results(results, "ff_1v98_n40C", STRESS_CELLS)
+    assert sorted(levels) == [0.1, 0.2]
+    assert problems == ["stress at ff_1v98_n40C: device voltages at 2 of 3 tones"]
+
+
+def test_stress_results_refuse_a_missing_figure_or_a_default_tone(tmp_path):
+    results = stress_inputs(tmp_path)
+    results[("stress", 0.1)]["stdout"] = results[("stress", 0.1)]["stdout"].replace(", junction_forward_v=0.0922", "")
+    results[("stress", 0.3)]["stdout"] = results[("stress", 0.3)]["stdout"].replace("tone_v=0.3", "tone_v=0.1")
+    levels, _, problems = datasheet.stress_results(results, "ff_1v98_n40C", STRESS_CELLS)
+    assert list(levels) == [0.2]
+    assert any("0.1 V peak: no junction_forward_v" in problem for problem in problems)
+    assert any("0.3 V peak: the bench ran 0.1 V peak" in problem for problem in problems)
+
+
+def test_stress_results_with_disagreeing_views_are_a_problem(tmp_path):
+    results = stress_inputs(tmp_path)
+    results[("stress", 0.2)] = stress_result(tmp_path, 0.2, 2.2, view="Schematic of bias, coil")
+    _, view, problems = datasheet.stress_results(results, "ff_1v98_n40C", STRESS_CELLS)
+    assert view is None and any("views" in problem for problem in problems)
+
+
+def stress_page(tmp_path, peaks):
+    levels, view, _ = datasheet.stress_results(stress_inputs(tmp_path, peaks), "ff_1v98_n40C", STRESS_CELLS)
+    data = {"stress_corner": "ff_1v98_n40C", "stress": levels, "stress_view": view, "stress_rows": STRESS_ROWS}
+    return "\n".join(datasheet.stress_section(data, {}))
+
+
+def test_stress_section_gives_each_tone_and_the_largest_tone(tmp_path):
+    text = stress_page(tmp_path, STRESS_PEAKS)
+    assert "| 0.2 V peak | 2.300 V drain-source, xc.x14 (nfet_01v8_lvt 3.5/0.6) | 2.033 V drain-source, xc.x108 " \
+           "(pfet_01v8 0.84/0.15) | 0.092 V, xc.x46 (nfet_01v8 1.5/0.15) |" in text
+    assert "--at stress_tone=V" in text and "the coil as a schematic" in text and "trim code 5" in text
+    assert "is 0.14 V peak, by linear interpolation between 0.1 and 0.2 V peak" in text
+    assert "2.08 V" in text and "stress_other" in text and "1.95 V" in text
+
+
+def test_stress_section_says_when_the_limit_is_never_met_or_never_reached(tmp_path):
+    assert "already exceeds 1.98 V at 0.1 V peak" in stress_page(tmp_path, {0.1: 2.3, 0.2: 2.7, 0.3: 3.0})
+    assert "reaches 1.98 V up to 0.3 V peak" in stress_page(tmp_path, {0.1: 1.2, 0.2: 1.4, 0.3: 1.6})
+
+
+def test_stress_section_without_runs_says_so():
+    data = {"stress_corner": "ff_1v98_n40C", "stress": {}}
+    assert "did not finish" in "\n".join(datasheet.stress_section(data, {}))
+
+
+def test_stress_job_reads_the_log_of_its_tone(tmp_path, monkeypatch):
+    def fake_signoff(command, **options):
+        folder = Path(command[command.index("--out") + 1]) / "spec" / "stress" / "ff_1v98_n40C_stress_tone_0.2"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(stress_log(2.2))
+        return subprocess.CompletedProcess(command, 1, stress_stdout(0.2, 2.2), "")
+
+    monkeypatch.setattr(datasheet.subprocess, "run", fake_signoff)
+    result = datasheet.job_stress(tmp_path / "stress_0.2", "ff_1v98_n40C", 0.2)
+    assert crossing.worst_device(result["devices"]["swing"])["volts"] == 2.2
+    assert "stress_tone=0.2" in (tmp_path / "stress_0.2.log").read_text()
+
+
+def test_stress_job_without_a_bench_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet.subprocess, "run",
+                        lambda command, **options: subprocess.CompletedProcess(command, 0, "", ""))
+    with pytest.raises(RuntimeError, match="0 bench logs"):
+        datasheet.job_stress(tmp_path / "stress_0.1", "ff_1v98_n40C", 0.1)

@@ -183,7 +183,7 @@ You may tie en to vdd only where vdd ramps from 0 V to its final value in 1 us o
 
 ### Device voltages at ff_1v98_n40C
 
-The drains sit at vdd through the coil and swing above it. The table gives the peak voltages at ff_1v98_n40C, where the drains swing most, for the 10 MHz tone at each level and at trim code 5, the conversion bench's code for that corner. Each figure is the worst device of its group over one baseband cycle after 20 ns, from `benches/stress.sp` run through `signoff sim benches/crossing.toml` in the runs of this page on the core and the bias block as extracted, the coil as a schematic. The switch's drain-gate row comes from a second run on the bias block, the core and the coil as schematics, because the chain's drive node keeps its name only in the schematic.
+The drains sit at vdd through the coil and swing above it. The table gives the peak voltages at ff_1v98_n40C, where the drains swing most, for the 10 MHz tone at each level and at trim code 5, the conversion bench's code for that corner. Each figure is the worst device of its group over one baseband cycle after 20 ns, from the device-voltage deck that the crossing configuration then held, run through `signoff sim benches/crossing.toml` in the runs of this page on the core and the bias block as extracted, the coil as a schematic. The switch's drain-gate row comes from a second run on the bias block, the core and the coil as schematics, because the chain's drive node keeps its name only in the schematic.
 
 The rating is the 1.95 V that the crossing record takes from the SkyWater SKY130 PDK documentation, Device Details, in the pages of the 1.8V NMOS FET, the 1.8V low-VT NMOS FET and the 1.8V PMOS FET, under Operating Voltages where SPICE models are valid. The drain-gate voltage is held to the same figure, because it stresses the same gate oxide.
 
