@@ -47,7 +47,7 @@ CHANNEL_SPACE = 0.4
 CHANNEL_JOIN = 1.0
 UPPER = (("vss", 0.8), ("vdd", 0.8), ("g", 0.5), ("vb", 0.5), ("pulse", 0.5), ("pulse_b", 0.5), ("en", 0.5),
          ("en_b", 0.5), ("rtop", 0.5), ("rmid", 0.5), ("lp", 0.5), ("rs", 0.5), ("en_late", 0.5), ("late_b", 0.5),
-         ("nand_mid", 0.5))
+         ("nand_mid", 0.5), ("off", 0.5), ("nor_mid", 0.5))
 LOWER = (("vb", 0.5), ("rtop", 0.5), ("rmid", 0.5), ("en", 0.5), ("en_late", 0.5), ("vss", 0.8))
 LOWER_GAP = 2.0
 HALF_NETS = ("g", "vb", "pulse", "pulse_b", "vss", "vdd")
@@ -57,7 +57,8 @@ RISE = 0.6
 GATES = ("XMBPN", "XMBPP")
 MIRRORED = {"XMBPN": "XMBNN", "XMBPP": "XMBNP", "XRGP": "XRGN"}
 LEFT_ROW = ("XMRS", "XMRB", "XMRA", "XMPD", "XMR", "XMLOW", "XMEP", "XMEN")
-RIGHT_ROW = ("XMLN", "XMLP", "XMAN1", "XMAN2", "XMAP1", "XMAP2", "XMPN", "XMPP")
+RIGHT_ROW = ("XMDL", "XMLN", "XMLP", "XMAN1", "XMAN2", "XMAP1", "XMAP2", "XMPN", "XMPP", "XMON2", "XMON1", "XMOP1",
+             "XMOP2")
 PASSIVES = ("XRR", "XRLOW", "XCD", "XRDL", "XCDL1", "XCDL2")
 
 

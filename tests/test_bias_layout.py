@@ -3,8 +3,8 @@
 import gdstk
 import pytest
 
-from sacupmixer.bias_layout import (CELLS, bank_centres, check_bias, mirror, mirrored, resistor_ends, shapes,
-                                    trunk_spans)
+from sacupmixer.bias_layout import (CELLS, GATES, LEFT_ROW, RIGHT_ROW, UPPER, bank_centres, check_bias, mirror,
+                                    mirrored, resistor_ends, shapes, trunk_spans)
 from sacupmixer.layout import LAYERS, Block, Device, centre, instances, overlap
 
 
@@ -110,6 +110,20 @@ def test_a_missing_low_current_device_fails(models, name):
     del models[name]
     with pytest.raises(ValueError, match=name):
         check_bias(models)
+
+
+@pytest.mark.parametrize("name", ["XMDL", "XMOP2", "XMON2"])
+def test_a_missing_re_arm_device_fails(models, name):
+    del models[name]
+    with pytest.raises(ValueError, match=name):
+        check_bias(models)
+
+
+def test_every_row_terminal_has_a_trunk(models):
+    channel = {net for net, _ in UPPER}
+    for name in GATES + LEFT_ROW + RIGHT_ROW:
+        nets = {"g" if net == "g_p" else net for net in models[name][0]}
+        assert nets <= channel, f"{name}: {sorted(nets - channel)} have no trunk"
 
 
 def test_an_instance_outside_the_floorplan_fails(models):
