@@ -17,7 +17,7 @@ XCF2 out_n out_p sky130_fd_pr__cap_mim_m3_1 w={trim_fix_w} l={trim_fix_l}
 XRL1 vdd mid vss sky130_fd_pr__res_high_po w=0.35 l={trim_div_top} $ mid at half the supply, the centre of the off terminals' swing
 XRL2 mid low vss sky130_fd_pr__res_high_po w=0.35 l={trim_div_mid}
 XRL3 low foot vss sky130_fd_pr__res_high_po w=0.35 l={trim_div_low} $ low near 0.2 V, above the outputs' common-mode dip at twice the LO
-XMLE foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm, small against the divider's 200 kohm; with en low the divider draws nothing
+XMLE foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm, small against the divider's 180 kohm; with en low the divider draws nothing
 
 * Bit 0 level select
 XMI0N level0 trim0 low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the low level while the bit is on
