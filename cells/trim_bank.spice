@@ -6,12 +6,8 @@
 * inside the supply, so the swing that the MIMs carry onto the terminals keeps every switch voltage
 * below the supply and every junction reverse biased, the outputs' common-mode dip included.
 * Both outputs take top plates, so the bottom plates' parasitics sit on the switch side of each unit.
+* The bank has no fixed capacitor: the cascodes' drains and the extracted wiring put code 4 near 2.44 GHz.
 .subckt trim_bank out_p out_n trim0 trim1 trim2 en vdd vss
-
-* Fixed capacitance
-* A pair crossed between the outputs, so that each output carries one top and one bottom plate.
-XCF1 out_p out_n sky130_fd_pr__cap_mim_m3_1 w={trim_fix_w} l={trim_fix_l} $ brings code 4 back near 2.44 GHz now that the cascodes hide the quad's drain junctions
-XCF2 out_n out_p sky130_fd_pr__cap_mim_m3_1 w={trim_fix_w} l={trim_fix_l}
 
 * Bias levels, off with en
 XRL1 vdd mid vss sky130_fd_pr__res_high_po w=0.35 l={trim_div_top} $ mid at half the supply, the centre of the off terminals' swing

@@ -67,13 +67,12 @@ BANK_CHANNEL = (("vss", 0.8), ("trim0", 0.5), ("trim1", 0.5), ("trim2", 0.5), ("
 # so that no track from below meets one from above.
 SERVICE_CHANNEL = (("foot", 0.5), ("low", 0.5), ("mid", 0.5), *BANK_CHANNEL[1:])
 JOIN_OFFSET = 4.4
-FIXED = ("XCF1", "XCF2")
 SERVICE = ("XRL1", "XRL2", "XRL3", "XMLE", "XMI0N", "XMI0P", "XMI1N", "XMI1P", "XMI2N", "XMI2P")
 # The divider's two long strips take segments of up to 10 um, so that each fits the corner above a cascode
 SEGMENT_LONGEST = {"XRL1": 10.0, "XRL2": 10.0}
 PLATE_GAP, COLUMN_GAP, NODE_OFFSET = 0.4, 1.3, 1.4
-ROW_GAP, MIM_GAP, FIXED_GAP = 0.8, 0.6, 1.2
-STRIP, STRIP_GAP, TAB, LINK = 2.0, 1.6, 2.0, 1.2
+ROW_GAP, MIM_GAP = 0.8, 0.6
+STRIP, STRIP_GAP, TAB = 2.0, 1.6, 2.0
 
 # Resistance
 FINGER_STEPS = 10
@@ -308,16 +307,13 @@ def check_bank(models):
     if units != sorted(BANK_COLUMNS):
         raise ValueError(f"trim_bank: units {units} differ from the floorplan's {BANK_COLUMNS}")
     names = {f"{kind}{unit}" for unit in units for kind in ("XS", "XRA", "XRB", "XC")}
-    names = {name if name[:2] != "XC" else name + side for name in names for side in "PN"} | set(SERVICE) | set(FIXED)
+    names = {name if name[:2] != "XC" else name + side for name in names for side in "PN"} | set(SERVICE)
     if set(models) != names:
         raise ValueError(f"trim_bank: instances {sorted(set(models) ^ names)} are not in the floorplan")
-    for name in names - set(SERVICE) - set(FIXED):
+    for name in names - set(SERVICE):
         reference = {"XC": "XC0AP", "XS": "XS0A", "XR": "XRA0A"}[name[:2]]
         if models[name][1:] != models[reference][1:]:
             raise ValueError(f"trim_bank: {name} is not sized as {reference}")
-    crossed = {tuple(models[name][0]) for name in FIXED} == {("out_p", "out_n"), ("out_n", "out_p")}
-    if models["XCF1"][1:] != models["XCF2"][1:] or not crossed:
-        raise ValueError("trim_bank: XCF1 and XCF2 must be one size, crossed between out_p and out_n")
     for unit in units:
         nets = terminals(models[f"XS{unit}"])
         for side, net, role in (("P", "out_p", "drain"), ("N", "out_n", "source")):
@@ -334,7 +330,6 @@ def draw_bank(block, sizes, models, bottom, route_outer, service_half):
     """The channels, then a column for each unit (switch, a resistor and a MIM each side), then the out strips."""
     check_bank(models)
     cap = mim("trim_mim", models["XC0AP"], sizes, DEVICES)
-    fixed = mim("trim_fixed", models["XCF1"], sizes, DEVICES)
     res, count, segment = resistor("trim_res", models["XRA0A"], sizes, DEVICES)
     switch = guarded("trim_xs0a", models["XS0A"], sizes, DEVICES)
     log(f"trim_bank: switch {width(switch.box):.1f} um wide, res_high_po of {count} segments of {segment:g} um")
@@ -374,10 +369,9 @@ def draw_bank(block, sizes, models, bottom, route_outer, service_half):
 
     # gather out_p's plates on an m5 strip below the row and out_n's on one above it, each plate tabbed on m4
     row = (cap_y + cap.plate[1], cap_y + cap.plate[3])
-    fixed_y = row[1] + FIXED_GAP - fixed.plate[1]
     inner, outer = route_outer - ROUTE - STRIP_GAP, max(route_outer, half)
     strips = {"out_p": block.box("m5", (-outer, row[0] - MIM_GAP - STRIP, inner, row[0] - MIM_GAP)),
-              "out_n": block.box("m5", (-inner, row[1] + MIM_GAP, outer, fixed_y + fixed.top_plate[3]))}
+              "out_n": block.box("m5", (-inner, row[1] + MIM_GAP, outer, row[1] + MIM_GAP + STRIP))}
     tabs = {net: [] for net in plates}
     for net, boxes_of_net in plates.items():
         for plate in boxes_of_net:
@@ -385,20 +379,6 @@ def draw_bank(block, sizes, models, bottom, route_outer, service_half):
             tabs[net].append(block.box("m4", (x - TAB / 2, span[1], x + TAB / 2, span[3])))
             block.cuts("m4", tabs[net][-1], strips[net])
 
-    # hang the fixed capacitors under out_n's strip, turned toward the centre, each reaching out_p's strip on an
-    # m4 link down a column gap
-    contact = rect(fixed.capm[2] + 0.25, fixed.plate[1], fixed.plate[2], fixed.plate[3])
-    for name, gap in zip(FIXED, (pitch / 2, -pitch / 2)):
-        linked = "top" if models[name][0][0] == "out_p" else "bottom"
-        anchor = centre(fixed.top_plate if linked == "top" else contact)[0]
-        placed = block.place(fixed, gap + anchor, fixed_y, flip=True)
-        top, bottom = placed.map(fixed.top_plate), block.box("m4", placed.map(contact))
-        far, near = (top, bottom) if linked == "top" else (bottom, top)
-        if any(overlap(grow(far, 0.3), tab) for tab in tabs["out_n"]):
-            raise ValueError(f"trim_bank: {name} has grown onto an out_n tab, it needs a slot of its own")
-        link = block.box("m4", (gap - LINK / 2, strips["out_p"][1], gap + LINK / 2, far[3] - 0.2))
-        block.cuts("m4", link, strips["out_p"])
-        block.cuts("m4", near, strips["out_n"])
     return SimpleNamespace(trunks=trunks, service=service, top=strips["out_n"][3])
 
 

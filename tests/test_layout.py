@@ -280,19 +280,10 @@ def test_a_capacitor_with_the_wrong_plates_fails(tmp_path, old, new):
         check_bank(bank_with(tmp_path, old, new))
 
 
-def test_a_third_fixed_capacitor_fails(tmp_path):
-    fixed = "XCF3 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8\n"
-    with pytest.raises(ValueError, match="XCF3"):
+def test_a_fixed_capacitor_fails(tmp_path):
+    fixed = "XCF1 out_p out_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n"
+    with pytest.raises(ValueError, match="XCF1"):
         check_bank(bank_with(tmp_path, "* Bias levels", fixed + "* Bias levels"))
-
-
-@pytest.mark.parametrize("old, new", [
-    ("XCF2 out_n out_p sky130_fd_pr__cap_mim_m3_1", "XCF2 out_p out_n sky130_fd_pr__cap_mim_m3_1"),
-    ("XCF2 out_n out_p sky130_fd_pr__cap_mim_m3_1 w={trim_fix_w}", "XCF2 out_n out_p sky130_fd_pr__cap_mim_m3_1 w=5"),
-])
-def test_fixed_capacitors_that_are_not_a_crossed_pair_fail(tmp_path, old, new):
-    with pytest.raises(ValueError, match="XCF1 and XCF2"):
-        check_bank(bank_with(tmp_path, old, new))
 
 
 def test_a_unit_of_another_size_fails(tmp_path):
