@@ -11,20 +11,19 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 
-* Baseband at bias, untrimmed code 4
-* The record runs 20 ns of settling and then 50 LO cycles (20.49 ns).
-* Steps are held to 10 ps, 41 a LO period. On samples 1 to 6 the figures moved by 0.09 dB at most
-* from those at 5 ps (0.02 dB on the worst, sample 6) and the sideband by 0.06 %, in about half the
-* time; 5 ps had matched 2 ps within 0.01 dB on all 20.
-tran 10p 40.6n 0 10p
-wrdata leak.txt v(out_p) v(out_n)
-
-* Reference tone of 0.1 V peak at 10 MHz in the same sample
+* Baseband at bias, untrimmed code 4, then the reference tone in the same sample
+* The record runs 10 ns of settling and 50 LO cycles (20.49 ns) with the baseband at bias. A tone of
+* 0.1 V peak at 10 MHz starts as the leak window closes, at 30.49 ns, and its sideband is read over one
+* cycle from 35.49 ns. On the extracted core at tt_1v80_27C without mismatch this gave the feedthrough
+* of two runs with 20 ns of settling each within 0.001 dB, and the sideband within 0.02 dB, in four
+* fifths of the time. Steps are held to 10 ps, 41 a LO period.
 alterparam tone=0.1
+alterparam tone_delay=30.4918n
 reset
-tran 10p 120.1n 0 10p
-wrdata tone.txt v(out_p) v(out_n)
+tran 10p 135.5n 0 10p
+wrdata record.txt v(out_p) v(out_n)
 .endc
 
 .end

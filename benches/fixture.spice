@@ -1,7 +1,7 @@
 * Mixer fixture
 
 * Bench settings, changed with alterparam
-.param period={1/2.44e9} edge=50p trim_code=4 tone=0 f_bb=10e6 tone2=0 f_bb2=10.5e6 en_off=1 low=0
+.param period={1/2.44e9} edge=50p trim_code=4 tone=0 f_bb=10e6 tone2=0 f_bb2=10.5e6 en_off=1 low=0 tone_delay=0
 
 * Supply and static pins
 VDD vdd 0 {vdd}
@@ -20,8 +20,8 @@ RLN lo_src_n lo_n 100
 
 * Baseband through 25 ohm a leg
 * The second tone sits in series with the first and is off (tone2=0) except in two-tone runs.
-VBP bb_src_p bb_two_p SIN(0 {tone/2} {f_bb})
-VBN bb_src_n bb_two_n SIN(0 {-tone/2} {f_bb})
+VBP bb_src_p bb_two_p SIN(0 {tone/2} {f_bb} {tone_delay})
+VBN bb_src_n bb_two_n SIN(0 {-tone/2} {f_bb} {tone_delay})
 VBP2 bb_two_p 0 SIN(0 {tone2/2} {f_bb2})
 VBN2 bb_two_n 0 SIN(0 {-tone2/2} {f_bb2})
 RBP bb_src_p bb_p 25

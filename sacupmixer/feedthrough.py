@@ -8,7 +8,8 @@ from sacupmixer import sideband
 
 F_LO = 2.44e9
 F_BB = 10e6
-START = 20e-9
+LEAK_START = 10e-9
+TONE_START = LEAK_START + sideband.FEEDTHROUGH_CYCLES / F_LO + 5e-9
 TONE_WINDOW = 100e-9
 
 
@@ -20,17 +21,15 @@ def main():
     folder = Path(folder)
 
     try:
-        # sideband of the reference tone
-        print(f"reading {folder / 'tone.txt'}", file=sys.stderr)
-        time, columns = sideband.read_wrdata(folder / "tone.txt", ["out_p", "out_n"])
+        # sideband of the reference tone, which starts once the leak window has closed
+        print(f"reading {folder / 'record.txt'}", file=sys.stderr)
+        time, columns = sideband.read_wrdata(folder / "record.txt", ["out_p", "out_n"])
         reference = sideband.sideband_amplitude(
-            time, columns["out_p"], columns["out_n"], F_LO, F_BB, START, TONE_WINDOW
+            time, columns["out_p"], columns["out_n"], F_LO, F_BB, TONE_START, TONE_WINDOW
         )
 
         # LO leakage over 50 cycles with the baseband at bias
-        print(f"reading {folder / 'leak.txt'}", file=sys.stderr)
-        time, columns = sideband.read_wrdata(folder / "leak.txt", ["out_p", "out_n"])
-        dbc = sideband.feedthrough_dbc(time, columns["out_p"], columns["out_n"], F_LO, START, reference)
+        dbc = sideband.feedthrough_dbc(time, columns["out_p"], columns["out_n"], F_LO, LEAK_START, reference)
     except (ValueError, OSError) as error:
         print(f"feedthrough: {error}", file=sys.stderr)
         return 1

@@ -62,8 +62,8 @@ DRIVER_FINGERS = {"drv_n": 2, "drv_p": 8, "drv_e": 24}
 
 TRIM_LSB = 52e-15
 TRIM_L = 0.15
-TRIM_FINGER = 1.5
-TRIM_FINGER_COUNTS = range(10, 82, 4)
+TRIM_FINGER = 6.5
+TRIM_FINGER_COUNTS = range(2, 22, 2)
 TRIM_BIAS_L = 50
 TRIM_Q_MIN = 40
 F_UNIT = 2.44e9
