@@ -22,11 +22,13 @@ let replica_rs_mv = v(xdut.xb.rs)*1e3
 print quad_on_ma cs_low_mv replica_rs_mv
 
 * LO running, then en low from 30 ns
+* The bias turns off only once the NOR's weak pull-up has lifted its off node, about 50 ns after en
+* falls, so the current with en low is read 100 ns after the fall.
 alterparam en_off=30n
 reset
-tran 5p 70n 0 5p
+tran 5p 140n 0 5p
 meas tran power_mw avg v(power) from=10n to=18.1967n
-meas tran en_low_current avg i(VDD) from=50n to=58.1967n
+meas tran en_low_current avg i(VDD) from=130n to=138.1967n
 let en_low_ua = -en_low_current*1e6
 print en_low_ua
 .endc

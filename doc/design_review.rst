@@ -8,9 +8,14 @@ last. Runs that do not exist yet are listed in ``signoff/pending`` with the reas
 
 Figures in the failing-case column of R1 to R6 are the review's hand calculations on the plan,
 not simulations; R7 to R15 came from a review of the first cut, which measured its figures with
-its own runs. Figures in the covered-by column are from the ``signoff run`` of 2026-12-25, on the
-extracted core with the bias block and the coil as schematics, unless the row names another run.
-NF figures are estimates from the model bench, as the specification defines them.
+its own runs. R16 to R25 came from a review of the built specification, which ran its own decks,
+and their failing cases give the figures of the design before the cascodes. Figures in the
+covered-by column of R1 to R15 and S1 to S11 are from the ``signoff run`` of 2026-12-25 on that
+earlier design, with the core extracted, unless the row names another run. Those of R16 to R25
+and S12 are from the ``signoff run signoff/sacupmixer.toml`` of the cascoded design of
+2026-12-25 that the datasheet reports, on the extracted core and bias block with the coil as a
+schematic, unless the row names another run. NF figures are estimates from the model bench, as
+the specification defines them.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +169,102 @@ NF figures are estimates from the model bench, as the specification defines them
      - ``make two-tone`` on the extracted core: +11.91 dBm at ff_1v98_n40C and +12.72 dBm at tt
        at -16 dBm per tone. The model bench's iip3 at every corner (+12.10 and +13.53 dBm there,
        by ``signoff sim``), with the drain-side terms (row S10).
+   * - R16
+     - At ff_1v98_n40C with the rated 0.1 V peak tone the conducting quad devices held the tank's
+       swing above the supply, 2.302 V drain-source on the extracted core, at up to 4.8 mA.
+     - high
+     - A cascode on each output (nfet_01v8, 200/0.15 um in 32 fingers, gate at vdd) between the
+       quad's drain node and the output, so the drains sit a Vgs below vdd
+       (``doc/failures/device-voltages-above-supply.md``). R_ref and R_low were fitted again
+       with the cascodes in place.
+     - The stress bench's stress_swing row at ff_1v98_n40C: 1.241 V drain-source across the
+       cascode and 1.214 V gate-drain on the quad, against 1.98 V. The datasheet gives the
+       record at 0.1, 0.2 and 0.3 V peak.
+   * - R17
+     - The trim bank's off switches held their terminals at vdd through 50 kohm, so the MIMs
+       carried the swing above the supply over a grounded gate, 2.303 V at ff_1v98_n40C and code 5.
+     - high
+     - An off branch's terminals sit at mid-supply, an on branch's at about 0.2 V, both from one
+       res_high_po divider (90, 70.2 and 19.8 um) that en turns off. The level selectors' PMOS
+       have their well on the mid level, so no body effect starves them at 1.62 V.
+     - stress_swing at ff_1v98_n40C (the bank's switches at 1.822 V at most, gate-source of an
+       on switch), and the planted fault ``tests/faults/bank_off_level.patch`` (off level back
+       at vdd), which that row catches.
+   * - R18
+     - The pairs conduct together for about a fifth of the LO period at ss_1v62_85C, where the NF
+       estimate has the least margin. Overlap adds all four devices' noise and none of the
+       signal.
+     - medium
+     - Not fixed yet. The chains are to be balanced on the redrawn core for at most 10 % overlap
+       there, with the gap at ss_1v62_n40C stated with its cost.
+     - ``signoff/pending`` (lo-chain-overlap). The model bench prints the overlap and the gap at
+       every corner: 21.9 % at ss_1v62_85C and an 8.6 % gap at ss_1v62_n40C now.
+   * - R19
+     - After an en-low of 0.4 to 1.3 us en_late had not fallen far enough to arm the start-up
+       pulse while the bias node had collapsed, so the gates recovered through 1.5 Mohm and 20 pF:
+       9.0 us to 1 % at ss_1v62_n40C after a 0.5 us en-low, against 5 us.
+     - medium
+     - A 4/0.15 um NMOS on en_b empties en_late within 5 ns of en falling
+       (``doc/failures/en-glitch-runt-pulse.md``).
+     - The startup bench's en-low of 0.5 us with the supply steady, in bias_startup at every
+       corner: 66 to 252 ns after en rises.
+   * - R20
+     - The low-current mode's rows were taken at tt only, and at ss_1v62_85C the mode's NF
+       estimate was 15.57 dB and its gain 4.67 dB.
+     - medium
+     - Not fixed yet. The mode is to be taken at every corner with its current chosen so that
+       its rows hold.
+     - ``signoff/pending`` (low-current-corners). The low bench runs at tt only today.
+   * - R21
+     - The cascode costs gain, mostly at its source node while the pairs switch, and the plan had
+       budgeted 0.3 dB.
+     - medium
+     - The budget is 0.9 dB (1.7 dB with lp high), judged by switching transients, and R_ref is
+       fitted with the cascodes in place. The trim bank's switches were widened for a unit Q of
+       40 at the same time (row S12), which gained back more than the cascodes cost at most
+       corners.
+     - Conversion bench runs on a copy of the redrawn core's extraction with each cascode's
+       drain and source joined, against the core as drawn, each at its own best code, with the
+       bias block as a schematic and R_ref fitted for each: -0.47 dB at ss_1v62_85C with lp low
+       and -0.96 dB with lp high, -0.04 dB at ss_1v62_n40C, +0.11 dB at tt and +0.55 dB at
+       ff_1v98_n40C. These runs were made before the bank's switch was drawn in 6.5 um fingers.
+       cg_10m_corners is 7.97 dB at worst (ss_1v62_85C). The cascodes' channel noise reaches the
+       output at RF and is counted in the tank term T, which rose from 2.6 to 5.1 at
+       ss_1v62_85C (the cascodes are half of the output noise that T counts there), so the NF
+       estimate there rose from 14.4 to 14.8 dB.
+   * - R22
+     - The bank's on switches held 2.09 V gate-source over a junction forward biased by 0.1 V,
+       because the outputs' common-mode dip pulled their terminals below vss, and the chains'
+       inverters overshoot above vdd at the LO edges.
+     - medium
+     - The on level of about 0.2 V (row R17). Every MOS outside the swing is held to 2.08 V, the
+       supply's maximum plus 0.1 V of switching overshoot, as the project's allowance.
+     - stress_swing (1.822 V on an on switch) and stress_other (2.030 V, the chains' switch
+       NMOS at an LO edge) at ff_1v98_n40C. No bank junction is forward biased; the most forward
+       junction is 0.050 V on a chain's switch PMOS at an LO edge.
+   * - R23
+     - A fast re-arm alone let a 22 ns en-low collapse the bias while en_late only just crossed
+       its threshold, so a runt pulse tied the gates to the collapsed bias node and left them
+       about 5.7 us from 1 % at ss_1v62_n40C.
+     - medium
+     - XMR and XMPD take NOR(en, en_late), so the bias falls only once en_late is below 0.48 to
+       0.55 V, and the late_b inverter (low-threshold PMOS) ends the pulse at 0.94 to 1.10 V: a
+       pulse after any fall of the bias lasts at least half its full width.
+     - The startup bench's en-low sweep of 10, 20, 30, 45, 60, 80 and 120 ns at every corner, in
+       bias_startup: 190 ns at worst (120 ns en-low at ss_1v62_n40C).
+   * - R24
+     - The low-current mode had no power left to fund a larger current at its slow corner:
+       17.77 mW against its 18 mW row.
+     - medium
+     - Not fixed yet, as R20. The mode's current is to be funded from the shorter source rails.
+     - ``signoff/pending`` (low-current-corners). The low bench at tt: 17.59 mW now.
+   * - R25
+     - The rails' 208 fF of wiring set most of the chains' overlap spread over temperature.
+     - medium
+     - The redrawn core covers each pair's sources with one m3 plate that reaches its chain's
+       switch directly, so each rail carries 176 fF of wiring and no longer couples to the
+       outputs. The chains are not balanced again yet.
+     - ``signoff extract`` of the redrawn core, and ``signoff/pending`` (lo-chain-overlap).
    * - S1
      - With en tied to vdd and vdd ramped over 20 us, the delayed copy of en tracks en, so the
        bypass pulse is spent before the bias is alive. The gates then charge through 1.5 Mohm
@@ -273,3 +374,13 @@ NF figures are estimates from the model bench, as the specification defines them
      - Operating points of the bias schematic at every corner: normal mode within 0.13 % of
        the quad's current without the switch, and 0.49 to 0.51 of it with lp high. The low
        bench at tt (``signoff sim``, extracted core and bias): 17.78 mW and 7.53 dB.
+   * - S12
+     - The trim bank's switch had been sized for the LSB alone. One unit with its switch on gave
+       a Q of 21 at tt and 14 at ss_1v62_85C (10 with the new 0.2 V on level), against the 40
+       that its cell claimed, so at code 4 the bank loaded the coil's Q of 8 by about a fifth.
+     - medium
+     - ``make size`` runs the unit at ss_1v62_85C on the low level for a range of switch widths,
+       each with the MIM that keeps the 52 fF LSB, and takes the narrowest with a Q of at least
+       40: 52/0.15 um in 8 fingers with 7.95 um MIMs, Q 46.8 (``doc/failures/trim-unit-q.md``).
+     - ``make size``'s printed Q of each candidate, and the conversion rows: the gain at
+       ss_1v62_85C is 7.97 dB with the cascodes, against 7.17 dB before both changes.

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from sacupmixer import conversion, crossing, kit, sideband, two_tone
-from sacupmixer.model import quad_instance
+from sacupmixer.model import device_card, quad_instance
 from sacupmixer.size import size_values
 from sacupmixer.spice import run
 
@@ -764,13 +764,17 @@ def design_section(data, words):
         "",
         "sacupmixer is a double-balanced upconversion mixer for the transmit path of a 2.4 GHz radio in SKY130. "
         "It carries a differential baseband of 1 to 40 MHz onto a 2.44 GHz LO. Four NMOS transconductors take the "
-        "baseband on their gates and drive a tuned tank from their drains. Their sources have no tail. Each pair's "
-        "common source is the output of a CMOS inverter chain driven by one LO phase, so a pair conducts while its "
-        "chain output is low. Both devices of a pair switch together, which keeps the switching noise in common mode "
-        "at the output.",
+        "baseband on their gates and drive a tuned tank from their drains, through one cascode on each output. Their "
+        "sources have no tail. Each pair's common source is the output of a CMOS inverter chain driven by one LO "
+        "phase, so a pair conducts while its chain output is low. Both devices of a pair switch together, which "
+        "keeps the switching noise in common mode at the output. The cascodes' gates sit on vdd, so the tank's "
+        "swing above the supply falls across them and not across a conducting transconductor.",
         "",
         f"The quad's devices are {quad['model']}, {quad['w']:g}/{quad['l']:g} um in {quad['nf']:g} fingers each. "
-        "The core contains the quad, both LO chains and the trim bank. The bias block holds the reference, the "
+        f"The cascodes are {data['cascode']['model']}, {data['cascode']['w']:g}/{data['cascode']['l']:g} um in "
+        f"{data['cascode']['nf']:g} fingers each. The core contains the quad with its cascodes, both LO chains and "
+        "the trim bank, whose switches sit at mid-supply while off and near 0.2 V while on, from one divider. The "
+        "bias block holds the reference, the "
         "replica, the gate resistors, the coupling capacitors and the start-up bypass. Both are drawn ("
         + ", ".join(f"{name} {width:.0f} by {height:.0f} um" for name, (width, height) in sizes.items())
         + "). The centre-tapped coil sits outside both. It is a lumped model of 8 nH across at a Q of 8, because "
@@ -814,7 +818,8 @@ def ports_section(data, words):
         "| trim0, trim1, trim2 | input | static tank code at vdd levels, binary with trim2 as the most significant "
         "bit. Code 4 is the untrimmed default | static, not measured |",
         "| en | input | static enable at vdd level. Low turns the bias off and parks both source rails at vdd, so "
-        "only leakage flows with the LO running | static, not measured |",
+        "only leakage flows with the LO running. After an en-low of any length the gates settle within 1 % within "
+        "5 us of en rising | static, not measured |",
         "| lp | input | static current mode at vdd level. High runs the quad at about half its current, for less "
         "supply power at a lower gain. Set it while en is low | static, not measured |",
         "| out_p, out_n | output | RF output at vdd DC, for the PA driver, whose input is 150 fF to vss on each side "
@@ -836,7 +841,7 @@ def ports_section(data, words):
     lines += [
         f"The lo figure adds the gate load that `make size` prints for tt to the wiring summed from every C card on "
         "the pin in the extracted core. The output figure sums the C cards from out_p and from out_n to vss in the "
-        "extracted core. It leaves out the quad's drain junctions, which the PDK's device model carries, and the "
+        "extracted core. It leaves out the cascodes' drain junctions, which the PDK's device model carries, and the "
         "couplings to other nets of the core, which bring the wiring to "
         f"{wiring['out_p']['all_ff']:.1f} fF on out_p and {wiring['out_n']['all_ff']:.1f} fF on out_n. No AC "
         "reading of the outputs is given, because at 2.44 GHz with the tank in place it shows the tank and not a "
@@ -1103,8 +1108,11 @@ def ramp_section(data, words):
         "### Enable and supply ramp",
         "",
         "Hold en low until vdd has settled, then raise it. The gate-bias resistors are 1.5 Mohm on 20 pF, so a "
-        "bypass closes across them for about 1 us after en rises, timed by an RC copy of en. If en is tied to vdd "
-        "and vdd ramps slowly, the copy follows en and the pulse is spent before the bias is alive.",
+        "bypass closes across them for 0.8 to 1.6 us after en rises, timed by an RC copy of en. Any en-low empties "
+        "that copy within a few ns, and the bias turns off only once it has, so an en-low of any length is "
+        "followed by a pulse of at least half its full width. The startup bench's en-low sequences (10 to 120 ns "
+        "and 0.5 us, supply steady) are in the bias_startup row. If en is tied to vdd and vdd ramps slowly, the "
+        "copy follows en and the pulse is spent before the bias is alive.",
         "",
     ]
     if not any(ramps.values()):
@@ -1364,6 +1372,8 @@ def read_inputs(arguments):
         "model": model, "two_tone": records,
         "signoff_date": datetime.date.fromtimestamp(Path(arguments.values).stat().st_mtime).isoformat(),
         "quad": {"model": model_name, "w": sizes["quad_w"], "l": sizes["quad_l"], "nf": sizes["quad_nf"]},
+        "cascode": {"model": device_card("quad", "XK1")[0], "w": sizes["casc_w"], "l": sizes["casc_l"],
+                    "nf": sizes["casc_nf"]},
         "core_capacitance": core_capacitance(EXTRACTED),
         "sizes": {name: block_size(path) for name, path in LAYOUTS.items()},
     }
