@@ -142,7 +142,7 @@ def transistor(name, instance, sizes):
 
 
 def resistor(name, instance, sizes):
-    """A res_high_po in SEGMENTS[name] equal segments side by side, for layout.series to join."""
+    """A res_high_po in SEGMENTS[name] equal segments side by side, for series to join."""
     strip = parameter(instance, "w", sizes)
     count = SEGMENTS[name]
     segment = parameter(instance, "l", sizes) / count

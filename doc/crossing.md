@@ -2,7 +2,7 @@
 
 This page is generated. `make crossing` (`python -m sacupmixer.crossing`) wrote it from the run of 2026-12-25, and rewrites it on every run, so do not edit it by hand.
 
-The four locked corners hold the specification's rows at the typical point and at three extremes of supply (1.62 to 1.98 V), temperature (-40 to 85 C) and process. The crossing runs put the shortest bench of each block at the crossings of those ranges that the locked corners leave out, and set the resistors and capacitors against the transistors, which moves the trim range and the bias current. CI does not run them. Every figure in the bench tables is from the extracted layout of core and the schematic of bias, coil, as signoff reported for each run.
+The four locked corners hold the specification's rows at the typical point and at three extremes of supply (1.62 to 1.98 V), temperature (-40 to 85 C) and process. The crossing runs put the shortest bench of each block and the device-voltage bench at the crossings of those ranges that the locked corners leave out, and set the resistors and capacitors against the transistors, which moves the trim range and the bias current. CI does not run them. Every figure in the bench tables is from the extracted layout of core, bias and the schematic of coil, as signoff reported for each run.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -19,10 +19,10 @@ Each bench runs through `signoff sim benches/crossing.toml BENCH --corner NAME`,
 
 | Corner | `power_mw` | `quad_on_ma` | `cs_low_mv` | `replica_rs_mv` | `en_low_ua` | Specification's rows |
 |---|---|---|---|---|---|---|
-| ff_1v62_85C | 18.33 | 2.82 | 42.61 | 41.4 | 2.298 | power met |
-| ss_1v98_n40C | 26.62 | 3.181 | 34.05 | 31.53 | 0.7951 | power missed |
-| ff_1v80_27C_rc_high | 22.86 | 2.771 | 32.63 | 30.59 | 0.9073 | power met |
-| ss_1v80_27C_rc_low | 21.4 | 3.262 | 47.29 | 45.63 | 0.8064 | power met |
+| ff_1v62_85C | 18.27 | 2.847 | 43.03 | 43.89 | 4.672 | power met |
+| ss_1v98_n40C | 26.26 | 3.174 | 34 | 33.62 | 2.803 | power missed |
+| ff_1v80_27C_rc_high | 22.57 | 2.798 | 32.96 | 32.6 | 2.436 | power met |
+| ss_1v80_27C_rc_low | 21.27 | 3.273 | 47.45 | 48.39 | 3.392 | power met |
 
 The rows' limits are: power at most 25 mW. The specification takes power at tt_1v80_27C only, so its mark here shows where the design stands at the crossing.
 
@@ -30,10 +30,10 @@ The rows' limits are: power at most 25 mW. The specification takes power at tt_1
 
 | Corner | `settle_fast_ns` | `settle_slow_ns` | `settle_ns` | Specification's rows |
 |---|---|---|---|---|
-| ff_1v62_85C | 307.8 | 2869 | 2869 | bias_startup met |
-| ss_1v98_n40C | 346.4 | 2899 | 2899 | bias_startup met |
-| ff_1v80_27C_rc_high | 376.3 | 2939 | 2939 | bias_startup met |
-| ss_1v80_27C_rc_low | 296.9 | 2850 | 2850 | bias_startup met |
+| ff_1v62_85C | 320.5 | 2874 | 2874 | bias_startup met |
+| ss_1v98_n40C | 354.7 | 2905 | 2905 | bias_startup met |
+| ff_1v80_27C_rc_high | 384.8 | 2936 | 2936 | bias_startup met |
+| ss_1v80_27C_rc_low | 307.3 | 2861 | 2861 | bias_startup met |
 
 The rows' limits are: bias_startup at most 5000 ns.
 
@@ -41,10 +41,10 @@ The rows' limits are: bias_startup at most 5000 ns.
 
 | Corner | `trim_code` | `f_code0_ghz` | `f_code4_ghz` | `f_code7_ghz` | `cg_10m_db` | `cg_40m_db` | `flatness_db` | Specification's rows |
 |---|---|---|---|---|---|---|---|---|
-| ff_1v62_85C | 5 | 3.274 | 2.585 | 2.284 | 8.504 | 8.508 | 0.003 | cg_10m_typical met, cg_10m_corners met, cg_flatness met |
-| ss_1v98_n40C | 3 | 3.108 | 2.363 | 2.06 | 11.87 | 12 | 0.128 | cg_10m_typical met, cg_10m_corners met, cg_flatness met |
-| ff_1v80_27C_rc_high | 3 | 3.151 | 2.378 | 2.068 | 10.4 | 10.57 | 0.176 | cg_10m_typical met, cg_10m_corners met, cg_flatness met |
-| ss_1v80_27C_rc_low | 5 | 3.228 | 2.566 | 2.272 | 9.417 | 9.382 | 0.035 | cg_10m_typical met, cg_10m_corners met, cg_flatness met |
+| ff_1v62_85C | 5 | 3.093 | 2.546 | 2.284 | 9.061 | 8.949 | 0.112 | cg_10m_typical met, cg_10m_corners met, cg_flatness met |
+| ss_1v98_n40C | 3 | 2.932 | 2.325 | 2.056 | 12.93 | 12.81 | 0.122 | cg_10m_typical met, cg_10m_corners met, cg_flatness met |
+| ff_1v80_27C_rc_high | 3 | 2.952 | 2.325 | 2.052 | 11.28 | 11.16 | 0.124 | cg_10m_typical met, cg_10m_corners met, cg_flatness met |
+| ss_1v80_27C_rc_low | 5 | 3.078 | 2.547 | 2.29 | 10.33 | 10.25 | 0.083 | cg_10m_typical met, cg_10m_corners met, cg_flatness met |
 
 The rows' limits are: cg_10m_typical at least 5 dB, cg_10m_corners at least 2 dB, cg_flatness at most 1 dB. The specification takes cg_10m_typical at tt_1v80_27C only, so its mark here shows where the design stands at the crossing.
 
@@ -52,63 +52,42 @@ The rows' limits are: cg_10m_typical at least 5 dB, cg_10m_corners at least 2 dB
 
 | Corner | `trim_code` | `gm_on_ms` | `overlap_pct` | `nf_1m_db` | `nf_ssb_db` | `iip3_dbm` | `cg_error_db` | Specification's rows |
 |---|---|---|---|---|---|---|---|---|
-| ff_1v62_85C | 5 | 17.38 | 24.22 | 14.06 | 14.06 | not printed | not printed | iip3 not measured, nf_ssb met, nf_ssb_stretch missed (stretch), model_agreement not measured |
-| ss_1v98_n40C | 3 | 23.81 | 10.16 | 10.45 | 10.45 | not printed | not printed | iip3 not measured, nf_ssb met, nf_ssb_stretch met (stretch), model_agreement not measured |
-| ff_1v80_27C_rc_high | 3 | 19.38 | 12.5 | 12.08 | 12.08 | not printed | not printed | iip3 not measured, nf_ssb met, nf_ssb_stretch missed (stretch), model_agreement not measured |
-| ss_1v80_27C_rc_low | 5 | 20.13 | 17.19 | 12.69 | 12.69 | not printed | not printed | iip3 not measured, nf_ssb met, nf_ssb_stretch missed (stretch), model_agreement not measured |
+| ff_1v62_85C | 5 | 17.12 | 24.22 | not printed | 14.35 | 14.38 | 0.423 | iip3 met, nf_ssb met, nf_ssb_stretch missed (stretch), model_agreement met |
+| ss_1v98_n40C | 3 | 23.45 | 9.38 | not printed | 10.8 | 13.52 | 0.414 | iip3 met, nf_ssb met, nf_ssb_stretch met (stretch), model_agreement met |
+| ff_1v80_27C_rc_high | 3 | 19.19 | 11.72 | not printed | 12.39 | 14.06 | 0.488 | iip3 met, nf_ssb met, nf_ssb_stretch missed (stretch), model_agreement met |
+| ss_1v80_27C_rc_low | 5 | 19.79 | 16.41 | not printed | 12.98 | 14.47 | 0.346 | iip3 met, nf_ssb met, nf_ssb_stretch missed (stretch), model_agreement met |
 
 The rows' limits are: iip3 at least 5 dBm, nf_ssb at most 15 dB, nf_ssb_stretch at most 12 dB, model_agreement at most 1 dB.
 
-## Device voltages at ff_1v98_n40C
+## Device voltages
 
-The drains sit at vdd through the coil and swing above it, so the quad and the source switches are held to the kit's rating for its 1.8 V devices, 1.95 V. The rating is taken from the SkyWater SKY130 PDK documentation, Device Details, in the pages of the 1.8V NMOS FET, the 1.8V low-VT NMOS FET and the 1.8V PMOS FET, under Operating Voltages where SPICE models are valid. Those pages give it for V_DS and V_GS and give no drain-gate figure. The drain-gate voltage stresses the same gate oxide, so it is held to the same rating here. No voltage table was found in the kit under PDK_ROOT. Note that the corner's supply of 1.98 V is itself above the rating, so every device that holds the full supply exceeds it.
-
-The record is the conversion bench's 10 MHz tone, differential from 25 ohm a leg, at trim code 5. The conversion bench chose that code at ff_1v62_85C, whose trim search (1.8 V, 27 C, the corner's process, res and cap) is the one for ff_1v98_n40C. Each value is the peak magnitude over one baseband cycle after 20 ns of settling. The drains are probed at out_p and out_n, and the source rails at cs_a and cs_b. Every other voltage in these tables is from the extracted layout of core and the schematic of bias, coil, as signoff reported for each run. The switch gate is the chain's drive node, whose name holds on the schematic only, so the rows marked schematic come from a second run with `signoff sim --schematic` at the same trim code. That run is from the schematic, as signoff reported for each run.
-
-| Voltage | 0 V peak | 0.05 V peak | 0.1 V peak | 0.2 V peak | 0.3 V peak | 0.4 V peak |
+| Corner | `trim_code` | `tone_v` | `swing_max_v` | `other_max_v` | `junction_forward_v` | Specification's rows |
 |---|---|---|---|---|---|---|
-| XM1 (pair A, out_p, g_p), drain-source | 2.017 V | 2.127 V | 2.304 V | 2.673 V | 3.023 V | 3.323 V |
-| XM1 (pair A, out_p, g_p), drain-gate | 1.279 V | 1.329 V | 1.531 V | 1.951 V | 2.353 V | 2.704 V |
-| XM1 (pair A, out_p, g_p), gate-source | 1.161 V | 1.185 V | 1.209 V | 1.258 V | 1.307 V | 1.352 V |
-| XM2 (pair A, out_n, g_n), drain-source | 2.018 V | 2.129 V | 2.306 V | 2.673 V | 3.023 V | 3.322 V |
-| XM2 (pair A, out_n, g_n), drain-gate | 1.277 V | 1.332 V | 1.533 V | 1.952 V | 2.353 V | 2.704 V |
-| XM2 (pair A, out_n, g_n), gate-source | 1.162 V | 1.185 V | 1.209 V | 1.258 V | 1.308 V | 1.353 V |
-| XM3 (pair B, out_n, g_p), drain-source | 2.016 V | 2.127 V | 2.305 V | 2.674 V | 3.024 V | 3.324 V |
-| XM3 (pair B, out_n, g_p), drain-gate | 1.278 V | 1.330 V | 1.531 V | 1.952 V | 2.354 V | 2.705 V |
-| XM3 (pair B, out_n, g_p), gate-source | 1.161 V | 1.184 V | 1.209 V | 1.257 V | 1.307 V | 1.352 V |
-| XM4 (pair B, out_p, g_n), drain-source | 2.018 V | 2.128 V | 2.305 V | 2.672 V | 3.022 V | 3.320 V |
-| XM4 (pair B, out_p, g_n), drain-gate | 1.278 V | 1.331 V | 1.532 V | 1.951 V | 2.352 V | 2.702 V |
-| XM4 (pair B, out_p, g_n), gate-source | 1.161 V | 1.185 V | 1.209 V | 1.258 V | 1.308 V | 1.353 V |
-| XMSN (chain A, NMOS), drain-source | 2.019 V | 2.019 V | 2.019 V | 2.022 V | 2.025 V | 2.025 V |
-| XMSN (chain A, NMOS), drain-gate (schematic) | 2.004 V | 2.004 V | 2.004 V | 2.004 V | 2.004 V | 2.004 V |
-| XMSN (chain A, NMOS), gate-source (schematic) | 2.042 V | 2.042 V | 2.042 V | 2.042 V | 2.042 V | 2.042 V |
-| XMSP (chain A, PMOS), drain-source | 1.944 V | 1.944 V | 1.944 V | 1.944 V | 1.944 V | 1.944 V |
-| XMSP (chain A, PMOS), drain-gate (schematic) | 2.004 V | 2.004 V | 2.004 V | 2.004 V | 2.004 V | 2.004 V |
-| XMSP (chain A, PMOS), gate-source (schematic) | 2.009 V | 2.009 V | 2.009 V | 2.009 V | 2.010 V | 2.010 V |
-| out_p to substrate (XM1, XM4) | 2.077 V | 2.165 V | 2.342 V | 2.716 V | 3.069 V | 3.369 V |
-| out_n to substrate (XM2, XM3) | 2.077 V | 2.165 V | 2.343 V | 2.716 V | 3.070 V | 3.371 V |
+| ff_1v62_85C | 5 | 0.1 | 1.484 | 1.665 | 0.0445 | none |
+| ss_1v98_n40C | 3 | 0.1 | 1.812 | 2.031 | 0.0511 | none |
+| ff_1v80_27C_rc_high | 3 | 0.1 | 1.647 | 1.846 | 0.0463 | none |
+| ss_1v80_27C_rc_low | 5 | 0.1 | 1.649 | 1.849 | 0.0487 | none |
 
-| Voltage | Worst at 0.1 V peak | Reaches 1.95 V |
-|---|---|---|
-| Quad, drain-source | 2.306 V (XM2) | with the LO alone |
-| Quad, drain-gate | 1.533 V (XM2) | 0.20 V peak |
-| Quad, gate-source | 1.209 V (XM2) | not within 0.4 V peak |
-| Source switch, drain-source | 2.019 V (XMSN) | with the LO alone |
-| Source switch, drain-gate | 2.004 V (XMSN) | with the LO alone |
-| Source switch, gate-source | 2.042 V (XMSN) | with the LO alone |
-| Every device, every voltage | 2.306 V (XM2, drain-source) | with the LO alone |
+The bench runs the conversion bench's 10 MHz tone, differential from 25 ohm a leg, at the trim code of its own search at each corner, and probes every MOS of the netlists. `swing_max_v` is the largest drain-source, gate-drain or gate-source voltage of any MOS whose drain or source carries the output swing, `other_max_v` the same for every other MOS, and `junction_forward_v` the most forward bias of any drain or source junction.
+
+The project's own rows hold these figures to 1.98 V (stress_swing) and 2.08 V (stress_other) at ff_1v98_n40C only. signoff does not judge them here, so the figures show where the crossings stand against them. For comparison, the kit's rating for its 1.8 V devices is 1.95 V, taken from the SkyWater SKY130 PDK documentation, Device Details, in the pages of the 1.8V NMOS FET, the 1.8V low-VT NMOS FET and the 1.8V PMOS FET, under Operating Voltages where SPICE models are valid.
+
+| Corner | Worst swing-carrying MOS | Worst other MOS | Most forward junction |
+|---|---|---|---|
+| ff_1v62_85C | 1.484 V gate-source on xdut.xc.x10 nfet_01v8 6.5/0.15 d=xc.net_n66_025_46_325 g=trim2 s=xc.net_n65_565_46_325 | 1.664 V gate-drain on xdut.xc.x259 nfet_01v8 0.42/0.15 d=xc.xla_en_b g=en s=0 | 0.044 V forward on xdut.xc.x259 nfet_01v8 0.42/0.15 d=xc.xla_en_b g=en s=0 |
+| ss_1v98_n40C | 1.812 V gate-drain on xdut.xc.x136 nfet_01v8 6.5/0.15 d=xc.xt_a0a g=trim0 s=xc.xt_b0a | 2.031 V gate-drain on xdut.xc.x259 nfet_01v8 0.42/0.15 d=xc.xla_en_b g=en s=0 | 0.051 V forward on xdut.xc.x259 nfet_01v8 0.42/0.15 d=xc.xla_en_b g=en s=0 |
+| ff_1v80_27C_rc_high | 1.647 V gate-drain on xdut.xc.x136 nfet_01v8 6.5/0.15 d=xc.xt_a0a g=trim0 s=xc.xt_b0a | 1.846 V gate-drain on xdut.xc.x259 nfet_01v8 0.42/0.15 d=xc.xla_en_b g=en s=0 | 0.046 V forward on xdut.xc.x259 nfet_01v8 0.42/0.15 d=xc.xla_en_b g=en s=0 |
+| ss_1v80_27C_rc_low | 1.649 V gate-source on xdut.xc.x10 nfet_01v8 6.5/0.15 d=xc.net_n66_025_46_325 g=trim2 s=xc.net_n65_565_46_325 | 1.849 V gate-drain on xdut.xc.x259 nfet_01v8 0.42/0.15 d=xc.xla_en_b g=en s=0 | 0.049 V forward on xdut.xc.x259 nfet_01v8 0.42/0.15 d=xc.xla_en_b g=en s=0 |
+
+Each bench log lists the worst device of every model and size under `build/crossing/CORNER/stress/spec/stress/CORNER/command.log`.
 
 ## What did not run or was not measured
 
-- model at ff_1v62_85C: row iip3 not measured, no line 'iip3_dbm = number' was printed
-- model at ff_1v62_85C: row model_agreement not measured, no line 'cg_error_db = number' was printed
-- model at ss_1v98_n40C: row iip3 not measured, no line 'iip3_dbm = number' was printed
-- model at ss_1v98_n40C: row model_agreement not measured, no line 'cg_error_db = number' was printed
-- model at ff_1v80_27C_rc_high: row iip3 not measured, no line 'iip3_dbm = number' was printed
-- model at ff_1v80_27C_rc_high: row model_agreement not measured, no line 'cg_error_db = number' was printed
-- model at ss_1v80_27C_rc_low: row iip3 not measured, no line 'iip3_dbm = number' was printed
-- model at ss_1v80_27C_rc_low: row model_agreement not measured, no line 'cg_error_db = number' was printed
+- model at ff_1v62_85C: nf_1m_db not in signoff's summary, which was cut
+- model at ss_1v98_n40C: nf_1m_db not in signoff's summary, which was cut
+- model at ff_1v80_27C_rc_high: nf_1m_db not in signoff's summary, which was cut
+- model at ss_1v80_27C_rc_low: nf_1m_db not in signoff's summary, which was cut
 
 ## Run
 
-The runs took 97.4 CPU minutes in 48.8 minutes, two signoff processes at a time with one simulation each. Their logs are under `build/crossing`.
+The runs took 51.9 CPU minutes in 25.9 minutes, two signoff processes at a time with one simulation each. Their logs are under `build/crossing`.
