@@ -329,14 +329,14 @@ def size_levels():
 
 
 # source switch
-def switch_deck(corner):
+def switch_head(title, corner):
+    """The title, models and temperature of a corner, and a gate source at its supply."""
     process, vdd, temp = CORNERS[corner]
-    lines = [
-        f"* Source switch triode resistance, {corner}",
-        f".lib {spice.library()} {process}",
-        f".temp {temp}",
-        f"VG gate 0 {vdd:g}",
-    ]
+    return vdd, [f"* {title}, {corner}", f".lib {spice.library()} {process}", f".temp {temp}", f"VG gate 0 {vdd:g}"]
+
+
+def switch_deck(corner):
+    _, lines = switch_head("Source switch triode resistance", corner)
     for index, finger in enumerate(SWITCH_FINGER_WIDTHS):
         width = SWITCH_FINGERS * finger
         lines.append(instance(f"XS{index}", f"d{index}", "gate", "0", "0", "nfet", width, SWITCH_L, SWITCH_FINGERS))
@@ -447,14 +447,8 @@ def size_replica(quad, switch):
 
 # trim bank
 def trim_deck(candidates):
-    process, vdd, temp = CORNERS[SLOW_HOT]
-    lines = [
-        f"* Trim unit Q with the switch on, {SLOW_HOT}",
-        f".lib {spice.library()} {process}",
-        f".temp {temp}",
-        f"VG gate 0 {vdd:g}",
-        f"VL level 0 {LEVEL_LOW * vdd:g}",
-    ]
+    vdd, lines = switch_head("Trim unit Q with the switch on", SLOW_HOT)
+    lines.append(f"VL level 0 {LEVEL_LOW * vdd:g}")
     for index, (fingers, side) in enumerate(candidates):
         width = fingers * TRIM_FINGER
         lines += [

@@ -109,3 +109,22 @@ def test_a_fit_already_in_the_file_keeps_its_card(tmp_path):
     groups = read_sizes(write(tmp_path, ".param rlow_w=1.41 rlow_l=46.56 rref_l=33.36\n"))
     assert add_missing(groups, ["rref_l"]) == []
     assert groups == [[("rlow_w", "1.41"), ("rlow_l", "46.56"), ("rref_l", "33.36")]]
+
+
+def test_level_lengths_set_the_divider_ratios():
+    from sacupmixer import size
+    lengths = size.size_levels()
+    total = sum(lengths.values())
+    assert total == pytest.approx(size.LEVEL_TOTAL_KOHM / size.LEVEL_KOHM_PER_UM, rel=1e-3)
+    assert (lengths["trim_div_mid"] + lengths["trim_div_low"]) / total == pytest.approx(size.LEVEL_MID, abs=1e-3)
+    assert lengths["trim_div_low"] / total == pytest.approx(size.LEVEL_LOW, abs=1e-3)
+
+
+def test_the_trim_deck_holds_one_unit_a_candidate_on_the_low_level():
+    from sacupmixer import size
+    deck = size.trim_deck([(4, 7.5), (8, 8.0)]).splitlines()
+    vdd = size.CORNERS[size.SLOW_HOT][1]
+    assert f"VL level 0 {size.LEVEL_LOW * vdd:g}" in deck
+    assert sum(line.startswith("XS") for line in deck) == 2
+    assert any(line.startswith("XCP1 p1 a1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8") for line in deck)
+    assert deck.count('echo "$&q1" >> q.txt') == 1
