@@ -12,8 +12,7 @@ import gdstk
 from sacupmixer.draw import (GRID, LAYERS, PICTURE_LAYERS, RESISTOR_CELLS, STACK, TRACK, TRACK_PITCH, Block, Device,
                              boxes, centre, draw_picture, generate, height, log, mim, mos, overlap, parameter, rect,
                              ring_body, series, terminals, width, wire_mos, write_gds)
-from sacupmixer.spice import instances
-from sacupmixer.size import size_values
+from sacupmixer.spice import instances, size_values
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"

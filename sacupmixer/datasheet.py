@@ -16,8 +16,7 @@ import numpy as np
 
 from sacupmixer import conversion, crossing, kit, sideband, two_tone
 from sacupmixer.model import device_card, quad_instance
-from sacupmixer.size import size_values
-from sacupmixer.spice import run
+from sacupmixer.spice import run, size_values
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sacupmixer.limits.toml"

@@ -15,8 +15,7 @@ from sacupmixer.draw import (BAR_EXTRA, CHANNEL_SPACE, JOG, MAGIC_TECH, STRAP_IN
                              even_split, extraction_values, gate_bar, grow, guarded, height, kit_root, line, log, mim,
                              moved, mos, overlap, parameter, rect, resistor, ring_body, ring_tab, rise, series, snap,
                              strap, terminals, union, width, wire_mos, write_gds)
-from sacupmixer.size import size_values
-from sacupmixer.spice import instances
+from sacupmixer.spice import instances, size_values
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"

@@ -10,10 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from sacupmixer import conversion, kit, sideband, two_tone
-from sacupmixer.size import size_values
-from sacupmixer.spice import run
-from sacupmixer import stress
+from sacupmixer import conversion, kit, sideband, stress, two_tone
+from sacupmixer.spice import KIT_PREFIX, MOS, instances, run, size_values
 
 ROOT = Path(__file__).resolve().parents[1]
 F_LO = conversion.F_LO
@@ -399,13 +397,13 @@ def slope(x, y, at, degree=3):
 def device_card(cell, name):
     """Return the model and the size fields of one device card of a cell."""
     path = ROOT / "cells" / f"{cell}.spice"
-    for line in path.read_text().splitlines():
-        fields = line.split("$")[0].split()
-        if fields and fields[0].upper() == name:
-            if len(fields) < 7 or not fields[5].startswith("sky130_fd_pr__"):
-                raise ValueError(f"{path}: unparsed {name} card {line!r}")
-            return fields[5], fields[6:]
-    raise ValueError(f"{path}: no {name} card")
+    found = instances(path).get(name.upper())
+    if found is None:
+        raise ValueError(f"{path}: no {name} card")
+    _, model, parameters = found
+    if not model.startswith(KIT_PREFIX) or not parameters:
+        raise ValueError(f"{path}: unparsed {name} card, model {model}")
+    return model, [f"{key}={value}" for key, value in parameters.items()]
 
 
 def quad_instance():
@@ -420,7 +418,7 @@ def drain_nodes(netlist):
     found = {}
     for side, output in outputs.items():
         sources = {nodes[2] for _, model, nodes, _ in devices
-                   if stress.spice.MOS.match(model) and nodes[1] == "vdd" and nodes[0] == output}
+                   if MOS.match(model) and nodes[1] == "vdd" and nodes[0] == output}
         if len(sources) != 1:
             raise ValueError(f"expected one cascode source on {output}, found {sorted(sources)}")
         found[side] = sources.pop()

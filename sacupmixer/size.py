@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from sacupmixer import spice
+from sacupmixer.spice import read_sizes, size_values
 from sacupmixer.tables import CORNERS, TABLES, TABLE_WIDTH, instance, junction, read_corner, vector
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -169,41 +170,6 @@ def bisect(function, low, high, target, tolerance, steps, snap=None):
             low, low_value = middle, value
         else:
             high, high_value = middle, value
-
-
-def read_sizes(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    groups = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        if not text.lower().startswith(".param "):
-            raise ValueError(f"{path}:{number}: not a .param card: {text}")
-        body = text[len(".param "):]
-        pairs = re.findall(r"(\w+)\s*=\s*([^\s=]+)", body)
-        if not pairs or re.sub(r"(\w+)\s*=\s*([^\s=]+)", "", body).strip():
-            raise ValueError(f"{path}:{number}: unparsed .param card: {text}")
-        groups.append(pairs)
-    if not groups:
-        raise ValueError(f"{path}: no .param cards")
-    names = [name for group in groups for name, _ in group]
-    if len(names) != len(set(names)):
-        raise ValueError(f"{path}: a parameter is defined twice")
-    return groups
-
-
-def size_values(path):
-    values = {}
-    for group in read_sizes(path):
-        for name, text in group:
-            try:
-                values[name] = float(text)
-            except ValueError:
-                raise ValueError(f"{path}: {name}={text} is not a number") from None
-    return values
 
 
 def format_sizes(groups, values, extra=None):
