@@ -225,9 +225,9 @@ the specification defines them.
        corners.
      - Conversion bench runs on a copy of the redrawn core's extraction with each cascode's
        drain and source joined, against the core as drawn, each at its own best code, with the
-       bias block as a schematic and R_ref fitted for each: -0.47 dB at ss_1v62_85C with lp low
-       and -0.96 dB with lp high, -0.04 dB at ss_1v62_n40C, +0.11 dB at tt and +0.55 dB at
-       ff_1v98_n40C. These runs were made before the bank's switch was drawn in 6.5 um fingers.
+       bias block as a schematic and R_ref fitted for each: -0.34 dB at ss_1v62_85C with lp low
+       and -0.82 dB with lp high, +0.07 dB at ss_1v62_n40C, +0.06 dB at tt and +0.59 dB at
+       ff_1v98_n40C, where the cascodes also take the quad's output conductance off the tank.
        cg_10m_corners is 7.97 dB at worst (ss_1v62_85C). The cascodes' channel noise reaches the
        output at RF and is counted in the tank term T, which rose from 2.6 to 5.1 at
        ss_1v62_85C (the cascodes are half of the output noise that T counts there), so the NF
