@@ -384,3 +384,16 @@ the specification defines them.
        40: 52/0.15 um in 8 fingers with 7.95 um MIMs, Q 46.8 (``doc/failures/trim-unit-q.md``).
      - ``make size``'s printed Q of each candidate, and the conversion rows: the gain at
        ss_1v62_85C is 7.97 dB with the cascodes, against 7.17 dB before both changes.
+   * - S13
+     - With the cascodes' gates on vdd, the quad's drains sit near 1.1 V at ff_1v98_n40C, and a
+       0.2 V peak input swings each output down to 0.94 V, so a cascode leaves saturation
+       (0.05 V drain-source). The two-tone IIP3 there fell from +12.03 to +8.06 dBm at -10 dBm
+       per tone, with the IM3 products rising 4.2 to 4.3 dB/dB, and the model, which holds the
+       cascodes' transfer linear, reads 3.0 dB high at -16 dBm.
+     - medium
+     - None yet. The specification's IIP3 row, from the model, holds at every corner, and the
+       transistors give +11.76 dBm at ff_1v98_n40C at -16 dBm per tone. A cascode gate bias
+       below vdd, which the quad's 0.39 V of headroom at ss_1v62_85C leaves room for, is the fix
+       to try.
+     - ``make two-tone`` on the extracted core, the datasheet's two-tone table, and
+       ``signoff/pending`` (two-tone-large-signal).
