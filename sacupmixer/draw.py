@@ -421,8 +421,11 @@ class Placed:
         return [self.map(box) for box in local]
 
 
-def strap(block, placed, parity, y0, y1, reach=None):
-    """An m2 strap across the device, with via1 on every strip of one parity (0: even, 1: odd)."""
+def strap(block, placed, parity, y0, y1, reach=None, island=None):
+    """An m2 strap across the device, with via1 on every strip of one parity (0: even, 1: odd).
+
+    Given an island width, each strip gets an m2 island of its own instead, and the list of islands is returned.
+    """
     strips = placed.strips[parity::2]
     if not strips:
         raise ValueError(f"{placed.device.name}: no strips of parity {parity}")
@@ -438,6 +441,9 @@ def strap(block, placed, parity, y0, y1, reach=None):
         patch = block.box("m1", (middle - PATCH, y0, middle + PATCH, y1))
         count += block.cuts("m1", patch, patch)
         patches.append(patch)
+    if island:
+        return [block.box("m2", (centre(patch)[0] - island / 2, y0, centre(patch)[0] + island / 2, y1))
+                for patch in patches], count
     x0, x1 = patches[0][0], patches[-1][2]
     if reach is not None:
         x0, x1 = min(x0, reach[0]), max(x1, reach[1])

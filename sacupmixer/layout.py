@@ -35,16 +35,15 @@ GATES = ("g_p", "g_n")
 QUAD_DIFF_GAP, QUAD_MIN_PITCH = 0.6, 5.6
 TRUNK, TRUNK_SPACE = 0.8, 0.3
 MIDDLE = 3 * TRUNK_SPACE + 2 * TRUNK
-SOURCE_SHARE, STRAP_GAP = 0.45, 0.3
+SOURCE_SHARE, STRAP_GAP, ISLAND, RAIL_BAND = 0.45, 0.3, 0.4, 1.2
 JOG_OFFSET = 1.2
 RING_GAP, RISER, RISER_GAP = 1.0, 0.8, 0.5
 DRAIN_RISER, DRAIN_TRACK, DRAIN_GAP = 1.6, 1.4, 1.4
 TWIST_LINK, TWIST_SPACE, TWIST_HALF = 1.0, 0.5, 4.4
-PLATE_INSET, PLATE_REACH = 0.15, 0.5
 
 # Cascodes, spines and routes
 CASCODES = ("XK1", "XK2")
-CASCODE_GAP = 1.0
+CASCODE_GAP, PLATE_INSET = 1.0, 0.15
 SPINES = ("vss", "vdd", "en")
 SPINE, SPINE_SPACE = 0.8, 0.6
 ROUTE, ARM = 2.0, 0.6
@@ -55,8 +54,8 @@ CHAIN_SWITCH, CHAIN_SEGMENTS = "XMSN", 4
 CHAIN_GAPS = (("XMEN", "XMEP", "XMDA", "XMDB"), ("XMDD", "XMSP"), ("XMDC",))
 CHAIN_CS = ("XMSN", "XMSP")
 CHANNEL = (("vss", 2.0), ("vdd", 1.5), ("drive", 0.6), ("en_b", 0.6), ("stack", 0.6), ("lo", 0.6), ("en", 0.6))
-CHAIN_GAP, CHANNEL_GAP, DEVICE_GAP = 1.0, 0.8, 1.4
-SWITCH_SHARE = 0.7
+CHAIN_GAP, CHANNEL_GAP, DEVICE_GAP = 0.7, 0.8, 1.4
+SWITCH_SHARE, PATCH_WIDEN = 0.7, 1.0
 
 # Trim bank
 BANK_COLUMNS = ("2A", "1A", "2B", "0A", "2C", "1B", "2D")
@@ -115,15 +114,21 @@ def draw_quad(block, sizes, models, cascode):
             block.box(layer, union(placed.map(box) for placed in rows[row] for box in boxes(placed.device.cell, layer)))
     span = union(placed.diff for row in rows for placed in row)
 
-    # strap the sources on the outer side and the drains on the inner side
+    # strap the drains on the inner side, and give each source strip an island on the outer side
     half = height(unit.diff) / 2
-    sources, drains = {}, {}
+    sources, drains, rails = {}, {}, {}
     for placed, name, row, nodes in units:
         sign = 1 if row == 0 else -1
-        source = sorted(placed.y + sign * value for value in (-SOURCE_SHARE * half, half - STRAP_INSET))
+        source = sorted(placed.y + sign * value for value in (half - STRAP_INSET - RAIL_BAND, half - STRAP_INSET))
         drain = sorted(placed.y + sign * value for value in (-half + STRAP_INSET, -SOURCE_SHARE * half - STRAP_GAP))
-        sources[(row, placed.x)] = strap(block, placed, 0, *source)
+        sources.setdefault(nodes[2], {})[placed.x] = strap(block, placed, 0, *source, island=ISLAND)
         drains[(row, placed.x)] = strap(block, placed, 1, *drain)[0]
+
+    # join each row's source islands on an m3 rail
+    for net, found in sources.items():
+        rail = block.box("m3", union(box for islands, _ in found.values() for box in islands))
+        rails[net] = SimpleNamespace(box=rail, units={x: (via1, sum(block.cuts("m2", box, rail) for box in islands))
+                                                      for x, (islands, via1) in found.items()})
 
     # run gate trunks in the middle and outside both rows, g_p from a riser on the left and g_n on the right
     bars = {(row, placed.x, side): gate_bar(block, placed, side, BAR_EXTRA)
@@ -188,7 +193,7 @@ def draw_quad(block, sizes, models, cascode):
 
     # tie the rings together between the lower dummies' plates and the middle gate trunks
     tie_y = (-row_y + half - STRAP_INSET + MIDDLE / 2 - 2 * TRUNK - 2 * TRUNK_SPACE) / 2
-    return SimpleNamespace(box=union([ring, *gates.values()]), ring=ring, unit=unit, units=units, sources=sources,
+    return SimpleNamespace(box=union([ring, *gates.values()]), ring=ring, unit=unit, units=units, rails=rails,
                            gates=gates, trunks=trunks, gate_vias=gate_vias, jogs=jogs, columns=columns, tracks=tracks,
                            pitch=pitch, cascode_x=cascode_x, tie_y=tie_y)
 
@@ -255,8 +260,8 @@ def draw_cascodes(block, device, models, quad, spines, route_x):
 
 
 # LO chain
-def draw_chain(sizes, models, segment_x):
-    """One LO chain, its row on top and its channel below, with cs patches reaching CHAIN_GAP above the row."""
+def draw_chain(sizes, models, segment_x, reach):
+    """One LO chain, its row on top and its channel below, with cs patches reaching up to reach above the row."""
     block = Block("lo_chain")
     fingers = even_split(int(parameter(models[CHAIN_SWITCH], "nf", sizes, 1)), CHAIN_SEGMENTS, "sw_n")
     switch = guarded("chain_xmsn", models[CHAIN_SWITCH], sizes, DEVICES, fingers)
@@ -290,12 +295,17 @@ def draw_chain(sizes, models, segment_x):
                                   skip=("source", "drain"), share=SWITCH_SHARE)
         clear = TRACK / 2 + TRACK_SPACE
         for x0, x1 in ((straps["drain"][0], cx - clear), (cx + clear, straps["drain"][2])):
-            patch = block.box("m3", (x0, straps["drain"][1] + 0.15, x1, CHAIN_GAP))
-            patches.append({"device": kind, "x": centre(patch)[0], "via1": counts["drain"] / 2,
-                            "via2": block.cuts("m2", straps["drain"], patch)})
             plate = block.box("m3", (x0, trunks[nets["source"]][1], x1, straps["source"][3] - 0.15))
             block.cuts("m2", straps["source"], plate)
             block.cuts("m2", trunks[nets["source"]], plate)
+
+            # lift the drain from the outer half alone, widened outward, as the strap joins both halves
+            if (x0 < cx) == (cx < 0):
+                patch = block.box("m3", (x0 - PATCH_WIDEN * (cx < 0), straps["drain"][1] + 0.15,
+                                         x1 + PATCH_WIDEN * (cx > 0), reach))
+                path = {"via1": 1 / counts["drain"], "m2": width(straps["drain"]) / 4 / height(straps["drain"]),
+                        "via2": 1 / block.cuts("m2", straps["drain"], patch), "m3": height(patch) / width(patch)}
+                patches.append({"device": kind, "x": centre(patch)[0], "path": path})
     return SimpleNamespace(block=block, row=row, trunks=trunks, patches=patches)
 
 
@@ -408,24 +418,15 @@ def draw_core(sizes, cells):
     model, total, length, fingers = shape_of(cells["quad"], CASCODES, sizes)
     cascode = mos("cascode", model, total / fingers, length, int(fingers), True, DEVICES)
     quad = draw_quad(block, sizes, cells["quad"], cascode)
-    chain = draw_chain(sizes, cells["lo_chain"], [index * quad.pitch for index in (-3, -1, 1, 3)])
+    chain_y = {"A": snap(quad.box[1] - CHAIN_GAP), "B": snap(quad.box[3] + CHAIN_GAP)}
+    chain = draw_chain(sizes, cells["lo_chain"], [index * quad.pitch for index in (-3, -1, 1, 3)],
+                       quad.rails["cs_a"].box[3] - chain_y["A"])
 
     # place chain A under pair A and chain B mirrored over pair B
-    chain_y = {"A": snap(quad.box[1] - CHAIN_GAP), "B": snap(quad.box[3] + CHAIN_GAP)}
     block.cell.add(gdstk.Reference(chain.block.cell, (0, chain_y["A"])))
     block.cell.add(gdstk.Reference(chain.block.cell, (0, chain_y["B"]), x_reflection=True))
     chains = {side: {net: moved(0, chain_y[side], side == "B", box) for net, box in chain.trunks.items()}
               for side in "AB"}
-
-    # cover each row's sources with one m3 plate that reaches its chain's switch drains
-    plates, rails = {}, {}
-    for net, row, side, sign in (("cs_a", 1, "A", -1), ("cs_b", 0, "B", 1)):
-        straps = {x: box for (r, x), (box, _) in quad.sources.items() if r == row}
-        span = union(straps.values())
-        inner = span[1] + PLATE_INSET if sign > 0 else span[3] - PLATE_INSET
-        outer = chain_y[side] - sign * PLATE_REACH
-        plates[net] = block.box("m3", (span[0], min(inner, outer), span[2], max(inner, outer)))
-        rails[net] = {x: block.cuts("m2", box, plates[net]) for x, box in straps.items()}
 
     # draw the bank above chain B, and on both sides spines from chain A's channel to the bank's vss trunk
     edge = quad.cascode_x + cascode.box[2]
@@ -462,12 +463,12 @@ def draw_core(sizes, cells):
               ("g_p", "m3", quad.gates["g_p"]), ("g_n", "m3", quad.gates["g_n"]),
               ("lo_p", "m2", chains["A"]["lo"]), ("lo_n", "m2", chains["B"]["lo"]),
               ("out_p", "m5", routes["out_p"]), ("out_n", "m5", routes["out_n"]),
-              ("cs_a", "m3", plates["cs_a"]), ("cs_b", "m3", plates["cs_b"]),
+              ("cs_a", "m3", quad.rails["cs_a"].box), ("cs_b", "m3", quad.rails["cs_b"].box),
               ("d_p", "m4", quad.tracks["d_p"][0]), ("d_n", "m4", quad.tracks["d_n"][1])]
     for text, layer, box in labels + [(net, "m2", bank.trunks[net]) for net in ("trim0", "trim1", "trim2")]:
         block.label(text, layer, box)
     (x0, y0), (x1, y1) = block.cell.bounding_box()
-    return SimpleNamespace(block=block, box=rect(x0, y0, x1, y1), quad=quad, chain=chain, plates=plates, rails=rails,
+    return SimpleNamespace(block=block, box=rect(x0, y0, x1, y1), quad=quad, chain=chain,
                            cascodes=cascodes, routes=routes)
 
 
@@ -505,18 +506,17 @@ def gate_resistance(quad, values):
 
 
 def rail_resistance(core, values):
-    """Each source plate from its switch segments' drains to every source strap of its row."""
+    """Each rail from its switch segments' drains up their patches and along the rail to every unit's islands."""
     results = {}
-    patches = [patch for patch in core.chain.patches if patch["device"] == CHAIN_SWITCH]
-    for net, row in (("cs_a", 1), ("cs_b", 0)):
-        units, edges = {x: via1 for (r, x), (_, via1) in core.quad.sources.items() if r == row}, []
-        nodes = chain_along(edges, [patch["x"] for patch in patches] + list(units), values["m3"],
-                            height(core.plates[net]), net)
-        edges += [("switch", nodes[patch["x"]], values["via1"] / patch["via1"] + values["via2"] / patch["via2"])
+    for net, rail in core.quad.rails.items():
+        patches, edges = [patch for patch in core.chain.patches if patch["device"] == CHAIN_SWITCH], []
+        nodes = chain_along(edges, [patch["x"] for patch in patches] + list(rail.units), values["m3"],
+                            height(rail.box), net)
+        edges += [("switch", nodes[patch["x"]], sum(values[key] * share for key, share in patch["path"].items()))
                   for patch in patches]
-        edges += [(nodes[x], x, values["via2"] / core.rails[net][x] + values["via1"] / via1)
-                  for x, via1 in units.items()]
-        results[net] = drop(edges, list(units), "switch")
+        edges += [(nodes[x], x, values["via1"] / via1 + values["via2"] / via2)
+                  for x, (via1, via2) in rail.units.items()]
+        results[net] = drop(edges, list(rail.units), "switch")
     return results
 
 
