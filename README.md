@@ -107,9 +107,9 @@ Open rows, the figures still off the plan and the parts not built yet are listed
 
 ![core layout](doc/core_layout.png)
 
-The core is 149.2 by 105.9 um (15,806 um², against the plan's 150 by 100 um), drawn by `sacupmixer/layout.py`, which shares its drawing primitives with the bias block's script in `sacupmixer/draw.py` and reads the cells through the project's SPICE reader. The quad sits in the middle in two rows, pair B above pair A with their drains facing each other and dummies at both ends. Each row reads its pair's two devices in the order X Y Y X Y X X Y, so both devices of a pair share their centroid and the row mirrors into itself with d_p and d_n exchanged. Each column's two drains share one riser onto m4 tracks for d_p and d_n, which swap sides once at the centre so that each source rail couples to both alike, and the two cascodes sit mirrored at the ends of those tracks. Each pair's sources are covered by one m3 plate that runs straight to its chain's switch, drawn in four segments under the row. The outputs run as mirror images on m5 to the trim bank above chain B, and the bank's divider and level selectors sit in the corners beside the cascodes and chain B.
+The core is 149.2 by 105.3 um (15,627 um², against the plan's 150 by 100 um), drawn by `sacupmixer/layout.py`, which shares its drawing primitives with the bias block's script in `sacupmixer/draw.py` and reads the cells through the project's SPICE reader. The quad sits in the middle in two rows, pair B above pair A with their drains facing each other and dummies at both ends. Each row reads its pair's two devices in the order X Y Y X Y X X Y, so both devices of a pair share their centroid and the row mirrors into itself with d_p and d_n exchanged. Each column's two drains share one riser onto m4 tracks for d_p and d_n, which swap sides once at the centre so that each source rail couples to both alike, and the two cascodes sit mirrored at the ends of those tracks. Each source strip of a row carries its own m2 island, and the islands of a pair join on an m3 rail along the row's outer edge. Its chain's switch, drawn in four segments under the row, reaches that rail with one m3 patch from the outer half of each segment, so no plate covers the gate trunks, the drains or the ring. The outputs run as mirror images on m5 to the trim bank above chain B, and the bank's divider and level selectors sit in the corners beside the cascodes and chain B.
 
-`make core` prints the drawn gate resistance of each quad device (6.02 to 6.21 ohm, r_g·gm 0.137 at most), the source-rail resistance (0.108 ohm) and the output routes through the cascodes (3.79 ohm worst), and writes them beside the GDS, where the model reads the gate resistance. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS, extraction, the switch's Ro on the extracted core (6.55 ohm at tt, at most 10) and a planted layout fault. Extracted, each source rail carries 176 fF of wiring (208 fF on the earlier core), each drain node 156 fF, each output 132 to 135 fF and each lo input 25 fF.
+`make core` prints the drawn gate resistance of each quad device (6.02 to 6.21 ohm, r_g·gm 0.137 at most), the source-rail resistance (0.289 ohm worst, at most 0.3) and the output routes through the cascodes (3.79 ohm worst), and writes them beside the GDS, where the model reads the gate resistance. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS, extraction, the switch's Ro on the extracted core (6.55 ohm at tt, at most 10) and a planted layout fault. Extracted, each source rail carries 122 fF of wiring (176 fF under the earlier plate, 208 fF before that), each drain node 139 fF, each output 132 to 135 fF and each lo input 25 fF.
 
 The trim bank's 50 kohm bias resistors are drawn as ten series segments, and the kit's model gives each segment its own head, so the drawn resistor simulates at 59.4 kohm against the schematic's 50.7 kohm (an ngspice operating point of both on the kit's model at tt). LVS merges the segments by length and does not report this. Every extracted figure includes it, and the resistors only need to stay far above a unit's reactance, about 0.5 kohm at 2.44 GHz. The divider's segments move its levels the same way: on the extracted core the mid level sits at 0.506 of vdd and the low level at 0.19 to 0.24 V over the corners (operating points of the mixer with the extracted core and bias block).
 
