@@ -33,6 +33,8 @@ PAGE = DOC / "datasheet.md"
 PICTURES = {"core": DOC / "core_layout.png", "bias block": DOC / "bias_layout.png"}
 RAMP_DECK = ROOT / "benches" / "ramp.sp"
 STARTUP_DECK = ROOT / "benches" / "startup.sp"
+STARTUP_VECTORS = ("v(xfast.xm.g_p)", "v(xslow.xm.g_p)", "v(xref.xm.g_p)",
+                   "v(xfastlp.xm.g_p)", "v(xslowlp.xm.g_p)", "v(xreflp.xm.g_p)", "v(frac_f)", "v(frac_s)")
 COMMAND = "make datasheet"
 PARALLEL_RUNS = 2
 
@@ -376,7 +378,7 @@ def startup_deck(header, netlist):
     if len(transients) != 1:
         raise ValueError(f"{STARTUP_DECK}: expected one tran line, found {len(transients)}")
     record = ["set wr_singlescale", "set wr_vecnames", "set numdgt=16",
-              "wrdata startup.txt v(xfast.xm.g_p) v(xslow.xm.g_p) v(xref.xm.g_p) v(frac_f) v(frac_s)"]
+              "wrdata startup.txt " + " ".join(STARTUP_VECTORS)]
     index = transients[0] + 1
     return "\n".join(lines[:index] + record + lines[index:]) + "\n"
 
@@ -509,12 +511,11 @@ def job_startup(folder, header, netlist):
     before = child_cpu()
     run(startup_deck(header, netlist), folder, name="startup")
     printed = read_figures(Path(folder) / "startup.log")
-    names = ["v(xfast.xm.g_p)", "v(xslow.xm.g_p)", "v(xref.xm.g_p)", "v(frac_f)", "v(frac_s)"]
-    time_values, columns = sideband.read_wrdata(Path(folder) / "startup.txt", names)
+    time_values, columns = sideband.read_wrdata(Path(folder) / "startup.txt", list(STARTUP_VECTORS))
 
     # thin the record for the plot, keeping every edge
     grid = np.linspace(time_values[0], time_values[-1], 3001)
-    waves = {name: list(np.interp(grid, time_values, columns[name])) for name in names}
+    waves = {name: list(np.interp(grid, time_values, columns[name])) for name in STARTUP_VECTORS}
     return {"figures": printed, "time": list(grid), "waves": waves, "cpu": child_cpu() - before}
 
 
@@ -690,9 +691,12 @@ def plot_startup(path, startup):
     axes = picture.add_subplot()
     time_us = np.asarray(startup["time"]) * 1e6
     waves = startup["waves"]
-    axes.plot(time_us, waves["v(xfast.xm.g_p)"], label="200 ns ramp, en tied to vdd")
-    axes.plot(time_us, waves["v(xslow.xm.g_p)"], label="20 us ramp, en raised 0.5 us later")
+    axes.plot(time_us, waves["v(xfast.xm.g_p)"], "C0", label="200 ns ramp, en tied to vdd")
+    axes.plot(time_us, waves["v(xslow.xm.g_p)"], "C1", label="20 us ramp, en raised 0.5 us later")
     axes.plot(time_us, waves["v(xref.xm.g_p)"], "k--", linewidth=1, label="steady copy")
+    axes.plot(time_us, waves["v(xfastlp.xm.g_p)"], "C0", alpha=0.5, label="200 ns ramp, lp high")
+    axes.plot(time_us, waves["v(xslowlp.xm.g_p)"], "C1", alpha=0.5, label="20 us ramp, lp high")
+    axes.plot(time_us, waves["v(xreflp.xm.g_p)"], "k:", linewidth=1, label="steady copy, lp high")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("v(g_p) (V)")
     axes.grid(True, alpha=0.3)
@@ -999,7 +1003,10 @@ def startup_section(data, words):
         f"on {words['page']}, with the LO held static. With a 200 ns ramp and en tied to vdd the gates are within 1 % "
         f"{value_text(printed.get('settle_fast_ns'), 'ns')} after vdd reaches 90 %. With a 20 us ramp and en raised "
         f"0.5 us after it they are within 1 % {value_text(printed.get('settle_slow_ns'), 'ns')} after vdd reaches "
-        "90 %.",
+        f"90 %. With lp tied to vdd the same sequences settle in {value_text(printed.get('settle_fast_lp_ns'), 'ns')} "
+        f"and {value_text(printed.get('settle_slow_lp_ns'), 'ns')}, each against a steady copy with lp high. The worst "
+        f"of every sequence is {value_text(printed.get('settle_normal_ns'), 'ns')} with lp low and "
+        f"{value_text(printed.get('settle_lp_ns'), 'ns')} with lp high.",
         "",
     ]
 
@@ -1110,7 +1117,8 @@ def ramp_section(data, words):
         "bypass closes across them for 0.8 to 1.6 us after en rises, timed by an RC copy of en. Any en-low empties "
         "that copy within a few ns, and the bias turns off only once it has, so an en-low of any length is "
         "followed by a pulse of at least half its full width. The startup bench's en-low sequences (10 to 120 ns "
-        "and 0.5 us, supply steady) are in the bias_startup row. If en is tied to vdd and vdd ramps slowly, the "
+        "and 0.5 us, supply steady), with lp low and with lp high, are in the bias_startup row. If en is tied to "
+        "vdd and vdd ramps slowly, the "
         "copy follows en and the pulse is spent before the bias is alive.",
         "",
     ]

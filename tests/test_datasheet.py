@@ -440,3 +440,15 @@ def test_stress_job_without_a_bench_log_fails(tmp_path, monkeypatch):
                         lambda command, **options: subprocess.CompletedProcess(command, 0, "", ""))
     with pytest.raises(RuntimeError, match="0 bench logs"):
         datasheet.job_stress(tmp_path / "stress_0.1", "ff_1v98_n40C", 0.1)
+
+
+def test_startup_record_writes_only_vectors_that_the_bench_saves(tmp_path):
+    write(tmp_path, "cells.spice", "* cells\n.subckt core a b\n.ends core\n")
+    deck = datasheet.startup_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
+    saved = set()
+    for line in deck.splitlines():
+        if line.lower().startswith(".save"):
+            saved.update(line.split()[1:])
+    (record,) = [line for line in deck.splitlines() if line.startswith("wrdata ")]
+    assert record.split()[2:] == list(datasheet.STARTUP_VECTORS)
+    assert set(datasheet.STARTUP_VECTORS) <= saved
