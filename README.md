@@ -147,7 +147,9 @@ The mode is judged by five rows of the project's own at tt, on the extracted cor
 | low_nf_ssb | at most 15 dB, model estimate | 13.8 dB | 12.7 dB |
 | low_model_agreement | at most 1 dB | 0.65 dB | 0.45 dB |
 
-These figures are from the signoff run of the Results section, at tt_1v80_27C. The quad then runs at 1.495 mA a device while it conducts (3.00 mA with lp low). The mode's start-up has not been simulated, and its rows are not taken at the other corners, which `signoff/pending` lists (low-current-corners). At ss_1v62_85C the cascodes cost this mode 0.82 dB of gain (see the design review, R21). `python -m sacupmixer.model --corner tt --low` prints the model in this mode. Set lp while en is low, so that the start-up bypass settles the gates when en rises. With en high, the gates follow a change of lp only through their 1.5 Mohm resistors, so allow them their 30 us time constant.
+These figures are from the signoff run of the Results section, at tt_1v80_27C. The quad then runs at 1.495 mA a device while it conducts (3.00 mA with lp low). Its rows are not taken at the other corners, which `signoff/pending` lists (low-current-corners). At ss_1v62_85C the cascodes cost this mode 0.82 dB of gain (see the design review, R21). `python -m sacupmixer.model --corner tt --low` prints the model in this mode. Set lp while en is low, so that the start-up bypass settles the gates when en rises. With en high, the gates follow a change of lp only through their 1.5 Mohm resistors, so allow them their 30 us time constant.
+
+The startup bench runs each of its sequences with lp tied to vdd as well, against a steady copy with lp high, so bias_startup takes the worst of both modes. In `signoff sim` runs of the bench on the extracted core and bias block, lp high is the slower mode at every corner. The sequenced 20 us ramp settles in 2908 to 3423 ns with lp high (worst at ss_1v62_85C) against 2758 to 3284 ns with lp low, the 200 ns ramp in at most 865 ns, and every en-low in at most 207 ns. The Results table's bias_startup figure was taken with lp low only.
 
 ## Tools
 
@@ -201,7 +203,7 @@ The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its o
 | feedthrough | 50 LO cycles with the baseband at bias and code 4, then a 10 MHz reference tone in the same record, in one mismatch sample | lo_feedthrough_dbc |
 | power | 20 LO cycles after settling, then en low with the LO running, read 100 ns after the fall | power_mw, quad_on_ma, cs_low_mv, replica_rs_mv, en_low_ua |
 | low | the model bench's runs, the transistors' 10 MHz conversion and the supply power over 20 LO cycles, each with lp high | cg_10m_db, power_mw, quad_on_ma, cg_error_db and every figure of the model |
-| startup | a 200 ns ramp with en following vdd, then en pulled low for 10 to 120 ns seven times, and a 20 us ramp with en raised 0.5 us after it, then en pulled low for 0.5 us; the ramps are timed from 90 % of supply and each en-low from its rise, against a copy held at its operating point; no settle_ns is printed if a gate is outside 1 % when its window or the record ends | settle_ns and each sequence's time |
+| startup | a 200 ns ramp with en following vdd, then en pulled low for 10 to 120 ns seven times, and a 20 us ramp with en raised 0.5 us after it, then en pulled low for 0.5 us; the ramps are timed from 90 % of supply and each en-low from its rise, against a copy held at its operating point; every sequence runs with lp low and again with lp tied to vdd, against a steady copy in the same mode; a mode prints no figure of its own, and the bench no settle_ns, if a gate is outside 1 % when its window or the record ends | settle_ns, the worst of settle_normal_ns (lp low) and settle_lp_ns (lp high), and each sequence's time in each mode |
 | stress | trim search, then a 0.1 V peak tone at 10 MHz with every MOS of the netlist probed | swing_max_v, other_max_v, junction_forward_v, the worst device of each model and size with its terminal pair |
 | model | trim search, frozen-LO `.noise` with each pair on at 1, 10 and 40 MHz and at RF with the tank, the transimpedance from the quad's drains across 2.2 to 2.7 GHz, the quad's gm against its source voltage, 20 LO cycles of the source rails, a quad device's drain current over gate, drain and source voltage, the switch's Ro, and the transistors' 10 MHz conversion at the same code | nf_ssb_db, iip3_dbm, cg_error_db, nf at each offset with every term, g1, g2, g3, Ro, each third-order term, the model's and the transistors' gain, c, e, α_s, α_d, the overlap and the gap |
 | bias_op (signoff/bias.toml) | the extracted bias block alone, loaded by the quad's gates, against a copy held at its operating point | settle_ns |
