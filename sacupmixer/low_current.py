@@ -94,7 +94,9 @@ def supply_power(folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("quad.txt", "power.txt"):
         (folder / name).unlink(missing_ok=True)
-    run(power_deck(header, netlist), folder, name="power")
+    # Take dynamic gmin and source stepping (a count of 1 selects them), because the fixed spice3 steps find no
+    # operating point at ff_1v98_n40C with lp high and the pseudo-transient fallback stops before the gates settle
+    run(power_deck(header, netlist), folder, name="power", limits={"gminsteps": 1, "srcsteps": 1})
     quad = read_quad(folder / "quad.txt")
     time, columns = sideband.read_wrdata(folder / "power.txt", ["v(power)"])
     return quad, window_average(time, columns["v(power)"], POWER_START, POWER_CYCLES, F_LO)
