@@ -26,8 +26,10 @@ CELSIUS = 273.15
 POLY_SHEET_OHMS = 48.2
 
 # Switching waveform record
-SETTLE_CYCLES = 20
-WINDOW_CYCLES = 20
+# The rails repeat from cycle to cycle within 1e-4 of c and the alphas after 8 cycles at tt_1v80_27C and both
+# slow corners, so 10 and 10 cycles stand in for the 20 and 20 that the record once took, in half the time.
+SETTLE_CYCLES = 10
+WINDOW_CYCLES = 10
 POINTS_PER_CYCLE = 256
 # 2 ps steps gave the 1 ps figures at tt_1v80_27C within 0.001 dB of gain and 0.001 dB of IIP3, in about half the time
 MAX_STEP = 2e-12
