@@ -47,6 +47,8 @@ MAGIC_TECH = Path("sky130A") / "libs.tech" / "magic" / "sky130A.tech"
 # Straps, tracks and channels
 STRAP_INSET = 0.25
 STRAP_SPLIT = 0.1
+# m2 wider than 3 um needs 0.28 um to its neighbour (m2.3ab)
+WIDE_STRAP, WIDE_SPLIT = 3.0, 0.15
 TRACK = 0.4
 TRACK_PITCH = 0.7
 TRACK_SPACE = 0.4
@@ -477,11 +479,12 @@ def wire_mos(block, placed, nets, tracks, trunks, skip=(), share=0.0):
     half = height(diff) / 2
     centre_y = centre(diff)[1] - share
     inset = STRAP_INSET if half > 1.2 else 0.0
+    split = WIDE_SPLIT if half - inset > WIDE_STRAP else STRAP_SPLIT
     if single:
         spans = {"source": (diff[1], diff[3]), "drain": (diff[1], diff[3])}
     else:
-        spans = {"drain": (centre_y + STRAP_SPLIT, diff[3] - inset),
-                 "source": (diff[1] + inset, centre_y - STRAP_SPLIT)}
+        spans = {"drain": (centre_y + split, diff[3] - inset),
+                 "source": (diff[1] + inset, centre_y - split)}
     straps, counts = {}, {}
     for role, parity in (("source", 0), ("drain", 1)):
         reach = (tracks[role] - TRACK / 2, tracks[role] + TRACK / 2) if role in tracks else None

@@ -53,12 +53,14 @@ SWITCH_FINGER_WIDTHS = np.arange(0.5, 6.0 + FINGER_STEP / 2, FINGER_STEP)
 SWITCH_P_FRACTION = 3 / 8
 
 DRIVER_L = 0.15
-DRIVER_FANOUT = 3.7
+DRIVER_FANOUT = 3.9
 LO_INPUT_MAX = 60e-15
-# The pair overlap sets these ratios: about 12 % at tt with make-before-break kept at ss_1v62_n40C, where the
-# NOR's series PMOS is slowest, so the enable PMOS is four times the lo device
-DRIVER_N_FRACTION = 0.263
-ENABLE_P_FRACTION = 4.1
+# The pair overlap sets these ratios on the extracted core: a few percent at tt and at most 10 % at ss_1v62_85C,
+# where overlap costs noise, with a gap left at ss_1v62_n40C. The enable PMOS holds the NOR's series stack fast
+# at that cold corner, and more than 11 times the lo device bought nothing. The first-stage NMOS stays off
+# 6.5 um fingers, where the kit's noise model returns NaN for it at ff_1v98_n40C with its drain near 0 V.
+DRIVER_N_FRACTION = 0.368
+ENABLE_P_FRACTION = 11.5
 DRIVER_FINGERS = {"drv_n": 2, "drv_p": 8, "drv_e": 24}
 
 TRIM_LSB = 52e-15
@@ -81,7 +83,7 @@ RREF_GRID = 0.01
 # R_low is drawn in R_ref's strip width, so both track over process and temperature
 RLOW_W = RREF_W
 RLOW_RANGE = (10.0, 100.0)
-RLOW_SHARE = 0.5
+RLOW_SHARE = 0.55
 RLOW_STEPS = 20
 RLOW_TOLERANCE = 0.005
 RLOW_GRID = 0.01
