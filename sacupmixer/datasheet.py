@@ -66,7 +66,9 @@ TWO_TONE_LEVELS = two_tone.DEFAULT_LEVELS
 SPECTRUM_SPAN = 14e6
 
 # Low-current mode, the project's own rows and its bench
-LOW_ROWS = ("low_power", "low_gain", "low_iip3", "low_nf_ssb", "low_model_agreement")
+LOW_ROWS = ("low_power", "low_gain", "low_gain_corners", "low_iip3", "low_nf_ssb", "low_model_agreement")
+# Figures of the low bench that come from its run of the model
+LOW_MODEL_FIGURES = ("low.iip3_dbm", "low.nf_ssb_db", "low.cg_error_db")
 LOW_BENCH = "low"
 LOW_FIGURES = ("trim_code", "cg_10m_db", "power_mw", "quad_on_ma", "iip3_dbm", "nf_ssb_db", "cg_model_10m_db")
 
@@ -735,7 +737,8 @@ def results_table(lines, corners):
                 cells.append(value_text(line["at"][corner], unit)
                              + (f", worst of {row['samples']} samples" if row.get("samples") else ""))
         status = line["status"] + (" (stretch)" if row.get("stretch") else "")
-        source = "model, extracted core" if row["figure"].startswith("model.") else "extracted core"
+        modelled = row["figure"].startswith("model.") or row["figure"] in LOW_MODEL_FIGURES
+        source = "model, extracted core" if modelled else "extracted core"
         worst_text = value_text(line["worst"], unit) if line["worst"] is not None else ""
         margin_text = value_text(line["margin"], unit, sign=True) if line["margin"] is not None else ""
         table.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
@@ -1026,16 +1029,8 @@ def low_section(data, words):
         "runs the model with lp high, which searches the trim, converts a 0.1 V peak tone at 10 MHz on the "
         "transistors at the chosen code and takes the supply power over 20 LO cycles with the baseband at bias.",
         "",
-        "| Row | Limit | Figure | Margin | Status |",
-        "|---|---|---|---|---|",
+        *results_table(data["low_lines"], data["corners"]),
     ]
-    for line in data["low_lines"]:
-        row = line["row"]
-        unit = row.get("unit", "")
-        figure = value_text(line["worst"], unit) if line["worst"] is not None else "no value"
-        margin_text = value_text(line["margin"], unit, sign=True) if line["margin"] is not None else ""
-        lines.append(f"| {row['name']} | {limit_text(row)} | {figure} at {', '.join(line['taken'])} | "
-                     f"{margin_text} | {line['status']} |")
     lines += [
         "",
         f"At {TYPICAL} the low bench chose trim code {low['trim_code']:.0f} and printed a quad on-current of "

@@ -246,7 +246,8 @@ def test_reported_view_names_the_extracted_rest():
 
 LOW_POWER = {"name": "low_power", "figure": "low.power_mw", "unit": "mW", "max": 18, "corners": ["tt_1v80_27C"]}
 LOW_GAIN = {"name": "low_gain", "figure": "low.cg_10m_db", "unit": "dB", "min": 5, "corners": ["tt_1v80_27C"]}
-LOW_MODEL = [{"name": name, "figure": f"low.{figure}", "unit": unit, limit: value, "corners": ["tt_1v80_27C"]}
+LOW_GAIN_CORNERS = {"name": "low_gain_corners", "figure": "low.cg_10m_db", "unit": "dB", "min": 2}
+LOW_MODEL = [{"name": name, "figure": f"low.{figure}", "unit": unit, limit: value}
              for name, figure, unit, limit, value in (("low_iip3", "iip3_dbm", "dBm", "min", 5),
                                                      ("low_nf_ssb", "nf_ssb_db", "dB", "max", 15),
                                                      ("low_model_agreement", "cg_error_db", "dB", "max", 1))]
@@ -258,10 +259,10 @@ LOW_LOG = "model: trim search at 1.8 V and 27 C, lp high\ntrim_code = 4\niip3_db
 
 
 def test_low_rows_come_in_their_order_from_the_configuration():
-    settings = {"spec": [*LOW_MODEL[::-1], LOW_GAIN, GAIN, LOW_POWER]}
-    assert datasheet.low_rows(settings) == [LOW_POWER, LOW_GAIN, *LOW_MODEL]
-    with pytest.raises(datasheet.InputError, match="low_gain"):
-        datasheet.low_rows({"spec": [LOW_POWER, GAIN, *LOW_MODEL]})
+    settings = {"spec": [*LOW_MODEL[::-1], LOW_GAIN_CORNERS, LOW_GAIN, GAIN, LOW_POWER]}
+    assert datasheet.low_rows(settings) == [LOW_POWER, LOW_GAIN, LOW_GAIN_CORNERS, *LOW_MODEL]
+    with pytest.raises(datasheet.InputError, match="low_gain_corners"):
+        datasheet.low_rows({"spec": [LOW_POWER, LOW_GAIN, GAIN, *LOW_MODEL]})
 
 
 def test_low_figures_are_read_from_the_bench_log(tmp_path):
@@ -279,7 +280,8 @@ def low_part(tmp_path, values, normal_rows):
     values = table(tmp_path, values)
     data = {
         "low": datasheet.low_figures(write(tmp_path, "command.log", LOW_LOG)),
-        "low_lines": datasheet.result_rows([LOW_POWER, LOW_GAIN], values, CORNERS),
+        "low_lines": datasheet.result_rows([LOW_POWER, LOW_GAIN, LOW_MODEL[0]], values, CORNERS),
+        "corners": CORNERS,
         "result_lines": datasheet.result_rows(normal_rows, values, CORNERS),
     }
     return "\n".join(datasheet.low_section(data, {"signoff": "the signoff run", "view": "the extracted core"}))
@@ -287,8 +289,12 @@ def low_part(tmp_path, values, normal_rows):
 
 def test_the_low_current_part_gives_each_row_its_figure_and_verdict(tmp_path):
     text = low_part(tmp_path, LOW_VALUES, [GAIN, POWER])
-    assert "| low_power | at most 18 mW | 19.25 mW at tt_1v80_27C | -1.25 mW | missed |" in text
-    assert "| low_gain | at least 5 dB | 7.125 dB at tt_1v80_27C | +2.125 dB | met |" in text
+    assert ("| low_power | at most 18 mW | 19.25 mW | not taken | not taken | 19.25 mW | -1.25 mW | missed | "
+            "extracted core |") in text
+    assert ("| low_gain | at least 5 dB | 7.125 dB | not taken | not taken | 7.125 dB | +2.125 dB | met | "
+            "extracted core |") in text
+    assert ("| low_iip3 | at least 5 dBm | no value | no value | no value |  |  | no value in this run | "
+            "model, extracted core |") in text
     assert "1.488 mA a device" in text
     assert "an IIP3 of +11.5 dBm and an NF estimate of 13.4 dB" in text
     assert "lp low" not in text
