@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -108,20 +109,25 @@ def main():
     header = Path(env["SIGNOFF_HEADER"])
     netlist = Path(env["SIGNOFF_NETLIST"])
 
-    # Run the model with lp high, which searches the trim as the conversion bench does
-    figures = model.estimate(work / "model", header, netlist, float(env["SIGNOFF_TEMP"]) + model.CELSIUS,
-                             float(env["SIGNOFF_VDD"]), low=True)
-    code = figures["code"]
+    # Search the trim with lp high, as the conversion bench does
+    code = model.trim_code(work / "model", header, netlist, low=True)
 
-    # Convert the 10 MHz tone on the transistors at the same code
+    # Convert the 10 MHz tone on the transistors and take the supply power beside the model's runs
+    # Both need only the code, so they run one after the other in a second ngspice process.
     f_bb, window = conversion.TONES[TONE]
-    log("%g MHz tone, code %d" % (f_bb / 1e6, code))
-    gain = conversion.tone_gain(work / "tone", header, netlist, code, f_bb, window, low=True)
-    modelled = 20 * math.log10(figures["gains"][TONE])
+    log("%g MHz tone, code %d, then the supply power over %d LO cycles from %g ns, beside the model"
+        % (f_bb / 1e6, code, POWER_CYCLES, POWER_START * 1e9))
 
-    # Take the supply power with the baseband at bias
-    log("supply power over %d LO cycles from %g ns" % (POWER_CYCLES, POWER_START * 1e9))
-    quad, power = supply_power(work / "power", header, netlist)
+    def transistors():
+        gain = conversion.tone_gain(work / "tone", header, netlist, code, f_bb, window, low=True)
+        return gain, supply_power(work / "power", header, netlist)
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        side = pool.submit(transistors)
+        figures = model.estimate(work / "model", header, netlist, float(env["SIGNOFF_TEMP"]) + model.CELSIUS,
+                                 float(env["SIGNOFF_VDD"]), low=True, code=code)
+        gain, (quad, power) = side.result()
+    modelled = 20 * math.log10(figures["gains"][TONE])
 
     log("the NF figures are estimates from frozen-LO .noise and the simulated switching function")
     for name, value in model.report(figures).items():

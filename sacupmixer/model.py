@@ -6,6 +6,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -685,13 +686,20 @@ def tank_at(tank, frequency):
 
 
 # the model
-def estimate(work, header, netlist, temperature, vdd, low=False):
+def trim_code(work, header, netlist, low=False):
+    """The trim code that the conversion bench would choose, from a search in work/trim."""
+    log("model: trim search at 1.8 V and 27 C" + (", lp high" if low else ""))
+    code, _, _ = conversion.trim_search(Path(work) / "trim", header, netlist, low)
+    return code
+
+
+def estimate(work, header, netlist, temperature, vdd, low=False, code=None):
     """Every figure of the model at one corner, in the low-current mode where low is set."""
     work = Path(work)
 
-    # Choose the trim as the conversion bench does
-    log("model: trim search at 1.8 V and 27 C" + (", lp high" if low else ""))
-    code, _, _ = conversion.trim_search(work / "trim", header, netlist, low)
+    # Choose the trim as the conversion bench does, unless the caller has
+    if code is None:
+        code = trim_code(work, header, netlist, low)
 
     # Run the frozen-LO noise at each baseband offset, pair A on, then pair B as a check
     log(f"model: frozen-LO noise at the baseband offsets, code {code}")
@@ -838,12 +846,17 @@ def bench():
     env = environment()
     work = Path(env["SIGNOFF_DIR"])
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    figures = estimate(work, header, netlist, float(env["SIGNOFF_TEMP"]) + CELSIUS, float(env["SIGNOFF_VDD"]))
+    code = trim_code(work, header, netlist)
 
-    # Set the transistors' gain beside the model's, same corner and code
-    log(f"model: transistors' conversion at 10 MHz, code {figures['code']}")
+    # Convert the transistors' 10 MHz tone at the same corner and code while the model runs
+    # The tone needs only the code, so it runs in a second ngspice process beside the model's runs.
+    log(f"model: transistors' conversion at 10 MHz, code {code}, beside the model")
     f_bb, window = conversion.TONES["10m"]
-    measured = conversion.tone_gain(work / "tone_10m", header, netlist, figures["code"], f_bb, window)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        tone = pool.submit(conversion.tone_gain, work / "tone_10m", header, netlist, code, f_bb, window)
+        figures = estimate(work, header, netlist, float(env["SIGNOFF_TEMP"]) + CELSIUS, float(env["SIGNOFF_VDD"]),
+                           code=code)
+        measured = tone.result()
     modelled = 20 * math.log10(figures["gains"]["10m"])
 
     log("model: the NF figures are estimates from frozen-LO .noise and the simulated switching function")
