@@ -752,8 +752,8 @@ def heading_section(data, words):
         "",
         f"This page is generated. `{COMMAND}` (`python -m sacupmixer.datasheet`) wrote it on {data['date']} and "
         "rewrites it on every run, so do not edit it by hand. Its figures come from "
-        f"{words['signoff']}, from the two-tone records of `make two-tone` and from the page's own runs under "
-        "`build/datasheet`. Each table and plot names its run and the view that the run simulated. Every extracted "
+        f"{words['signoff']}, " + ("from the two-tone records of `make two-tone` " if data["two_tone"] else "")
+        + "and from the page's own runs under `build/datasheet`. Each table and plot names its run and the view that the run simulated. Every extracted "
         "view is capacitance only.",
         "",
         f"The signoff run simulated {words['view']}, and the runs of this page simulate {words['page']}. Note that "
@@ -950,9 +950,16 @@ def two_tone_view(records):
     return views[0] if len(views) == 1 else "; ".join(f"{view} at some points" for view in views)
 
 
+NO_TWO_TONE = ("The two-tone transients of `make two-tone` (about 100 CPU minutes for each corner and level) were "
+               "not run for this page, so it gives no transistor-level two-tone figure.")
+
+
 def two_tone_section(data, words):
     records = data["two_tone"]
     model = data["model"]
+    if not records:
+        return ["## Two-tone spectrum", "", NO_TWO_TONE + " The model's IIP3 at every corner is in the Results "
+                "table.", ""]
     lines = [
         "## Two-tone spectrum",
         "",
@@ -1081,10 +1088,15 @@ def limits_section(data, words):
         "### Input level",
         "",
         f"The specification's tone is 0.1 V peak differential at the bb pins, {two_tone.power_dbm(0.1):.0f} dBm "
-        "into 50 ohm. The two-tone records were taken at "
-        + joined(f"{level:g} dBm per tone ({two_tone.peak_volts(level):.3f} V peak)" for level in TWO_TONE_LEVELS)
-        + ".",
+        "into 50 ohm. "
+        + ("The two-tone records were taken at "
+           + joined(f"{level:g} dBm per tone ({two_tone.peak_volts(level):.3f} V peak)" for level in TWO_TONE_LEVELS)
+           + "." if records else NO_TWO_TONE),
         "",
+    ]
+    if not records:
+        return lines + ramp_section(data, words) + stress_section(data, words)
+    lines += [
         "| Corner | IIP3, transistors | IIP3, model |",
         "|---|---|---|",
     ]
@@ -1313,6 +1325,8 @@ def parse_arguments(argv):
     parser.add_argument("--netlists", type=Path, default=NETLISTS, help="the netlists of that signoff run "
                         "(default: build/signoff/sacupmixer/netlists)")
     parser.add_argument("--two-tone", type=Path, default=TWO_TONE, help="two-tone records (default: build/two_tone)")
+    parser.add_argument("--without-two-tone", action="store_true", help="write the page without two-tone records, "
+                        "and say so in its two-tone and input-level parts")
     parser.add_argument("--work", type=Path, default=WORK, help="run folder (default: build/datasheet)")
     parser.add_argument("--doc", type=Path, default=DOC, help="page and plot folder (default: doc)")
     parser.add_argument("--parallel", type=int, default=PARALLEL_RUNS,
@@ -1358,8 +1372,9 @@ def read_inputs(arguments):
             raise InputError(f"{arguments.logs}/model/{corner}/command.log: no {', '.join(absent[:4])}")
 
     # read the records and the drawn blocks
-    records = {corner: [two_tone_record(arguments.two_tone, corner, level) for level in TWO_TONE_LEVELS]
-               for corner in TWO_TONE_CORNERS}
+    records = {} if arguments.without_two_tone else {
+        corner: [two_tone_record(arguments.two_tone, corner, level) for level in TWO_TONE_LEVELS]
+        for corner in TWO_TONE_CORNERS}
     model_name, _ = quad_instance()
     sizes = size_values(ROOT / "cells" / "sizes.spice")
     return {
@@ -1476,7 +1491,10 @@ def render(data, doc):
     if data.get("trim"):
         plot_tank(doc / "datasheet_tank.png", data["trim"])
     plot_noise(doc / "datasheet_noise.png", data["model"], data["corners"], data["noise_worst_corner"])
-    plot_two_tone(doc / "datasheet_two_tone.png", data["two_tone"], predictions)
+    if data["two_tone"]:
+        plot_two_tone(doc / "datasheet_two_tone.png", data["two_tone"], predictions)
+    else:
+        (doc / "datasheet_two_tone.png").unlink(missing_ok=True)
     if data.get("startup"):
         plot_startup(doc / "datasheet_startup.png", data["startup"])
     write_page(doc / PAGE.name, data)
@@ -1502,7 +1520,7 @@ def main(argv=None):
         if absent:
             data["problems"].append(f"model at {corner}: {', '.join(absent)} not in this run")
     log(f"inputs read: {len(data['rows'])} rows, {len(data['corners'])} corners, two-tone records at "
-        f"{', '.join(TWO_TONE_CORNERS)}")
+        f"{', '.join(data['two_tone']) or 'no corner, as asked'}")
 
     # copy the cells and the extracted core
     work = arguments.work.resolve()

@@ -458,3 +458,9 @@ def test_startup_record_writes_only_vectors_that_the_bench_saves(tmp_path):
     (record,) = [line for line in deck.splitlines() if line.startswith("wrdata ")]
     assert record.split()[2:] == list(datasheet.STARTUP_VECTORS)
     assert set(datasheet.STARTUP_VECTORS) <= saved
+
+
+def test_a_page_without_two_tone_records_says_so():
+    text = "\n".join(datasheet.two_tone_section({"two_tone": {}, "model": {}}, {"signoff": "the signoff run"}))
+    assert "were not run for this page" in text
+    assert "datasheet_two_tone.png" not in text
