@@ -2,7 +2,7 @@
 
 PYTHON ?= .venv/bin/python
 CORNER ?= tt_1v80_27C
-BENCHES = startup conversion power feedthrough model low stress
+BENCHES = startup startup_lp conversion power feedthrough model low stress
 GDS = build/core/core.gds
 LAYOUT_INPUTS = sacupmixer/layout.py sacupmixer/draw.py sacupmixer/spice.py $(wildcard cells/*.spice)
 BIAS_GDS = build/bias/bias.gds

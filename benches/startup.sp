@@ -1,185 +1,11 @@
-* sacupmixer bias start-up
+* sacupmixer bias start-up, lp low
 
 .include ../cells/core.spice
 .include ../cells/sacupmixer.spice
 .include pa_load.spice
 
-.param ramp_fast=200n ramp_slow=20u en_delay=0.5u en_edge=2n
-
-* Windows of the en-low sequences
-* The sequences run in the ramped copies once their ramps have settled, so the bench needs no
-* copies of its own. Each is timed from its own en rise until its window closes 200 ns before the next
-* en fall, so one that is still outside 1 % at the close fails the bench instead of passing its error on.
-.param f1=2u f2=5.5u f3=9u f4=12.5u f5=16u f6=19.5u f7=23u s1=25u
-.param w1=10n w2=20n w3=30n w4=45n w5=60n w6=80n w7=120n ws=500n
-.csparam rise1={f1} rise2={f2} rise3={f3} rise4={f4} rise5={f5} rise6={f6} rise7={f7} rise_s={s1}
-.csparam close0={f1-w1-200n} close1={f2-w2-200n} close2={f3-w3-200n} close3={f4-w4-200n}
-.csparam close4={f5-w5-200n} close5={f6-w6-200n} close6={f7-w7-200n} close7=29.9u
-.csparam close_ramp={s1-ws-200n} close_s=29.9u
-
-* One mixer with its LO held static through 100 ohm (lo_p low, lo_n high), the baseband pins
-* at bias through 25 ohm, untrimmed code 4 and the PA-driver load
-.subckt held_mixer supply en lp
-RBP bb_p 0 25
-RBN bb_n 0 25
-RLP lo_p 0 100
-RLN lo_n supply 100
-XM bb_p bb_n lo_p lo_n 0 0 supply en lp out_p out_n supply 0 sacupmixer
-XL out_p out_n 0 pa_load
-.ends
-
-* Fast ramp with en following vdd, then en pulled low for 10 to 120 ns
-VFAST vdd_f 0 PWL(0 0 {ramp_fast} {vdd})
-VENF en_f 0 PWL(0 0 {ramp_fast} {vdd}
-+ {f1-w1-en_edge/2} {vdd} {f1-w1+en_edge/2} 0 {f1-en_edge/2} 0 {f1+en_edge/2} {vdd}
-+ {f2-w2-en_edge/2} {vdd} {f2-w2+en_edge/2} 0 {f2-en_edge/2} 0 {f2+en_edge/2} {vdd}
-+ {f3-w3-en_edge/2} {vdd} {f3-w3+en_edge/2} 0 {f3-en_edge/2} 0 {f3+en_edge/2} {vdd}
-+ {f4-w4-en_edge/2} {vdd} {f4-w4+en_edge/2} 0 {f4-en_edge/2} 0 {f4+en_edge/2} {vdd}
-+ {f5-w5-en_edge/2} {vdd} {f5-w5+en_edge/2} 0 {f5-en_edge/2} 0 {f5+en_edge/2} {vdd}
-+ {f6-w6-en_edge/2} {vdd} {f6-w6+en_edge/2} 0 {f6-en_edge/2} 0 {f6+en_edge/2} {vdd}
-+ {f7-w7-en_edge/2} {vdd} {f7-w7+en_edge/2} 0 {f7-en_edge/2} 0 {f7+en_edge/2} {vdd})
-XFAST vdd_f en_f 0 held_mixer
-
-* Slow ramp, en raised after vdd has settled, then pulled low for 0.5 us
-VSLOW vdd_s 0 PWL(0 0 {ramp_slow} {vdd})
-VENS en_s 0 PWL(0 0 {ramp_slow+en_delay} 0 {ramp_slow+en_delay+10n} {vdd}
-+ {s1-ws-en_edge/2} {vdd} {s1-ws+en_edge/2} 0 {s1-en_edge/2} 0 {s1+en_edge/2} {vdd})
-XSLOW vdd_s en_s 0 held_mixer
-
-* Steady copy for the final value
-VREF vdd_r 0 {vdd}
-XREF vdd_r vdd_r 0 held_mixer
-
-* Low-current copies of the three, lp tied to their supply
-XFASTLP vdd_f en_f vdd_f held_mixer
-XSLOWLP vdd_s en_s vdd_s held_mixer
-XREFLP vdd_r vdd_r vdd_r held_mixer
-
-* Supply as a share of its final value
-BFRF frac_f 0 V={v(vdd_f)/vdd}
-BFRS frac_s 0 V={v(vdd_s)/vdd}
-
-* Flag samples outside 1 % of the steady copy in the same mode, which holds its operating point
-* The en-low stretches are flagged too, so that every window holds at least one falling edge.
-.func outside(gate, final) {abs(gate - final) > 0.01*final}
-.func low(rise, width) {(time > rise - width - 10n)*(time < rise)}
-BOUTF out_f 0 V={outside(v(xfast.xm.g_p), v(xref.xm.g_p)) + outside(v(xfast.xm.g_n), v(xref.xm.g_n))
-+ + low(f1, w1) + low(f2, w2) + low(f3, w3) + low(f4, w4) + low(f5, w5) + low(f6, w6) + low(f7, w7)}
-BOUTS out_s 0 V={outside(v(xslow.xm.g_p), v(xref.xm.g_p)) + outside(v(xslow.xm.g_n), v(xref.xm.g_n))
-+ + low(s1, ws)}
-BOUTFLP out_f_lp 0 V={outside(v(xfastlp.xm.g_p), v(xreflp.xm.g_p)) + outside(v(xfastlp.xm.g_n), v(xreflp.xm.g_n))
-+ + low(f1, w1) + low(f2, w2) + low(f3, w3) + low(f4, w4) + low(f5, w5) + low(f6, w6) + low(f7, w7)}
-BOUTSLP out_s_lp 0 V={outside(v(xslowlp.xm.g_p), v(xreflp.xm.g_p)) + outside(v(xslowlp.xm.g_n), v(xreflp.xm.g_n))
-+ + low(s1, ws)}
-
-.save v(frac_f) v(frac_s) v(out_f) v(out_s) v(out_f_lp) v(out_s_lp)
-.save v(xref.xm.g_p) v(xfast.xm.g_p) v(xslow.xm.g_p) v(xreflp.xm.g_p) v(xfastlp.xm.g_p) v(xslowlp.xm.g_p)
-
-.control
-set num_threads=1
-* Steps of up to 10 ns, where the default held them to 2 ns: at tt_1v80_27C the settling time moved
-* from 2906 to 2904 ns in under a third of the time
-tran 2n 30u 0 10n
-
-* Time the ramps from 90 % of supply
-meas tran supply_fast when v(frac_f)=0.9 rise=1
-meas tran supply_slow when v(frac_s)=0.9 rise=1
-meas tran gate_final find v(xref.xm.g_p) at=29u
-meas tran gate_final_lp find v(xreflp.xm.g_p) at=29u
-
-* Time the lp-low copies
-meas tran last_fast when v(out_f)=0.5 fall=last from=0 to=$&close0
-meas tran last_slow when v(out_s)=0.5 fall=last from=0 to=$&close_ramp
-meas tran last_f1 when v(out_f)=0.5 fall=last from=$&close0 to=$&close1
-meas tran last_f2 when v(out_f)=0.5 fall=last from=$&close1 to=$&close2
-meas tran last_f3 when v(out_f)=0.5 fall=last from=$&close2 to=$&close3
-meas tran last_f4 when v(out_f)=0.5 fall=last from=$&close3 to=$&close4
-meas tran last_f5 when v(out_f)=0.5 fall=last from=$&close4 to=$&close5
-meas tran last_f6 when v(out_f)=0.5 fall=last from=$&close5 to=$&close6
-meas tran last_f7 when v(out_f)=0.5 fall=last from=$&close6 to=$&close7
-meas tran last_s1 when v(out_s)=0.5 fall=last from=$&close_ramp to=$&close_s
-let settle_fast_ns = (last_fast - supply_fast)*1e9
-let settle_slow_ns = (last_slow - supply_slow)*1e9
-let settle_low10_ns = (last_f1 - rise1)*1e9
-let settle_low20_ns = (last_f2 - rise2)*1e9
-let settle_low30_ns = (last_f3 - rise3)*1e9
-let settle_low45_ns = (last_f4 - rise4)*1e9
-let settle_low60_ns = (last_f5 - rise5)*1e9
-let settle_low80_ns = (last_f6 - rise6)*1e9
-let settle_low120_ns = (last_f7 - rise7)*1e9
-let settle_low500_ns = (last_s1 - rise_s)*1e9
-print settle_fast_ns settle_slow_ns
-print settle_low500_ns settle_low10_ns settle_low20_ns settle_low30_ns settle_low45_ns settle_low60_ns settle_low80_ns settle_low120_ns
-
-* Time the lp-high copies
-meas tran last_fast_lp when v(out_f_lp)=0.5 fall=last from=0 to=$&close0
-meas tran last_slow_lp when v(out_s_lp)=0.5 fall=last from=0 to=$&close_ramp
-meas tran last_f1_lp when v(out_f_lp)=0.5 fall=last from=$&close0 to=$&close1
-meas tran last_f2_lp when v(out_f_lp)=0.5 fall=last from=$&close1 to=$&close2
-meas tran last_f3_lp when v(out_f_lp)=0.5 fall=last from=$&close2 to=$&close3
-meas tran last_f4_lp when v(out_f_lp)=0.5 fall=last from=$&close3 to=$&close4
-meas tran last_f5_lp when v(out_f_lp)=0.5 fall=last from=$&close4 to=$&close5
-meas tran last_f6_lp when v(out_f_lp)=0.5 fall=last from=$&close5 to=$&close6
-meas tran last_f7_lp when v(out_f_lp)=0.5 fall=last from=$&close6 to=$&close7
-meas tran last_s1_lp when v(out_s_lp)=0.5 fall=last from=$&close_ramp to=$&close_s
-let settle_fast_lp_ns = (last_fast_lp - supply_fast)*1e9
-let settle_slow_lp_ns = (last_slow_lp - supply_slow)*1e9
-let settle_low10_lp_ns = (last_f1_lp - rise1)*1e9
-let settle_low20_lp_ns = (last_f2_lp - rise2)*1e9
-let settle_low30_lp_ns = (last_f3_lp - rise3)*1e9
-let settle_low45_lp_ns = (last_f4_lp - rise4)*1e9
-let settle_low60_lp_ns = (last_f5_lp - rise5)*1e9
-let settle_low80_lp_ns = (last_f6_lp - rise6)*1e9
-let settle_low120_lp_ns = (last_f7_lp - rise7)*1e9
-let settle_low500_lp_ns = (last_s1_lp - rise_s)*1e9
-print settle_fast_lp_ns settle_slow_lp_ns
-print settle_low500_lp_ns settle_low10_lp_ns settle_low20_lp_ns settle_low30_lp_ns settle_low45_lp_ns settle_low60_lp_ns settle_low80_lp_ns settle_low120_lp_ns
-
-* Take the worst of each sweep, of each mode, then of both
-let settle_glitch_ns = max(max(max(settle_low10_ns, settle_low20_ns), max(settle_low30_ns, settle_low45_ns)), max(max(settle_low60_ns, settle_low80_ns), settle_low120_ns))
-let settle_glitch_lp_ns = max(max(max(settle_low10_lp_ns, settle_low20_lp_ns), max(settle_low30_lp_ns, settle_low45_lp_ns)), max(max(settle_low60_lp_ns, settle_low80_lp_ns), settle_low120_lp_ns))
-let settle_normal_ns = max(max(settle_fast_ns, settle_slow_ns), max(settle_low500_ns, settle_glitch_ns))
-let settle_lp_ns = max(max(settle_fast_lp_ns, settle_slow_lp_ns), max(settle_low500_lp_ns, settle_glitch_lp_ns))
-let settle_ns = max(settle_normal_ns, settle_lp_ns)
-print settle_glitch_ns settle_glitch_lp_ns
-
-* A gate still outside 1 % when its window closes has not settled, whatever its last entry
-meas tran open_f0 find v(out_f) at=$&close0
-meas tran open_f1 find v(out_f) at=$&close1
-meas tran open_f2 find v(out_f) at=$&close2
-meas tran open_f3 find v(out_f) at=$&close3
-meas tran open_f4 find v(out_f) at=$&close4
-meas tran open_f5 find v(out_f) at=$&close5
-meas tran open_f6 find v(out_f) at=$&close6
-meas tran open_ramp find v(out_s) at=$&close_ramp
-meas tran open_f0_lp find v(out_f_lp) at=$&close0
-meas tran open_f1_lp find v(out_f_lp) at=$&close1
-meas tran open_f2_lp find v(out_f_lp) at=$&close2
-meas tran open_f3_lp find v(out_f_lp) at=$&close3
-meas tran open_f4_lp find v(out_f_lp) at=$&close4
-meas tran open_f5_lp find v(out_f_lp) at=$&close5
-meas tran open_f6_lp find v(out_f_lp) at=$&close6
-meas tran open_ramp_lp find v(out_s_lp) at=$&close_ramp
-let final_index = length(v(out_f)) - 1
-let end_normal = v(out_f)[final_index] + v(out_s)[final_index] + open_f0 + open_f1 + open_f2 + open_f3
-let end_normal = end_normal + open_f4 + open_f5 + open_f6 + open_ramp
-let end_lp = v(out_f_lp)[final_index] + v(out_s_lp)[final_index] + open_f0_lp + open_f1_lp + open_f2_lp
-let end_lp = end_lp + open_f3_lp + open_f4_lp + open_f5_lp + open_f6_lp + open_ramp_lp
-if end_normal > 0.5
-  echo "startup: a gate of the lp-low copies is outside 1 % of its final value when its record or window ends"
-  print open_f0 open_f1 open_f2 open_f3 open_f4 open_f5 open_f6 open_ramp
-else
-  print settle_normal_ns
-end
-if end_lp > 0.5
-  echo "startup: a gate of the lp-high copies is outside 1 % of its final value when its record or window ends"
-  print open_f0_lp open_f1_lp open_f2_lp open_f3_lp open_f4_lp open_f5_lp open_f6_lp open_ramp_lp
-else
-  print settle_lp_ns
-end
-if end_normal + end_lp < 0.5
-  print settle_ns
-end
-.endc
+* Normal mode
+.param lp_on=0
+.include startup.spice
 
 .end

@@ -33,8 +33,8 @@ PAGE = DOC / "datasheet.md"
 PICTURES = {"core": DOC / "core_layout.png", "bias block": DOC / "bias_layout.png"}
 RAMP_DECK = ROOT / "benches" / "ramp.sp"
 STARTUP_DECK = ROOT / "benches" / "startup.sp"
-STARTUP_VECTORS = ("v(xfast.xm.g_p)", "v(xslow.xm.g_p)", "v(xref.xm.g_p)",
-                   "v(xfastlp.xm.g_p)", "v(xslowlp.xm.g_p)", "v(xreflp.xm.g_p)", "v(frac_f)", "v(frac_s)")
+STARTUP_LP_DECK = ROOT / "benches" / "startup_lp.sp"
+STARTUP_VECTORS = ("v(xfast.xm.g_p)", "v(xslow.xm.g_p)", "v(xref.xm.g_p)", "v(frac_f)", "v(frac_s)")
 COMMAND = "make datasheet"
 PARALLEL_RUNS = 2
 
@@ -354,11 +354,15 @@ def bench_deck(path, header, netlist):
         raise ValueError(f"{path}: no title line")
     known = {(ROOT / "cells" / name).resolve() for name in ("core.spice", "sacupmixer.spice")}
     known.add((ROOT / "benches" / "pa_load.spice").resolve())
+    shared = (ROOT / "benches" / "startup.spice").resolve()
     body = []
     for line in lines[1:]:
         fields = line.split()
         if fields and fields[0].lower() == ".include":
-            if (path.parent / fields[1]).resolve() not in known:
+            included = (path.parent / fields[1]).resolve()
+            if included == shared:
+                body += included.read_text().splitlines()
+            elif included not in known:
                 raise ValueError(f"{path}: unexpected include {fields[1]}")
             continue
         body.append(line)
@@ -373,12 +377,12 @@ def ramp_deck(header, netlist, ramp):
     return text
 
 
-def startup_deck(header, netlist):
+def startup_deck(header, netlist, deck=STARTUP_DECK):
     # Write the gates' waveforms after the bench's transient, which the bench itself only measures.
-    lines = bench_deck(STARTUP_DECK, header, netlist).splitlines()
+    lines = bench_deck(deck, header, netlist).splitlines()
     transients = [index for index, line in enumerate(lines) if line.strip().startswith("tran ")]
     if len(transients) != 1:
-        raise ValueError(f"{STARTUP_DECK}: expected one tran line, found {len(transients)}")
+        raise ValueError(f"{deck}: expected one tran line, found {len(transients)}")
     record = ["set wr_singlescale", "set wr_vecnames", "set numdgt=16",
               "wrdata startup.txt " + " ".join(STARTUP_VECTORS)]
     index = transients[0] + 1
@@ -509,9 +513,9 @@ def job_ramp(folder, header, netlist, ramp):
             "cpu": child_cpu() - before}
 
 
-def job_startup(folder, header, netlist):
+def job_startup(folder, header, netlist, deck=STARTUP_DECK):
     before = child_cpu()
-    run(startup_deck(header, netlist), folder, name="startup")
+    run(startup_deck(header, netlist, deck), folder, name="startup")
     printed = read_figures(Path(folder) / "startup.log")
     time_values, columns = sideband.read_wrdata(Path(folder) / "startup.txt", list(STARTUP_VECTORS))
 
@@ -688,7 +692,7 @@ def plot_two_tone(path, records, predictions):
     return save(pyplot, picture, path)
 
 
-def plot_startup(path, startup):
+def plot_startup(path, startup, startup_lp=None):
     pyplot, picture = figure()
     axes = picture.add_subplot()
     time_us = np.asarray(startup["time"]) * 1e6
@@ -696,9 +700,12 @@ def plot_startup(path, startup):
     axes.plot(time_us, waves["v(xfast.xm.g_p)"], "C0", label="200 ns ramp, en tied to vdd")
     axes.plot(time_us, waves["v(xslow.xm.g_p)"], "C1", label="20 us ramp, en raised 0.5 us later")
     axes.plot(time_us, waves["v(xref.xm.g_p)"], "k--", linewidth=1, label="steady copy")
-    axes.plot(time_us, waves["v(xfastlp.xm.g_p)"], "C0", alpha=0.5, label="200 ns ramp, lp high")
-    axes.plot(time_us, waves["v(xslowlp.xm.g_p)"], "C1", alpha=0.5, label="20 us ramp, lp high")
-    axes.plot(time_us, waves["v(xreflp.xm.g_p)"], "k:", linewidth=1, label="steady copy, lp high")
+    if startup_lp:
+        time_lp = np.asarray(startup_lp["time"]) * 1e6
+        waves_lp = startup_lp["waves"]
+        axes.plot(time_lp, waves_lp["v(xfast.xm.g_p)"], "C0", alpha=0.5, label="200 ns ramp, lp high")
+        axes.plot(time_lp, waves_lp["v(xslow.xm.g_p)"], "C1", alpha=0.5, label="20 us ramp, lp high")
+        axes.plot(time_lp, waves_lp["v(xref.xm.g_p)"], "k:", linewidth=1, label="steady copy, lp high")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("v(g_p) (V)")
     axes.grid(True, alpha=0.3)
@@ -1013,10 +1020,20 @@ def startup_section(data, words):
         f"on {words['page']}, with the LO held static. With a 200 ns ramp and en tied to vdd the gates are within 1 % "
         f"{value_text(printed.get('settle_fast_ns'), 'ns')} after vdd reaches 90 %. With a 20 us ramp and en raised "
         f"0.5 us after it they are within 1 % {value_text(printed.get('settle_slow_ns'), 'ns')} after vdd reaches "
-        f"90 %. With lp tied to vdd the same sequences settle in {value_text(printed.get('settle_fast_lp_ns'), 'ns')} "
-        f"and {value_text(printed.get('settle_slow_lp_ns'), 'ns')}, each against a steady copy with lp high. The worst "
-        f"of every sequence is {value_text(printed.get('settle_normal_ns'), 'ns')} with lp low and "
-        f"{value_text(printed.get('settle_lp_ns'), 'ns')} with lp high.",
+        f"90 %. The worst of every sequence, en-lows included, is {value_text(printed.get('settle_ns'), 'ns')}.",
+        "",
+    ] + startup_lp_text(data.get("startup_lp"))
+
+
+def startup_lp_text(startup_lp):
+    if not startup_lp:
+        return ["The run of the startup_lp bench did not finish, so the low-current mode's start-up is not shown.", ""]
+    printed = startup_lp["figures"]
+    return [
+        "The startup_lp bench runs the same sequences with lp tied to each copy's supply, against a steady copy "
+        f"with lp high: {value_text(printed.get('settle_fast_ns'), 'ns')} after the 200 ns ramp, "
+        f"{value_text(printed.get('settle_slow_ns'), 'ns')} after the 20 us ramp and "
+        f"{value_text(printed.get('settle_ns'), 'ns')} at worst, drawn faint in the plot.",
         "",
     ]
 
@@ -1124,8 +1141,8 @@ def ramp_section(data, words):
         "bypass closes across them for 0.8 to 1.6 us after en rises, timed by an RC copy of en. Any en-low empties "
         "that copy within a few ns, and the bias turns off only once it has, so an en-low of any length is "
         "followed by a pulse of at least half its full width. The startup bench's en-low sequences (10 to 120 ns "
-        "and 0.5 us, supply steady), with lp low and with lp high, are in the bias_startup row. If en is tied to "
-        "vdd and vdd ramps slowly, the "
+        "and 0.5 us, supply steady) are in the bias_startup row, and the same with lp high in low_startup. If en "
+        "is tied to vdd and vdd ramps slowly, the "
         "copy follows en and the pulse is spent before the bias is alive.",
         "",
     ]
@@ -1354,7 +1371,7 @@ def read_inputs(arguments):
     stress_corners = stress_rows["swing_max_v"].get("corners", [])
     if len(stress_corners) != 1 or stress_corners[0] not in corners:
         raise InputError(f"{CONFIG}: the row {stress_rows['swing_max_v']['name']} is not taken at one locked corner")
-    for path in (EXTRACTED, EXTRACTED_BIAS, RAMP_DECK, STARTUP_DECK, *PICTURES.values()):
+    for path in (EXTRACTED, EXTRACTED_BIAS, RAMP_DECK, STARTUP_DECK, STARTUP_LP_DECK, *PICTURES.values()):
         if not path.is_file():
             raise InputError(f"{path}: no such file")
 
@@ -1414,6 +1431,7 @@ def submit_runs(pool, data, work, netlist):
             jobs[("ramp", corner, ramp)] = (job_ramp, work / corner / f"ramp_{ramp * 1e9:.0f}ns", headers[corner],
                                             netlist, ramp)
     jobs["startup"] = (job_startup, work / TYPICAL / "startup", headers[TYPICAL], netlist)
+    jobs["startup_lp"] = (job_startup, work / TYPICAL / "startup_lp", headers[TYPICAL], netlist, STARTUP_LP_DECK)
     jobs["trim"] = (job_trim, work / TYPICAL / "trim", headers[TYPICAL], netlist)
     jobs["admittance"] = (job_admittance, work / TYPICAL / "admittance", headers[TYPICAL], netlist,
                           codes[TYPICAL], data["corner_entries"][TYPICAL].vdd)
@@ -1463,12 +1481,12 @@ def collect_runs(futures, data):
             if point["settle"] is None and (point["end"] - point["t_share"]) * 1e9 < data["startup_limit"]:
                 problems.append(f"ramp {corner} {ramp * 1e6:g} us: the record ends before the limit, so it is not judged")
                 data["longest_ramps"][corner] = None
-    for name in ("trim", "admittance", "startup"):
+    for name in ("trim", "admittance", "startup", "startup_lp"):
         data[name] = results.get(name)
-    if data.get("startup"):
-        for name in ("settle_fast_ns", "settle_slow_ns"):
-            if name not in data["startup"]["figures"]:
-                problems.append(f"startup at {TYPICAL}: printed no {name}")
+    for name in ("startup", "startup_lp"):
+        for figure in ("settle_fast_ns", "settle_slow_ns") if data.get(name) else ():
+            if figure not in data[name]["figures"]:
+                problems.append(f"{name} at {TYPICAL}: printed no {figure}")
 
     # read the device voltages
     data["stress"], data["stress_view"], found = stress_results(results, data["stress_corner"], data["stress_cells"])
@@ -1496,7 +1514,7 @@ def render(data, doc):
     else:
         (doc / "datasheet_two_tone.png").unlink(missing_ok=True)
     if data.get("startup"):
-        plot_startup(doc / "datasheet_startup.png", data["startup"])
+        plot_startup(doc / "datasheet_startup.png", data["startup"], data.get("startup_lp"))
     write_page(doc / PAGE.name, data)
     return doc / PAGE.name
 

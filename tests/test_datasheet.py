@@ -448,9 +448,12 @@ def test_stress_job_without_a_bench_log_fails(tmp_path, monkeypatch):
         datasheet.job_stress(tmp_path / "stress_0.1", "ff_1v98_n40C", 0.1)
 
 
-def test_startup_record_writes_only_vectors_that_the_bench_saves(tmp_path):
+@pytest.mark.parametrize("bench", [datasheet.STARTUP_DECK, datasheet.STARTUP_LP_DECK])
+def test_startup_record_writes_only_vectors_that_the_bench_saves(tmp_path, bench):
     write(tmp_path, "cells.spice", "* cells\n.subckt core a b\n.ends core\n")
-    deck = datasheet.startup_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
+    deck = datasheet.startup_deck(tmp_path / "header.spice", tmp_path / "cells.spice", bench)
+    assert ".include startup.spice" not in deck
+    assert [line for line in deck.splitlines() if line.startswith("tran ")] == ["tran 2n 30u 0 10n"]
     saved = set()
     for line in deck.splitlines():
         if line.lower().startswith(".save"):
