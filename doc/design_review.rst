@@ -191,14 +191,20 @@ the specification defines them.
        on switch), and the planted fault ``tests/faults/bank_off_level.patch`` (off level back
        at vdd), which that row catches.
    * - R18
-     - The pairs conduct together for about a fifth of the LO period at ss_1v62_85C, where the NF
-       estimate has the least margin. Overlap adds all four devices' noise and none of the
-       signal.
+     - The pairs conducted together for 21.9 % of the LO period at ss_1v62_85C, where the NF
+       estimate had the least margin (14.8 dB). Overlap adds all four devices' noise and none of
+       the signal.
      - medium
-     - Not fixed yet. The chains are to be balanced on the redrawn core for at most 10 % overlap
-       there, with the gap at ss_1v62_n40C stated with its cost.
-     - ``signoff/pending`` (lo-chain-overlap). The model bench prints the overlap and the gap at
-       every corner: 21.9 % at ss_1v62_85C and an 8.6 % gap at ss_1v62_n40C now.
+     - The chains are balanced on the extracted core. The NOR's enable PMOS is 390 um (11.5 times
+       the lo PMOS), which narrows the spread over temperature, the first-stage NMOS is 12.5 um
+       and the lo PMOS 34 um, so the lo input carries 56.5 fF of gate
+       (``doc/failures/lo-chain-overlap-spread.md``). The rest of the spread is left as a gap
+       at ss_1v62_n40C.
+     - The model bench's overlap, gap and NF at every corner: 4.7 % overlap at tt (make before
+       break kept), 6.3 % at ss_1v62_85C, none at ff_1v98_n40C and a 22.7 % gap at ss_1v62_n40C.
+       The NF estimate at ss_1v62_85C fell from 14.8 to 14.4 dB. The gap costs ss_1v62_n40C
+       1.1 dB of gain (cg_10m 7.95 dB against 9.06 dB) and 0.14 dB of NF (11.58 dB against
+       11.44 dB), both far inside their rows.
    * - R19
      - After an en-low of 0.4 to 1.3 us en_late had not fallen far enough to arm the start-up
        pulse while the bias node had collapsed, so the gates recovered through 1.5 Mohm and 20 pF:
@@ -212,9 +218,14 @@ the specification defines them.
      - The low-current mode's rows were taken at tt only, and at ss_1v62_85C the mode's NF
        estimate was 15.57 dB and its gain 4.67 dB.
      - medium
-     - Not fixed yet. The mode is to be taken at every corner with its current chosen so that
-       its rows hold.
-     - ``signoff/pending`` (low-current-corners). The low bench runs at tt only today.
+     - The low bench's rows are taken at every corner (gain at least 5 dB at tt and 2 dB at every
+       corner, and the specification's IIP3, NF and agreement limits), and the startup bench runs
+       every sequence with lp high too. The mode's current is 0.55 of the normal one (row R24).
+     - The low bench at four corners: gain 8.30 dB at tt and 5.18 dB at worst (ss_1v62_85C), IIP3
+       +11.4 dBm at worst, agreement 0.53 dB at worst, NF 13.3 dB at tt, 12.7 dB at ss_1v62_n40C
+       and 15.8 dB at ss_1v62_85C, which misses the 15 dB row and stands in ``signoff/pending``
+       (sacupmixer:spec:low_nf_ssb) with the analysis of R24. bias_startup takes the lp-high
+       sequences at every corner.
    * - R21
      - The cascode costs gain, mostly at its source node while the pairs switch, and the plan had
        budgeted 0.3 dB.
@@ -256,15 +267,27 @@ the specification defines them.
      - The low-current mode had no power left to fund a larger current at its slow corner:
        17.77 mW against its 18 mW row.
      - medium
-     - Not fixed yet, as R20. The mode's current is to be funded from the shorter source rails.
-     - ``signoff/pending`` (low-current-corners). The low bench at tt: 17.59 mW now.
+     - The shorter rails and the balanced chains saved 0.8 mW at tt in the normal mode and about
+       0.3 mW with lp high, and R_low was fitted again for 0.55 of the normal current (33.9 um),
+       which spends that saving: 17.78 mW with lp high at tt. The mode's NF at ss_1v62_85C falls by
+       about 5.5 dB for each decade of quad current (15.8 dB at 1.21 mA, 14.4 dB at 2.15 mA in the
+       normal mode), so 15 dB there needs about 0.75 of the normal current, near 19.9 mW at tt.
+       No row of the mode is eased, and that row stands in ``signoff/pending``.
+     - The low bench's low_power row at tt and its NF row at every corner.
    * - R25
-     - The rails' 208 fF of wiring set most of the chains' overlap spread over temperature.
+     - The rails' 208 fF of wiring was thought to set most of the chains' overlap spread over
+       temperature.
      - medium
-     - The redrawn core covers each pair's sources with one m3 plate that reaches its chain's
-       switch directly, so each rail carries 176 fF of wiring and no longer couples to the
-       outputs. The chains are not balanced again yet.
-     - ``signoff extract`` of the redrawn core, and ``signoff/pending`` (lo-chain-overlap).
+     - Each source strip carries its own m2 island, the islands of a pair join on an m3 rail along
+       the row's outer edge, and each switch segment reaches that rail with one m3 patch, so no
+       plate covers the gate trunks or the drains. Each rail carries 122 fF of wiring (176 fF
+       under the earlier plate). The overlap hardly moved with it (21.1 % at ss_1v62_85C, a 9.4 %
+       gap at ss_1v62_n40C), because each rail also carries about 1 pF of the quad's gate-source
+       capacitance. The spread comes from the NOR's series PMOS stack at the cold corner, and the
+       chains were balanced for it (row R18).
+     - ``signoff extract`` of the redrawn core and the model bench at tt, ss_1v62_85C and
+       ss_1v62_n40C (``signoff sim``, before and after the rails). The supply power at tt fell
+       from 22.1 to 21.3 mW with the rails and the balanced chains.
    * - S1
      - With en tied to vdd and vdd ramped over 20 us, the delayed copy of en tracks en, so the
        bypass pulse is spent before the bias is alive. The gates then charge through 1.5 Mohm

@@ -107,9 +107,9 @@ Open rows, the figures still off the plan and the parts not built yet are listed
 
 ![core layout](doc/core_layout.png)
 
-The core is 149.2 by 105.3 um (15,627 um², against the plan's 150 by 100 um), drawn by `sacupmixer/layout.py`, which shares its drawing primitives with the bias block's script in `sacupmixer/draw.py` and reads the cells through the project's SPICE reader. The quad sits in the middle in two rows, pair B above pair A with their drains facing each other and dummies at both ends. Each row reads its pair's two devices in the order X Y Y X Y X X Y, so both devices of a pair share their centroid and the row mirrors into itself with d_p and d_n exchanged. Each column's two drains share one riser onto m4 tracks for d_p and d_n, which swap sides once at the centre so that each source rail couples to both alike, and the two cascodes sit mirrored at the ends of those tracks. Each source strip of a row carries its own m2 island, and the islands of a pair join on an m3 rail along the row's outer edge. Its chain's switch, drawn in four segments under the row, reaches that rail with one m3 patch from the outer half of each segment, so no plate covers the gate trunks, the drains or the ring. The outputs run as mirror images on m5 to the trim bank above chain B, and the bank's divider and level selectors sit in the corners beside the cascodes and chain B.
+The core is 149.2 by 124.8 um (18,620 um², against the plan's 150 by 100 um; each chain's row grew by 9.7 um with its wider enable PMOS), drawn by `sacupmixer/layout.py`, which shares its drawing primitives with the bias block's script in `sacupmixer/draw.py` and reads the cells through the project's SPICE reader. The quad sits in the middle in two rows, pair B above pair A with their drains facing each other and dummies at both ends. Each row reads its pair's two devices in the order X Y Y X Y X X Y, so both devices of a pair share their centroid and the row mirrors into itself with d_p and d_n exchanged. Each column's two drains share one riser onto m4 tracks for d_p and d_n, which swap sides once at the centre so that each source rail couples to both alike, and the two cascodes sit mirrored at the ends of those tracks. Each source strip of a row carries its own m2 island, and the islands of a pair join on an m3 rail along the row's outer edge. Its chain's switch, drawn in four segments under the row, reaches that rail with one m3 patch from the outer half of each segment, so no plate covers the gate trunks, the drains or the ring. The outputs run as mirror images on m5 to the trim bank above chain B, and the bank's divider and level selectors sit in the corners beside the cascodes and chain B.
 
-`make core` prints the drawn gate resistance of each quad device (6.02 to 6.21 ohm, r_g·gm 0.137 at most), the source-rail resistance (0.289 ohm worst, at most 0.3) and the output routes through the cascodes (3.79 ohm worst), and writes them beside the GDS, where the model reads the gate resistance. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS, extraction, the switch's Ro on the extracted core (6.55 ohm at tt, at most 10) and a planted layout fault. Extracted, each source rail carries 122 fF of wiring (176 fF under the earlier plate, 208 fF before that), each drain node 139 fF, each output 132 to 135 fF and each lo input 25 fF.
+`make core` prints the drawn gate resistance of each quad device (6.02 to 6.21 ohm, r_g·gm 0.137 at most), the source-rail resistance (0.289 ohm worst, at most 0.3) and the output routes through the cascodes (3.79 ohm worst), and writes them beside the GDS, where the model reads the gate resistance. `signoff run signoff/core.toml` passes DRC (KLayout and Magic), LVS, extraction, the switch's Ro on the extracted core (6.55 ohm at tt, at most 10) and a planted layout fault. Extracted, each source rail carries 122 fF of wiring (176 fF under the earlier plate, 208 fF before that), each drain node 139 fF, each output 133 to 136 fF, each chain's drive node 88 fF and each lo input 28 fF.
 
 The trim bank's 50 kohm bias resistors are drawn as ten series segments, and the kit's model gives each segment its own head, so the drawn resistor simulates at 59.4 kohm against the schematic's 50.7 kohm (an ngspice operating point of both on the kit's model at tt). LVS merges the segments by length and does not report this. Every extracted figure includes it, and the resistors only need to stay far above a unit's reactance, about 0.5 kohm at 2.44 GHz. The divider's segments move its levels the same way: on the extracted core the mid level sits at 0.506 of vdd and the low level at 0.19 to 0.24 V over the corners (operating points of the mixer with the extracted core and bias block).
 
@@ -123,7 +123,7 @@ The bias block is 157.9 by 200.5 um (31,669 um²), most of it the two coupling b
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, one domain |
 | bb_p, bb_n | input | baseband, 1 to 40 MHz, AC coupled on chip, from a 50 ohm differential source |
-| lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty. Each input loads the LO buffer with 83 fF (58 fF of gate and 25 fF of extracted wiring) |
+| lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty. Each input loads the LO buffer with 85 fF (56.5 fF of gate and 28 fF of extracted wiring) |
 | trim0, trim1, trim2 | input | static tank code at vdd levels, binary, code 4 is the untrimmed default |
 | en | input | static enable at vdd level. Low turns the bias off and parks both source rails at vdd, so only leakage flows with the LO running. After an en-low of any length the gates settle within 1 % within 5 us of en rising. en must stay low until vdd has settled (see below) |
 | lp | input | static current mode at vdd level. Low is the normal mode. High runs each quad device at about half its current (see Low-current mode). Set it while en is low |
