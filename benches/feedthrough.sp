@@ -18,11 +18,13 @@ set numdgt=16
 * 0.1 V peak at 10 MHz starts as the leak window closes, at 30.49 ns, and its sideband is read over one
 * cycle from 35.49 ns. On the extracted core at tt_1v80_27C without mismatch this gave the feedthrough
 * of two runs with 20 ns of settling each within 0.001 dB, and the sideband within 0.02 dB, in four
-* fifths of the time. Steps are held to 10 ps, 41 a LO period.
+* fifths of the time.
 alterparam tone=0.1
 alterparam tone_delay=30.4918n
 reset
-tran 10p 135.5n 0 10p
+* Steps of up to 20 ps, 20 a LO period: the first mismatch sample at tt_1v80_27C read -41.56 dBc against
+* -41.64 dBc at 10 ps, and its sideband 0.04 dB lower, in half the time
+tran 20p 135.5n 0 20p
 wrdata record.txt v(out_p) v(out_n)
 .endc
 

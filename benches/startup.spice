@@ -64,9 +64,9 @@ BOUTS out_s 0 V={outside(v(xslow.xm.g_p), v(xref.xm.g_p)) + outside(v(xslow.xm.g
 
 .control
 set num_threads=1
-* Steps of up to 10 ns, where the default held them to 2 ns: at tt_1v80_27C the settling time moved
-* from 2906 to 2904 ns in under a third of the time
-tran 2n 30u 0 10n
+* Steps of up to 20 ns, where the default held them to 2 ns: at tt_1v80_27C with lp low the settling time
+* moved from 2893 ns at 10 ns steps to 2890 ns, and each en-low by at most 14 ns, in half the time
+tran 2n 30u 0 20n
 
 * Time the ramps from 90 % of supply
 meas tran supply_fast when v(frac_f)=0.9 rise=1

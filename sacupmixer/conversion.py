@@ -21,9 +21,10 @@ SWEEP_POINTS = 201
 SETTLE = 20e-9
 TONES = {"10m": (10e6, 100e-9), "40m": (40e6, 25e-9)}
 TONE_PEAK = 0.1
-# 5 ps steps gave the gain of 2 ps steps within 0.01 dB on the extracted core, in half the time, and
-# 10 ps gave that of 5 ps at tt_1v80_27C within 0.005 dB (flatness within 0.001 dB), in half again
-MAX_STEP = 10e-12
+# 5 ps steps gave the gain of 2 ps steps within 0.01 dB on the extracted core, in half the time, 10 ps gave
+# that of 5 ps at tt_1v80_27C within 0.005 dB (flatness within 0.001 dB), in half again, and 20 ps gives that
+# of 10 ps there within 0.04 dB at 10 MHz and 0.06 dB at 40 MHz (flatness within 0.03 dB), in half again
+MAX_STEP = 20e-12
 
 
 def log(message):

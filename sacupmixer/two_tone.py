@@ -37,7 +37,8 @@ F_LOW = 9.5e6
 F_HIGH = 10.5e6
 SETTLE = 20e-9
 WINDOW = 2e-6
-MAX_STEP = conversion.MAX_STEP
+# Two-tone runs keep 10 ps steps, because their third-order products sit some 60 dB under the tones
+MAX_STEP = 10e-12
 # At ngspice's default reltol of 1e-3 each LO edge leaves a small charge error on the 1.5 Mohm
 # gate nodes, which ramps the gate bias by about 2 mV/us at tt. The ramp's skirt reaches the
 # third-order bins, so the two-tone decks hold reltol a hundred times tighter (about 1.4 times the CPU).

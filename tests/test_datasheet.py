@@ -453,7 +453,7 @@ def test_startup_record_writes_only_vectors_that_the_bench_saves(tmp_path, bench
     write(tmp_path, "cells.spice", "* cells\n.subckt core a b\n.ends core\n")
     deck = datasheet.startup_deck(tmp_path / "header.spice", tmp_path / "cells.spice", bench)
     assert ".include startup.spice" not in deck
-    assert [line for line in deck.splitlines() if line.startswith("tran ")] == ["tran 2n 30u 0 10n"]
+    assert [line for line in deck.splitlines() if line.startswith("tran ")] == ["tran 2n 30u 0 20n"]
     saved = set()
     for line in deck.splitlines():
         if line.lower().startswith(".save"):
