@@ -11,10 +11,11 @@ not simulations; R7 to R15 came from a review of the first cut, which measured i
 its own runs. R16 to R25 came from a review of the built specification, which ran its own decks,
 and their failing cases give the figures of the design before the cascodes. Figures in the
 covered-by column of R1 to R15 and S1 to S11 are from the ``signoff run`` of 2026-12-25 on that
-earlier design, with the core extracted, unless the row names another run. Those of R16 to R25
-and S12 are from the ``signoff run signoff/sacupmixer.toml`` of the cascoded design of
-2026-12-25 that the datasheet reports, on the extracted core and bias block with the coil as a
-schematic, unless the row names another run. NF figures are estimates from the model bench, as
+earlier design, with the core extracted, unless the row names another run. Those of R16, R17,
+R19, R21 to R23 and S12 are from the ``signoff run signoff/sacupmixer.toml`` of the cascoded
+design of 2026-12-25, and those of R18, R20, R24 and R25 from the ``signoff run`` of 2026-12-26
+on the shorter rails and the balanced chains that the datasheet reports, each on the extracted
+core and bias block with the coil as a schematic, unless the row names another run. NF figures are estimates from the model bench, as
 the specification defines them.
 
 .. list-table::
@@ -202,9 +203,10 @@ the specification defines them.
        at ss_1v62_n40C.
      - The model bench's overlap, gap and NF at every corner: 4.7 % overlap at tt (make before
        break kept), 6.3 % at ss_1v62_85C, none at ff_1v98_n40C and a 22.7 % gap at ss_1v62_n40C.
-       The NF estimate at ss_1v62_85C fell from 14.8 to 14.4 dB. The gap costs ss_1v62_n40C
-       1.1 dB of gain (cg_10m 7.95 dB against 9.06 dB) and 0.14 dB of NF (11.58 dB against
-       11.44 dB), both far inside their rows.
+       The NF estimate at ss_1v62_85C fell from 14.82 to 14.44 dB. The gap costs ss_1v62_n40C
+       1.2 dB of gain (cg_10m 7.88 dB against 9.06 dB) and 0.14 dB of NF (11.58 dB against
+       11.44 dB), both far inside their rows. The switch NMOS now sees 2.065 V at an LO edge at
+       ff_1v98_n40C (2.030 V before), inside stress_other's 2.08 V.
    * - R19
      - After an en-low of 0.4 to 1.3 us en_late had not fallen far enough to arm the start-up
        pulse while the bias node had collapsed, so the gates recovered through 1.5 Mohm and 20 pF:
@@ -287,7 +289,7 @@ the specification defines them.
        chains were balanced for it (row R18).
      - ``signoff extract`` of the redrawn core and the model bench at tt, ss_1v62_85C and
        ss_1v62_n40C (``signoff sim``, before and after the rails). The supply power at tt fell
-       from 22.1 to 21.3 mW with the rails and the balanced chains.
+       from 22.1 to 21.4 mW with the rails and the balanced chains.
    * - S1
      - With en tied to vdd and vdd ramped over 20 us, the delayed copy of en tracks en, so the
        bypass pulse is spent before the bias is alive. The gates then charge through 1.5 Mohm

@@ -21,38 +21,38 @@ The circuit is transistor level on the sky130A kit, with the kit's MIM capacitor
 
 ## Results
 
-Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-25 on the cascoded design (SIGNOFF PASS, 16 of 16 rows and 3 of 3 faults), which `make datasheet` then read. It simulated the extracted core and bias block (capacitance only) with the coil as a schematic, and the final `.ci/run` repeats it on the same circuits and benches. signoff's table marks every row 'on the schematic', while its notes name only the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF. The datasheet (`doc/datasheet.md`) gives every row at every corner with its margin.
+Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-26 on the shorter rails and the balanced chains (SIGNOFF OPEN: 17 of 18 spec items and 3 of 3 faults, with the low-current mode's NF at ss_1v62_85C open in `signoff/pending`), which the datasheet then read. It simulated the extracted core and bias block (capacitance only) with the coil as a schematic, and the final `.ci/run` repeats it on the same circuits and benches. signoff's table marks every row 'on the schematic', while its notes name only the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF. The datasheet (`doc/datasheet.md`) gives every row at every corner with its margin.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| cg_10m_typical | at least 5 dB | 10.80 dB | tt_1v80_27C | extracted core and bias |
-| cg_10m_corners | at least 2 dB | 7.97 dB (worst, from 7.97 to 13.69) | ss_1v62_85C | extracted core and bias |
-| cg_flatness | at most 1 dB | 0.18 dB (worst, from 0.07 to 0.18) | tt_1v80_27C | extracted core and bias |
-| iip3 | at least +5 dBm, model | +11.7 dBm (worst, from 11.7 to 14.8) | ss_1v62_n40C | model on the extracted core and bias |
-| nf_ssb | at most 15 dB | 14.8 dB (worst, from 10.7 to 14.8) | ss_1v62_85C | model on the extracted core and bias |
-| nf_ssb_stretch | at most 12 dB, stretch | missed, 14.8 dB | ss_1v62_85C | model on the extracted core and bias |
-| model_agreement | at most 1 dB | 0.45 dB (worst, from 0.13 to 0.45) | tt_1v80_27C | model against the extracted core and bias |
-| lo_feedthrough | at most -15 dBc | -34.0 dBc (worst of 20 samples, from -56.0 to -34.0) | tt_1v80_27C | extracted core and bias |
-| lo_feedthrough_stretch | at most -25 dBc, stretch | met, -34.0 dBc | tt_1v80_27C | extracted core and bias |
-| power | at most 25 mW | 22.1 mW | tt_1v80_27C | extracted core and bias |
-| bias_startup | at most 5000 ns | 3281 ns (worst, from 2759 to 3281) | ss_1v62_n40C | extracted core and bias |
-| stress_swing, the project's own | at most 1.98 V | 1.822 V | ff_1v98_n40C | extracted core and bias |
-| stress_other, the project's own | at most 2.08 V | 2.030 V | ff_1v98_n40C | extracted core and bias |
+| cg_10m_typical | at least 5 dB | 10.49 dB | tt_1v80_27C | extracted core and bias |
+| cg_10m_corners | at least 2 dB | 7.54 dB (worst, from 7.54 to 13.44) | ss_1v62_85C | extracted core and bias |
+| cg_flatness | at most 1 dB | 0.22 dB (worst, from 0.09 to 0.22) | ss_1v62_n40C | extracted core and bias |
+| iip3 | at least +5 dBm, model | +12.4 dBm (worst, from +12.4 to +14.8) | ss_1v62_n40C | model on the extracted core and bias |
+| nf_ssb | at most 15 dB | 14.44 dB (worst, from 10.54 to 14.44) | ss_1v62_85C | model on the extracted core and bias |
+| nf_ssb_stretch | at most 12 dB, stretch | missed, 14.44 dB | ss_1v62_85C | model on the extracted core and bias |
+| model_agreement | at most 1 dB | 0.55 dB (worst, from 0.02 to 0.55) | ss_1v62_n40C | model against the extracted core and bias |
+| lo_feedthrough | at most -15 dBc | -34.6 dBc (worst of 20 samples, from -58.0 to -34.6) | tt_1v80_27C | extracted core and bias |
+| lo_feedthrough_stretch | at most -25 dBc, stretch | met, -34.6 dBc | tt_1v80_27C | extracted core and bias |
+| power | at most 25 mW | 21.36 mW | tt_1v80_27C | extracted core and bias |
+| bias_startup | at most 5000 ns | 3284 ns (worst, from 2761 to 3284) | ss_1v62_n40C | extracted core and bias |
+| stress_swing, the project's own | at most 1.98 V | 1.832 V | ff_1v98_n40C | extracted core and bias |
+| stress_other, the project's own | at most 2.08 V | 2.065 V | ff_1v98_n40C | extracted core and bias |
 
-The limits are the specification's, except the two device-voltage rows, which are the project's own (see Device voltages). The cascodes cost the NF estimate about 0.35 dB at ss_1v62_85C, where their channel noise reaches the output at RF and doubles the tank term, so nf_ssb has 0.18 dB of margin there (14.4 dB before the cascodes). `signoff/pending` lists the chains' overlap as the next lever.
+The limits are the specification's, except the two device-voltage rows, which are the project's own (see Device voltages). The chains were balanced on the extracted core for the NF at ss_1v62_85C, where the pairs now conduct together for 6.3 % of the LO period (21.9 % before), and nf_ssb has 0.56 dB of margin there (14.82 dB before). The rest of the chains' spread over temperature is left as a gap at ss_1v62_n40C, which costs that corner 1.1 dB of gain and 0.14 dB of NF. The plan's 13.5 dB is still missed after three recorded attempts (`signoff/pending`, nf-ssb-plan).
 
-Each mismatch sample draws its random values device by device in netlist order, so any change to the number or order of devices gives every sample new values. The feedthrough bench now reads the leak and the reference tone from one record per sample, which on the extracted core at tt without mismatch gave the figure of the two separate runs within 0.001 dB.
+Each mismatch sample draws its random values device by device in netlist order, so any change to the number or order of devices gives every sample new values.
 
 The noise estimate at each offset, from the same run:
 
 | Corner | 1 MHz | 10 MHz | 40 MHz | Overlap of the pairs | c |
 |---|---|---|---|---|---|
-| tt_1v80_27C | 12.7 dB | 12.0 dB | 12.0 dB | 14.8 % | 0.609 |
-| ss_1v62_85C | 14.8 dB | 14.5 dB | 14.5 dB | 21.9 % | 0.585 |
-| ss_1v62_n40C | 11.4 dB | 10.9 dB | 10.9 dB | none, 8.6 % gap | 0.512 |
-| ff_1v98_n40C | 10.7 dB | 9.5 dB | 9.5 dB | 7.8 % | 0.620 |
+| tt_1v80_27C | 12.4 dB | 11.7 dB | 11.6 dB | 4.7 % | 0.602 |
+| ss_1v62_85C | 14.4 dB | 14.1 dB | 14.0 dB | 6.2 % | 0.567 |
+| ss_1v62_n40C | 11.6 dB | 11.1 dB | 11.1 dB | none, 22.7 % gap | 0.468 |
+| ff_1v98_n40C | 10.5 dB | 9.3 dB | 9.2 dB | none, and no gap | 0.615 |
 
-At ss_1v62_85C and 1 MHz the quad's white noise is 20.6 of a noise factor of 30.3, the tank and the cascodes 5.1, the source 2.1, the gate network 1.3 and the quad's flicker 1.1.
+At ss_1v62_85C and 1 MHz the quad's white noise is 18.0 of a noise factor of 27.8, the tank and the cascodes 5.2, the source 2.1, the gate network 1.3 and the quad's flicker 1.1.
 
 ## Device voltages
 
@@ -62,11 +62,11 @@ The datasheet's runs of the stress bench at ff_1v98_n40C (`signoff sim ... stres
 
 | Tone | Bank switch | Cascode, drain-source | Quad | Every other MOS | Most forward junction |
 |---|---|---|---|---|---|
-| 0.1 V peak | 1.822 V, gate-source of an on switch | 1.241 V | 1.214 V, gate-drain | 2.030 V, a chain's switch NMOS at an LO edge | 0.050 V, a chain's switch PMOS at an LO edge |
-| 0.2 V peak | 1.822 V | 1.597 V | 1.263 V, gate-drain | 2.033 V | 0.053 V |
-| 0.3 V peak | 1.822 V | 1.825 V | 1.386 V, drain-source | 2.035 V | 0.055 V |
+| 0.1 V peak | 1.832 V, gate-source of an on switch | 1.241 V | 1.250 V, gate-drain | 2.065 V, a chain's switch NMOS at an LO edge | 0.085 V, a chain's switch PMOS at an LO edge |
+| 0.2 V peak | 1.831 V | 1.584 V | 1.298 V, gate-drain | 2.067 V | 0.087 V |
+| 0.3 V peak | 1.831 V | 1.815 V | 1.378 V, drain-source | 2.069 V | 0.089 V |
 
-No swing-carrying MOS reaches 1.98 V up to 0.3 V peak, because the output's swing compresses as the cascodes leave saturation at its low excursion (see the two-tone runs below). Before the cascodes the conducting quad held 2.302 V and the bank's off switches 2.303 V at 0.1 V peak (`doc/failures/device-voltages-above-supply.md`), and no bank junction is forward biased now.
+No swing-carrying MOS reaches 1.98 V up to 0.3 V peak, because the output's swing compresses as the cascodes leave saturation at its low excursion (see the two-tone runs below). With the chains balanced for less overlap, a source rail rises further above vdd as its pair turns off, so the switch NMOS holds 2.065 V at an LO edge (2.030 V with the earlier chains), 15 mV inside the project's allowance. Before the cascodes the conducting quad held 2.302 V and the bank's off switches 2.303 V at 0.1 V peak (`doc/failures/device-voltages-above-supply.md`), and no bank junction is forward biased now.
 
 The cascodes leave the quad its headroom at the slow corner. In a transient of the mixer at ss_1v62_85C with the 0.1 V peak tone at code 3 (extracted core and bias block, coil as a schematic, run for this record), the conducting quad devices keep at least 0.63 V drain-source against a saturation voltage of 0.24 V, and the cascodes at least 0.60 V against 0.11 V. The quad's drain nodes sit at 0.75 V there, 0.70 V at ss_1v62_n40C and 0.92 V at tt.
 
@@ -86,7 +86,7 @@ To see the model at one corner with its two-tone products, run for example:
 
 The corner is a name from the corner table or a process alone, the kit is read from `PDK_ROOT`, and `--view schematic` takes the schematics of the core and the bias block instead of their extraction (`signoff extract signoff/sacupmixer.toml core bias` writes that). `--low` runs the model in the low-current mode. The run takes under a minute on the schematic and about two on the extracted views. A corner that does not exist, a frequency that is not positive, a count of tones other than two or a missing kit ends it with a message and exit status 1.
 
-The two-tone transients (`python -m sacupmixer.two_tone`, which `make two-tone` runs, one process for each corner and level here; extracted core and bias block, coil as a schematic, 2 us of whole cycles) against the model bench (the signoff run above):
+The two-tone transients (`python -m sacupmixer.two_tone`, which `make two-tone` runs) were not run again on the core with the balanced chains, because each takes about 100 CPU minutes. The last ones, one process for each corner and level on the cascoded core before the chains were balanced (2026-12-25, extracted core and bias block, coil as a schematic, 2 us of whole cycles), against the model bench of that core's signoff run:
 
 | Corner | Level | Transistors | Model | Difference | IM3 slope from -16 to -10 dBm |
 |---|---|---|---|---|---|
@@ -95,11 +95,11 @@ The two-tone transients (`python -m sacupmixer.two_tone`, which `make two-tone` 
 | ff_1v98_n40C | -16 dBm | +11.76 dBm | +14.76 dBm | 3.00 dB | |
 | ff_1v98_n40C | -10 dBm | +8.06 dBm | +14.76 dBm | 6.70 dB | 4.22 to 4.32 dB/dB |
 
-Each run took 87 to 104 CPU minutes. At tt the transistors sit 1.0 dB under the model, as before the cascodes (0.81 dB), because the switching transitions add third order that the model's DC sweeps do not carry (`doc/failures/iip3-model-on-state.md`). At ff_1v98_n40C the cascodes are the limit. Their gates sit on vdd, so the quad's drains sit near 1.1 V, and a 0.2 V peak input (the peak of the two tones at -10 dBm) swings each output down to 0.94 V, which leaves a cascode 0.05 V of drain-source and out of saturation. The IM3 products then rise faster than third order, and the model, which holds the cascodes' transfer linear, reads 3 dB high even at -16 dBm. The specification's IIP3 row, taken from the model, is met at every corner (+11.7 dBm worst, at ss_1v62_n40C), and the transistors give +11.76 dBm at ff_1v98_n40C at -16 dBm per tone. `signoff/pending` lists the large-signal shortfall (two-tone-large-signal) with a cascode gate bias below vdd as the fix to try.
+Each run took 87 to 104 CPU minutes. At tt the transistors sit 1.0 dB under the model, as before the cascodes (0.81 dB), because the switching transitions add third order that the model's DC sweeps do not carry (`doc/failures/iip3-model-on-state.md`). At ff_1v98_n40C the cascodes are the limit. Their gates sit on vdd, so the quad's drains sit near 1.1 V, and a 0.2 V peak input (the peak of the two tones at -10 dBm) swings each output down to 0.94 V, which leaves a cascode 0.05 V of drain-source and out of saturation. The IM3 products then rise faster than third order, and the model, which holds the cascodes' transfer linear, reads 3 dB high even at -16 dBm. The specification's IIP3 row, taken from the model, is met at every corner (+12.4 dBm worst, at ss_1v62_n40C, on the core with the balanced chains), and on the earlier core the transistors gave +11.76 dBm at ff_1v98_n40C at -16 dBm per tone. `signoff/pending` lists the large-signal shortfall (two-tone-large-signal) with a cascode gate bias below vdd as the fix to try.
 
-The power bench printed, at tt in the signoff run above, a quad on-current of 3.00 mA per device and a source-rail low level of 39.3 mV beside the replica's 39.4 mV. The bias now turns off about 50 ns after en falls, once the en re-arm is complete, so the bench reads the supply current with en low and the LO running 100 ns after the fall: 2.84 uA (`signoff sim` of the power bench at tt after that change). The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.01, 2.43 and 2.17 GHz at tt.
+The power bench printed, at tt in the signoff run above, a quad on-current of 3.00 mA per device and a source-rail low level of 39.3 mV beside the replica's 39.4 mV. The bias now turns off about 50 ns after en falls, once the en re-arm is complete, so the bench reads the supply current with en low and the LO running 100 ns after the fall: 2.98 uA. The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.01, 2.43 and 2.17 GHz at tt.
 
-The crossing runs (`make crossing`) put the short benches, the stress bench among them, at four corners that the locked ones leave out. Their figures and misses are in `doc/crossing.md`.
+The crossing runs (`make crossing`) put the short benches, the stress bench among them, at four corners that the locked ones leave out. Their figures and misses are in `doc/crossing.md`, from a run on the cascoded core before the rails were shortened and the chains balanced, which was not repeated on this core.
 
 Open rows, the figures still off the plan and the parts not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
@@ -135,21 +135,23 @@ If en is tied to vdd and vdd ramps slowly, en_late follows en and the pulse is l
 
 ## Low-current mode
 
-With lp high, the bias block puts a second resistor, R_low, in series with R_ref, and each quad device conducts about half its normal current. A 288/0.15 um PMOS shorts R_low while lp is low. It sits at the top of the reference branch, where its gate has the whole supply as drive, so it drops 1.4 mV and costs the normal mode 0.1 % of the quad's current. `make size` fits R_low's length (42.34 um at 1.41 um wide) by bisection on the quad's simulated on-current at tt with lp high, with the cascodes in place.
+With lp high, the bias block puts a second resistor, R_low, in series with R_ref, and each quad device conducts 0.55 of its normal current at tt. A 288/0.15 um PMOS shorts R_low while lp is low. It sits at the top of the reference branch, where its gate has the whole supply as drive, so it drops 1.4 mV and costs the normal mode 0.1 % of the quad's current. `make size` fits R_low's length (33.9 um at 1.41 um wide) by bisection on the quad's simulated on-current at tt with lp high, with the cascodes in place.
 
-The mode is judged by five rows of the project's own at tt, on the extracted core and bias block, by the `low` bench. It runs the model with lp high, which searches the trim, then converts a 0.1 V peak tone at 10 MHz on the transistors at the chosen code and takes the supply power over 20 LO cycles with the baseband at bias. The limits are the specification's own bars for the normal mode, except the power, which must fall below 18 mW.
+The mode is judged at every corner by rows of the project's own, on the extracted core and bias block, by the `low` bench. It runs the model with lp high, which searches the trim, and beside it converts a 0.1 V peak tone at 10 MHz on the transistors at the chosen code and takes the supply power over 20 LO cycles with the baseband at bias. The limits are the specification's bars for the normal mode: gain at least 5 dB at tt and 2 dB at every corner, and its IIP3, NF and agreement limits at every corner. The power is held to 18 mW at tt.
 
-| Row | Limit | lp high | lp low, for comparison |
-|---|---|---|---|
-| low_power | at most 18 mW | 17.59 mW | 22.11 mW |
-| low_gain | at least 5 dB | 8.20 dB | 10.80 dB |
-| low_iip3 | at least +5 dBm, model | +11.9 dBm | +14.3 dBm |
-| low_nf_ssb | at most 15 dB, model estimate | 13.8 dB | 12.7 dB |
-| low_model_agreement | at most 1 dB | 0.65 dB | 0.45 dB |
+| Row | Limit | tt_1v80_27C | ss_1v62_85C | ss_1v62_n40C | ff_1v98_n40C |
+|---|---|---|---|---|---|
+| low_power | at most 18 mW | 17.78 mW | not taken | not taken | not taken |
+| low_gain | at least 5 dB | 8.24 dB | not taken | not taken | not taken |
+| low_gain_corners | at least 2 dB | 8.24 dB | 5.08 dB | 5.35 dB | 11.25 dB |
+| low_iip3 | at least +5 dBm, model | +12.3 dBm | +11.5 dBm | +11.4 dBm | +12.6 dBm |
+| low_nf_ssb | at most 15 dB, model estimate | 13.33 dB | 15.81 dB, missed | 12.75 dB | 11.06 dB |
+| low_model_agreement | at most 1 dB | 0.37 dB | 0.06 dB | 0.66 dB | 0.41 dB |
+| low_startup | at most 5000 ns | 3075 ns | 3366 ns | 3345 ns | 2891 ns |
 
-These figures are from the signoff run of the Results section, at tt_1v80_27C. The quad then runs at 1.495 mA a device while it conducts (3.00 mA with lp low). Its rows are not taken at the other corners, which `signoff/pending` lists (low-current-corners). At ss_1v62_85C the cascodes cost this mode 0.82 dB of gain (see the design review, R21). `python -m sacupmixer.model --corner tt --low` prints the model in this mode. Set lp while en is low, so that the start-up bypass settles the gates when en rises. With en high, the gates follow a change of lp only through their 1.5 Mohm resistors, so allow them their 30 us time constant.
+These figures are from the signoff run of the Results section. The quad runs at 1.65 mA a device at tt while it conducts (3.00 mA with lp low). The NF estimate misses its row at ss_1v62_85C, where the reference branch gives the quad 28 % less current than at tt, and that row stands in `signoff/pending` with its figure. The mode's current is as much as its 18 mW row at tt leaves. Its NF at ss_1v62_85C falls by about 5.5 dB a decade of quad current, so 15 dB there needs about 0.75 of the normal current, near 19.9 mW at tt. `python -m sacupmixer.model --corner tt --low` prints the model in this mode. Set lp while en is low, so that the start-up bypass settles the gates when en rises. With en high, the gates follow a change of lp only through their 1.5 Mohm resistors, so allow them their 30 us time constant.
 
-The startup bench runs each of its sequences with lp tied to vdd as well, against a steady copy with lp high, so bias_startup takes the worst of both modes. In `signoff sim` runs of the bench on the extracted core and bias block, lp high is the slower mode at every corner. The sequenced 20 us ramp settles in 2908 to 3423 ns with lp high (worst at ss_1v62_85C) against 2758 to 3284 ns with lp low, the 200 ns ramp in at most 865 ns, and every en-low in at most 207 ns. The Results table's bias_startup figure was taken with lp low only.
+The startup_lp bench runs the start-up bench's sequences with lp tied to vdd, against a steady copy with lp high, and its low_startup row holds it to the specification's start-up limit at every corner: the gates settle within 3075 to 3366 ns (worst at ss_1v62_85C, the 20 us ramp), against 2761 to 3284 ns with lp low.
 
 ## Tools
 
@@ -177,7 +179,7 @@ Run the targets from the project's root. Each one builds `.venv` first if it is 
 | `make bias` | draws the bias block into `build/bias/bias.gds` and runs `signoff run signoff/bias.toml` |
 | `make bench CORNER=ss_1v62_85C` | runs each bench at one corner through `signoff sim`, drawing the core first if needed |
 | `make two-tone` | two-tone IIP3 transients of the extracted core at tt and ff_1v98_n40C, at -16 and -10 dBm per tone |
-| `make datasheet` | writes `doc/datasheet.md` and its plots, running the signoff run and the two-tone transients first if their results are missing |
+| `make datasheet` | writes `doc/datasheet.md` and its plots, running the signoff run and the two-tone transients first if their results are missing (`python -m sacupmixer.datasheet --without-two-tone` writes the page without the transients and says so on it) |
 | `make crossing` | the short benches and the stress bench at the crossing corners, written to `doc/crossing.md` |
 | `make test` | runs the tests (`.venv/bin/python -m pytest -q`) |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
@@ -202,10 +204,11 @@ The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its o
 | conversion | trim search at 1.8 V and 27 C for the corner's process, then transients with 0.1 V peak tones at 10 and 40 MHz | cg_10m_db, cg_40m_db, flatness_db, trim_code, code 0, 4 and 7 resonances |
 | feedthrough | 50 LO cycles with the baseband at bias and code 4, then a 10 MHz reference tone in the same record, in one mismatch sample | lo_feedthrough_dbc |
 | power | 20 LO cycles after settling, then en low with the LO running, read 100 ns after the fall | power_mw, quad_on_ma, cs_low_mv, replica_rs_mv, en_low_ua |
-| low | the model bench's runs, the transistors' 10 MHz conversion and the supply power over 20 LO cycles, each with lp high | cg_10m_db, power_mw, quad_on_ma, cg_error_db and every figure of the model |
-| startup | a 200 ns ramp with en following vdd, then en pulled low for 10 to 120 ns seven times, and a 20 us ramp with en raised 0.5 us after it, then en pulled low for 0.5 us; the ramps are timed from 90 % of supply and each en-low from its rise, against a copy held at its operating point; every sequence runs with lp low and again with lp tied to vdd, against a steady copy in the same mode; a mode prints no figure of its own, and the bench no settle_ns, if a gate is outside 1 % when its window or the record ends | settle_ns, the worst of settle_normal_ns (lp low) and settle_lp_ns (lp high), and each sequence's time in each mode |
+| low | the model bench's runs, and beside them the transistors' 10 MHz conversion and the supply power over 20 LO cycles, each with lp high | cg_10m_db, power_mw, quad_on_ma, cg_error_db and every figure of the model |
+| startup | a 200 ns ramp with en following vdd, then en pulled low for 10 to 120 ns seven times, and a 20 us ramp with en raised 0.5 us after it, then en pulled low for 0.5 us, all with lp low; the ramps are timed from 90 % of supply and each en-low from its rise, against a copy held at its operating point; the bench prints no settle_ns if a gate is outside 1 % when its window or the record ends | settle_ns, the worst of every sequence, and each sequence's time |
+| startup_lp | the startup bench's sequences from the same shared file (`benches/startup.spice`), with lp following each copy's supply as en does, against a steady copy with lp high | the startup bench's figures, in the low-current mode |
 | stress | trim search, then a 0.1 V peak tone at 10 MHz with every MOS of the netlist probed | swing_max_v, other_max_v, junction_forward_v, the worst device of each model and size with its terminal pair |
-| model | trim search, frozen-LO `.noise` with each pair on at 1, 10 and 40 MHz and at RF with the tank, the transimpedance from the quad's drains across 2.2 to 2.7 GHz, the quad's gm against its source voltage, 20 LO cycles of the source rails, a quad device's drain current over gate, drain and source voltage, the switch's Ro, and the transistors' 10 MHz conversion at the same code | nf_ssb_db, iip3_dbm, cg_error_db, nf at each offset with every term, g1, g2, g3, Ro, each third-order term, the model's and the transistors' gain, c, e, α_s, α_d, the overlap and the gap |
+| model | trim search, frozen-LO `.noise` with each pair on at 1, 10 and 40 MHz and at RF with the tank, the transimpedance from the quad's drains across 2.2 to 2.7 GHz, the quad's gm against its source voltage, 10 LO cycles of the source rails after 10 to settle, a quad device's drain current over gate, drain and source voltage, the switch's Ro, and the transistors' 10 MHz conversion at the same code, which runs beside the model's own runs | nf_ssb_db, iip3_dbm, cg_error_db, nf at each offset with every term, g1, g2, g3, Ro, each third-order term, the model's and the transistors' gain, c, e, α_s, α_d, the overlap and the gap |
 | bias_op (signoff/bias.toml) | the extracted bias block alone, loaded by the quad's gates, against a copy held at its operating point | settle_ns |
 | ro (signoff/core.toml) | the extracted core alone with pair A held on and its gate bias swept | switch_ro_ohm |
 
