@@ -21,7 +21,7 @@ The circuit is transistor level on the sky130A kit, with the kit's MIM capacitor
 
 ## Results
 
-Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-26 on the shorter rails and the balanced chains (SIGNOFF OPEN: 17 of 18 spec items and 3 of 3 faults, with the low-current mode's NF at ss_1v62_85C open in `signoff/pending`), which the datasheet then read. It simulated the extracted core and bias block (capacitance only) with the coil as a schematic, and the final `.ci/run` repeats it on the same circuits and benches. signoff's table marks every row 'on the schematic', while its notes name only the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF. The datasheet (`doc/datasheet.md`) gives every row at every corner with its margin.
+Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-26 on the shorter rails and the balanced chains (SIGNOFF OPEN: 17 of 18 spec items and 3 of 3 faults, with the low-current mode's NF at ss_1v62_85C open in `signoff/pending`). It simulated the extracted core and bias block (capacitance only) with the coil as a schematic, and the final `.ci/run` repeats it on the same circuits and benches. signoff's table marks every row 'on the schematic', while its notes name only the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF. The datasheet (`doc/datasheet.md`) still gives the signoff run of 2026-12-25 on the cascoded core before the rails were shortened and the chains balanced, because its own runs (59 simulations, the gain at 1 and 2 MHz among them at about 20 CPU minutes each) were started for this design and stopped unfinished. Every figure of this README is from the 2026-12-26 run, or names its own run.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ At ss_1v62_85C and 1 MHz the quad's white noise is 18.0 of a noise factor of 27.
 
 signoff checks no voltage across devices, so the stress bench does. It reads the netlist that signoff simulates, probes every MOS of the core and the bias block (the extracted core's unnamed nets under their extracted names), converts a 0.1 V peak tone at 10 MHz at the corner's trim code, and prints the largest drain-source, gate-drain or gate-source voltage of each model and size over one baseband cycle after 20 ns. A MOS whose drain or source carries the output swing (the quad, the cascodes and the bank's switches in both states) is held to 1.98 V, the supply's maximum. Every other MOS is held to 2.08 V, the supply plus an allowance of 0.1 V for the overshoot at the inverters' edges. Both rows are taken at ff_1v98_n40C, where the swing and the supply are largest.
 
-The datasheet's runs of the stress bench at ff_1v98_n40C (`signoff sim ... stress --at stress_tone=V`, extracted core and bias block, coil as a schematic, trim code 5):
+Runs of the stress bench at ff_1v98_n40C for each tone, made for this design by the datasheet's generator before its run was stopped (`signoff sim ... stress --at stress_tone=V`, extracted core and bias block, coil as a schematic, trim code 5):
 
 | Tone | Bank switch | Cascode, drain-source | Quad | Every other MOS | Most forward junction |
 |---|---|---|---|---|---|
@@ -131,7 +131,7 @@ The bias block is 157.9 by 200.5 um (31,669 um²), most of it the two coupling b
 
 The gate-bias resistors are 1.5 Mohm on 20 pF, a 30 us time constant, so a bypass closes across them for 0.8 to 1.6 us after en rises. The pulse is timed by an RC copy of en, en_late. When en falls, a 4/0.15 um NMOS empties en_late within 5 ns, which re-arms the pulse, and the bias turns off only once en_late is below about 0.5 V, because the reference PMOS and the bias pull-down take NOR(en, en_late). The pulse ends when en_late passes 0.94 to 1.10 V, so a pulse that follows any fall of the bias lasts at least half its full width, and an en glitch too short to empty en_late leaves the bias where it was. The startup bench pulls en low for 10, 20, 30, 45, 60, 80 and 120 ns and for 0.5 us with the supply steady, at every corner, and the gates settle within 1 % at most 252 ns after en rises (ss_1v62_n40C, the 0.5 us en-low), inside the specification's bias_startup figure (`doc/failures/en-glitch-runt-pulse.md`).
 
-If en is tied to vdd and vdd ramps slowly, en_late follows en and the pulse is lost before the bias is alive. Raise en only once vdd has settled. With en tied to vdd, a linear ramp from 0 V of 2 us or less settles the gates within the specification's start-up limit at every corner, and a 5 us ramp does not (`benches/ramp.sp` in the datasheet's runs, extracted core and bias block, coil as a schematic).
+If en is tied to vdd and vdd ramps slowly, en_late follows en and the pulse is lost before the bias is alive. Raise en only once vdd has settled. With en tied to vdd, a linear ramp from 0 V of 2 us or less settles the gates within the specification's start-up limit at every corner, and a 5 us ramp does not (`benches/ramp.sp` in the datasheet's runs of 2026-12-25 on the earlier core, extracted core and bias block, coil as a schematic; not repeated on this core).
 
 ## Low-current mode
 
