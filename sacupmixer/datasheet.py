@@ -760,8 +760,8 @@ def heading_section(data, words):
         f"This page is generated. `{COMMAND}` (`python -m sacupmixer.datasheet`) wrote it on {data['date']} and "
         "rewrites it on every run, so do not edit it by hand. Its figures come from "
         f"{words['signoff']}, " + ("from the two-tone records of `make two-tone` " if data["two_tone"] else "")
-        + "and from the page's own runs under `build/datasheet`. Each table and plot names its run and the view that the run simulated. Every extracted "
-        "view is capacitance only.",
+        + "and from the page's own runs under `build/datasheet`. Each table and plot names its run and the view that "
+        "the run simulated. Every extracted view is capacitance only.",
         "",
         f"The signoff run simulated {words['view']}, and the runs of this page simulate {words['page']}. Note that "
         "signoff labels every row of its values file 'schematic', whatever its netlists.",
@@ -1111,22 +1111,19 @@ def limits_section(data, words):
            + "." if records else NO_TWO_TONE),
         "",
     ]
-    if not records:
-        return lines + ramp_section(data, words) + stress_section(data, words)
-    lines += [
-        "| Corner | IIP3, transistors | IIP3, model |",
-        "|---|---|---|",
-    ]
-    for corner, levels in records.items():
-        measured = ", ".join(f"{record['figures']['iip3_dbm']:+.2f} dBm at {record['level']:g} dBm" for record in levels)
-        predicted = f"{model[corner]['iip3_dbm']:+.2f} dBm" if "iip3_dbm" in model[corner] else "not in this run"
-        lines.append(f"| {corner} | {measured} | {predicted} |")
-    lines += [
-        "",
-        f"The transistors' figures come from the two-tone records on {two_tone_view(records)}, and the model's from "
-        f"the model bench in {words['signoff']}.",
-        "",
-    ]
+    if records:
+        lines += ["| Corner | IIP3, transistors | IIP3, model |", "|---|---|---|"]
+        for corner, levels in records.items():
+            measured = ", ".join(f"{record['figures']['iip3_dbm']:+.2f} dBm at {record['level']:g} dBm"
+                                 for record in levels)
+            predicted = f"{model[corner]['iip3_dbm']:+.2f} dBm" if "iip3_dbm" in model[corner] else "not in this run"
+            lines.append(f"| {corner} | {measured} | {predicted} |")
+        lines += [
+            "",
+            f"The transistors' figures come from the two-tone records on {two_tone_view(records)}, and the model's "
+            f"from the model bench in {words['signoff']}.",
+            "",
+        ]
     return lines + ramp_section(data, words) + stress_section(data, words)
 
 

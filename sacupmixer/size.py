@@ -57,8 +57,9 @@ DRIVER_FANOUT = 3.9
 LO_INPUT_MAX = 60e-15
 # The pair overlap sets these ratios on the extracted core: a few percent at tt and at most 10 % at ss_1v62_85C,
 # where overlap costs noise, with a gap left at ss_1v62_n40C. The enable PMOS holds the NOR's series stack fast
-# at that cold corner, and more than 11 times the lo device bought nothing. The first-stage NMOS stays off
-# 6.5 um fingers, where the kit's noise model returns NaN for it at ff_1v98_n40C with its drain near 0 V.
+# at that cold corner, and beyond about eight times the lo device it narrowed the spread no further. The
+# first-stage NMOS stays off 6.5 um fingers, where the kit's noise model returns NaN for it at ff_1v98_n40C
+# with its drain near 0 V.
 DRIVER_N_FRACTION = 0.368
 ENABLE_P_FRACTION = 11.5
 DRIVER_FINGERS = {"drv_n": 2, "drv_p": 8, "drv_e": 24}
