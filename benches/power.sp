@@ -26,7 +26,9 @@ print quad_on_ma cs_low_mv replica_rs_mv
 * falls, so the current with en low is read 100 ns after the fall.
 alterparam en_off=30n
 reset
-tran 5p 140n 0 5p
+* Steps of up to 10 ps: at tt_1v80_27C power_mw read 21.368 mW against 21.356 mW at 5 ps (20 ps read
+* 21.415 mW) and en_low_ua 3.04 against 2.98 uA, with 56 % of the time points
+tran 10p 140n 0 10p
 meas tran power_mw avg v(power) from=10n to=18.1967n
 meas tran en_low_current avg i(VDD) from=130n to=138.1967n
 let en_low_ua = -en_low_current*1e6

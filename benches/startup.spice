@@ -2,6 +2,9 @@
 
 .param ramp_fast=200n ramp_slow=20u en_delay=0.5u en_edge=2n
 
+* The gates' final values, set from the held operating point before the transient (see .control)
+.param held=0 gp_final=1 gn_final=1
+
 * Windows of the en-low sequences
 * The sequences run in the two ramped copies once their ramps have settled, so the bench needs no
 * copies of its own. Each is timed from its own en rise until its window closes 200 ns before the next
@@ -26,8 +29,9 @@ XL out_p out_n 0 pa_load
 .ends
 
 * Fast ramp with en following vdd, then en pulled low for 10 to 120 ns
-VFAST vdd_f 0 PWL(0 0 {ramp_fast} {vdd})
-VENF en_f 0 PWL(0 0 {ramp_fast} {vdd}
+* With held=1 both start at their final levels, so that the operating point is the steady mixer's.
+VFAST vdd_f 0 PWL(0 {held*vdd} {ramp_fast} {vdd})
+VENF en_f 0 PWL(0 {held*vdd} {ramp_fast} {vdd}
 + {f1-w1-en_edge/2} {vdd} {f1-w1+en_edge/2} 0 {f1-en_edge/2} 0 {f1+en_edge/2} {vdd}
 + {f2-w2-en_edge/2} {vdd} {f2-w2+en_edge/2} 0 {f2-en_edge/2} 0 {f2+en_edge/2} {vdd}
 + {f3-w3-en_edge/2} {vdd} {f3-w3+en_edge/2} 0 {f3-en_edge/2} 0 {f3+en_edge/2} {vdd}
@@ -43,27 +47,40 @@ VENS en_s 0 PWL(0 0 {ramp_slow+en_delay} 0 {ramp_slow+en_delay+10n} {vdd}
 + {s1-ws-en_edge/2} {vdd} {s1-ws+en_edge/2} 0 {s1-en_edge/2} 0 {s1+en_edge/2} {vdd})
 XSLOW vdd_s en_s held_mixer
 
-* Steady copy for the final value
-VREF vdd_r 0 {vdd}
-XREF vdd_r vdd_r held_mixer
+* The final gate value, for the record
+VFIN final_gate 0 {gp_final}
 
 * Supply as a share of its final value
 BFRF frac_f 0 V={v(vdd_f)/vdd}
 BFRS frac_s 0 V={v(vdd_s)/vdd}
 
-* Flag samples outside 1 % of the steady copy, which holds its operating point
+* Flag samples outside 1 % of the final values
 * The en-low stretches are flagged too, so that every window holds at least one falling edge.
 .func outside(gate, final) {abs(gate - final) > 0.01*final}
 .func low(rise, width) {(time > rise - width - 10n)*(time < rise)}
-BOUTF out_f 0 V={outside(v(xfast.xm.g_p), v(xref.xm.g_p)) + outside(v(xfast.xm.g_n), v(xref.xm.g_n))
+BOUTF out_f 0 V={outside(v(xfast.xm.g_p), gp_final) + outside(v(xfast.xm.g_n), gn_final)
 + + low(f1, w1) + low(f2, w2) + low(f3, w3) + low(f4, w4) + low(f5, w5) + low(f6, w6) + low(f7, w7)}
-BOUTS out_s 0 V={outside(v(xslow.xm.g_p), v(xref.xm.g_p)) + outside(v(xslow.xm.g_n), v(xref.xm.g_n))
+BOUTS out_s 0 V={outside(v(xslow.xm.g_p), gp_final) + outside(v(xslow.xm.g_n), gn_final)
 + + low(s1, ws)}
 
-.save v(frac_f) v(frac_s) v(out_f) v(out_s) v(xref.xm.g_p) v(xfast.xm.g_p) v(xslow.xm.g_p)
+.save v(frac_f) v(frac_s) v(out_f) v(out_s) v(final_gate) v(xfast.xm.g_p) v(xfast.xm.g_n) v(xslow.xm.g_p)
 
 .control
 set num_threads=1
+* Final values: the operating point of the fast copy with its supply and en held high. This replaces a
+* third, steady copy that the transient carried along: at tt_1v80_27C with lp low it gave the same
+* gate (833.17 mV), the settling time within 1.2 ns (2888.5 against 2889.7 ns) and each en-low within
+* 18 ns, and its transient took 64 s against 238 s, both on a shared machine.
+alterparam held=1
+reset
+op
+let gp_op = v(xfast.xm.g_p)
+let gn_op = v(xfast.xm.g_n)
+print gp_op gn_op
+alterparam held=0
+alterparam gp_final=$&gp_op
+alterparam gn_final=$&gn_op
+reset
 * Steps of up to 20 ns, where the default held them to 2 ns: at tt_1v80_27C with lp low the settling time
 * moved from 2893 ns at 10 ns steps to 2890 ns, and each en-low by at most 14 ns, in half the time
 tran 2n 30u 0 20n
@@ -73,7 +90,7 @@ meas tran supply_fast when v(frac_f)=0.9 rise=1
 meas tran supply_slow when v(frac_s)=0.9 rise=1
 meas tran last_fast when v(out_f)=0.5 fall=last from=0 to=$&close0
 meas tran last_slow when v(out_s)=0.5 fall=last from=0 to=$&close_ramp
-meas tran gate_final find v(xref.xm.g_p) at=29u
+meas tran gate_final find v(final_gate) at=29u
 let settle_fast_ns = (last_fast - supply_fast)*1e9
 let settle_slow_ns = (last_slow - supply_slow)*1e9
 print settle_fast_ns settle_slow_ns

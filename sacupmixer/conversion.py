@@ -18,7 +18,10 @@ TRIM_TEMP = 27
 SWEEP_START = 1.5e9
 SWEEP_STOP = 3.5e9
 SWEEP_POINTS = 201
-SETTLE = 20e-9
+# The tone's window opens 10 ns after the start: in the 10 and 40 MHz records of the signoff run of 2026-12-26
+# (conversion, model and low benches, four corners) the gain read from 10 ns was within 0.001 dB of that
+# read from 20 ns
+SETTLE = 10e-9
 TONES = {"10m": (10e6, 100e-9), "40m": (40e6, 25e-9)}
 TONE_PEAK = 0.1
 # 5 ps steps gave the gain of 2 ps steps within 0.01 dB on the extracted core, in half the time, 10 ps gave

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sacupmixer import conversion, crossing, kit, sideband, two_tone
+from sacupmixer import conversion, crossing, kit, sideband, stress, two_tone
 from sacupmixer.model import device_card, quad_instance
 from sacupmixer.spice import run, size_values
 
@@ -34,7 +34,7 @@ PICTURES = {"core": DOC / "core_layout.png", "bias block": DOC / "bias_layout.pn
 RAMP_DECK = ROOT / "benches" / "ramp.sp"
 STARTUP_DECK = ROOT / "benches" / "startup.sp"
 STARTUP_LP_DECK = ROOT / "benches" / "startup_lp.sp"
-STARTUP_VECTORS = ("v(xfast.xm.g_p)", "v(xslow.xm.g_p)", "v(xref.xm.g_p)", "v(frac_f)", "v(frac_s)")
+STARTUP_VECTORS = ("v(xfast.xm.g_p)", "v(xslow.xm.g_p)", "v(final_gate)", "v(frac_f)", "v(frac_s)")
 COMMAND = "make datasheet"
 PARALLEL_RUNS = 2
 
@@ -699,13 +699,13 @@ def plot_startup(path, startup, startup_lp=None):
     waves = startup["waves"]
     axes.plot(time_us, waves["v(xfast.xm.g_p)"], "C0", label="200 ns ramp, en tied to vdd")
     axes.plot(time_us, waves["v(xslow.xm.g_p)"], "C1", label="20 us ramp, en raised 0.5 us later")
-    axes.plot(time_us, waves["v(xref.xm.g_p)"], "k--", linewidth=1, label="steady copy")
+    axes.plot(time_us, waves["v(final_gate)"], "k--", linewidth=1, label="final value")
     if startup_lp:
         time_lp = np.asarray(startup_lp["time"]) * 1e6
         waves_lp = startup_lp["waves"]
         axes.plot(time_lp, waves_lp["v(xfast.xm.g_p)"], "C0", alpha=0.5, label="200 ns ramp, lp high")
         axes.plot(time_lp, waves_lp["v(xslow.xm.g_p)"], "C1", alpha=0.5, label="20 us ramp, lp high")
-        axes.plot(time_lp, waves_lp["v(xref.xm.g_p)"], "k:", linewidth=1, label="steady copy, lp high")
+        axes.plot(time_lp, waves_lp["v(final_gate)"], "k:", linewidth=1, label="final value, lp high")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("v(g_p) (V)")
     axes.grid(True, alpha=0.3)
@@ -1030,8 +1030,8 @@ def startup_lp_text(startup_lp):
         return ["The run of the startup_lp bench did not finish, so the low-current mode's start-up is not shown.", ""]
     printed = startup_lp["figures"]
     return [
-        "The startup_lp bench runs the same sequences with lp tied to each copy's supply, against a steady copy "
-        f"with lp high: {value_text(printed.get('settle_fast_ns'), 'ns')} after the 200 ns ramp, "
+        "The startup_lp bench runs the same sequences with lp tied to each copy's supply, against the held "
+        f"operating point with lp high: {value_text(printed.get('settle_fast_ns'), 'ns')} after the 200 ns ramp, "
         f"{value_text(printed.get('settle_slow_ns'), 'ns')} after the 20 us ramp and "
         f"{value_text(printed.get('settle_ns'), 'ns')} at worst, drawn faint in the plot.",
         "",
@@ -1254,7 +1254,8 @@ def stress_section(data, words):
     codes = sorted({int(level["figures"]["trim_code"]) for level in levels.values()})
     lines += [
         f"The drains sit at vdd through the coil and swing above it. The table gives the peak voltages at {corner}, "
-        "where the drains swing most, over one cycle of a 10 MHz tone after 20 ns, for each tone level. Every MOS "
+        f"where the drains swing most, over one cycle of a 10 MHz tone after {stress.SETTLE * 1e9:g} ns, for each tone "
+        "level. Every MOS "
         "of the netlists is probed. The swing-carrying MOS are those whose drain or source carries the output "
         "swing, such as the quad and the trim bank's switches, and each figure is the largest drain-source, gate-drain or "
         "gate-source voltage of its class, with the device and terminal pair that set it. The junction figure is "

@@ -7,10 +7,11 @@ from pathlib import Path
 from sacupmixer import sideband
 
 F_LO = 2.44e9
-F_BB = 10e6
+# The reference tone sits at the top of the band, where the gain is below the 10 MHz gain (benches/feedthrough.sp)
+F_BB = 40e6
 LEAK_START = 10e-9
 TONE_START = LEAK_START + sideband.FEEDTHROUGH_CYCLES / F_LO + 5e-9
-TONE_WINDOW = 100e-9
+TONE_WINDOW = 1 / F_BB
 
 
 def main():

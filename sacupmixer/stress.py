@@ -10,7 +10,11 @@ from sacupmixer import conversion, sideband, spice
 
 F_BB = 10e6
 TONE_PEAK = 0.1
-SETTLE = 20e-9
+# The window opens 10 ns after the start. On the fast cold corner's record of the signoff run of
+# 2026-12-26 this read the swing row 0.6 mV lower (1.8312 against 1.8318 V, whose peak fell at
+# 119.7 ns, past the shorter window) and every other figure the same. Steps of 10 ps
+# in place of 5 read the inverters' overshoot 10 mV low, so the step stays.
+SETTLE = 10e-9
 WINDOW = 1 / F_BB
 # Steps of 5 ps resolve the 40 ps LO edges, where the switching overshoot peaks
 MAX_STEP = 5e-12

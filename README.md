@@ -56,7 +56,7 @@ At ss_1v62_85C and 1 MHz the quad's white noise is 18.0 of a noise factor of 27.
 
 ## Device voltages
 
-signoff checks no voltage across devices, so the stress bench does. It reads the netlist that signoff simulates, probes every MOS of the core and the bias block (the extracted core's unnamed nets under their extracted names), converts a 0.1 V peak tone at 10 MHz at the corner's trim code, and prints the largest drain-source, gate-drain or gate-source voltage of each model and size over one baseband cycle after 20 ns. A MOS whose drain or source carries the output swing (the quad, the cascodes and the bank's switches in both states) is held to 1.98 V, the supply's maximum. Every other MOS is held to 2.08 V, the supply plus an allowance of 0.1 V for the overshoot at the inverters' edges. Both rows are taken at ff_1v98_n40C, where the swing and the supply are largest.
+signoff checks no voltage across devices, so the stress bench does. It reads the netlist that signoff simulates, probes every MOS of the core and the bias block (the extracted core's unnamed nets under their extracted names), converts a 0.1 V peak tone at 10 MHz at the corner's trim code, and prints the largest drain-source, gate-drain or gate-source voltage of each model and size over one baseband cycle after 10 ns. A MOS whose drain or source carries the output swing (the quad, the cascodes and the bank's switches in both states) is held to 1.98 V, the supply's maximum. Every other MOS is held to 2.08 V, the supply plus an allowance of 0.1 V for the overshoot at the inverters' edges. Both rows are taken at ff_1v98_n40C, where the swing and the supply are largest.
 
 Runs of the stress bench at ff_1v98_n40C for each tone, made for this design by the datasheet's generator before its run was stopped (`signoff sim ... stress --at stress_tone=V`, extracted core and bias block, coil as a schematic, trim code 5):
 
@@ -151,7 +151,7 @@ The mode is judged at every corner by rows of the project's own, on the extracte
 
 These figures are from the signoff run of the Results section. The quad runs at 1.65 mA a device at tt while it conducts (3.00 mA with lp low). The NF estimate misses its row at ss_1v62_85C, where the reference branch gives the quad 28 % less current than at tt, and that row stands in `signoff/pending` with its figure. The mode's current is as much as its 18 mW row at tt leaves. Its NF at ss_1v62_85C falls by about 5.5 dB a decade of quad current, so 15 dB there needs about 0.75 of the normal current, near 19.9 mW at tt. `python -m sacupmixer.model --corner tt --low` prints the model in this mode. Set lp while en is low, so that the start-up bypass settles the gates when en rises. With en high, the gates follow a change of lp only through their 1.5 Mohm resistors, so allow them their 30 us time constant.
 
-The startup_lp bench runs the start-up bench's sequences with lp tied to vdd, against a steady copy with lp high, and its low_startup row holds it to the specification's start-up limit at every corner: the gates settle within 3075 to 3366 ns (worst at ss_1v62_85C, the 20 us ramp), against 2761 to 3284 ns with lp low.
+The startup_lp bench runs the start-up bench's sequences with lp tied to vdd, against the operating point of a copy held on with lp high, and its low_startup row holds it to the specification's start-up limit at every corner: the gates settle within 3075 to 3366 ns (worst at ss_1v62_85C, the 20 us ramp), against 2761 to 3284 ns with lp low.
 
 ## Tools
 
@@ -202,11 +202,11 @@ The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its o
 | Bench | What it runs | Figures |
 |---|---|---|
 | conversion | trim search at 1.8 V and 27 C for the corner's process, then transients with 0.1 V peak tones at 10 and 40 MHz | cg_10m_db, cg_40m_db, flatness_db, trim_code, code 0, 4 and 7 resonances |
-| feedthrough | 50 LO cycles with the baseband at bias and code 4, then a 10 MHz reference tone in the same record, in one mismatch sample | lo_feedthrough_dbc |
+| feedthrough | 50 LO cycles with the baseband at bias and code 4, then a 40 MHz reference tone of 0.1 V peak in the same record (its gain is 0.09 to 0.22 dB below the 10 MHz gain, so the figure reads that much higher), in one mismatch sample | lo_feedthrough_dbc |
 | power | 20 LO cycles after settling, then en low with the LO running, read 100 ns after the fall | power_mw, quad_on_ma, cs_low_mv, replica_rs_mv, en_low_ua |
 | low | the model bench's runs, and beside them the transistors' 10 MHz conversion and the supply power over 20 LO cycles, each with lp high | cg_10m_db, power_mw, quad_on_ma, cg_error_db and every figure of the model |
-| startup | a 200 ns ramp with en following vdd, then en pulled low for 10 to 120 ns seven times, and a 20 us ramp with en raised 0.5 us after it, then en pulled low for 0.5 us, all with lp low; the ramps are timed from 90 % of supply and each en-low from its rise, against a copy held at its operating point; the bench prints no settle_ns if a gate is outside 1 % when its window or the record ends | settle_ns, the worst of every sequence, and each sequence's time |
-| startup_lp | the startup bench's sequences from the same shared file (`benches/startup.spice`), with lp following each copy's supply as en does, against a steady copy with lp high | the startup bench's figures, in the low-current mode |
+| startup | a 200 ns ramp with en following vdd, then en pulled low for 10 to 120 ns seven times, and a 20 us ramp with en raised 0.5 us after it, then en pulled low for 0.5 us, all with lp low; the ramps are timed from 90 % of supply and each en-low from its rise, against the gates' values at the operating point of the fast copy held on (supply and en high), taken before the transient; the bench prints no settle_ns if a gate is outside 1 % when its window or the record ends | settle_ns, the worst of every sequence, and each sequence's time |
+| startup_lp | the startup bench's sequences from the same shared file (`benches/startup.spice`), with lp following each copy's supply as en does, against the held operating point with lp high | the startup bench's figures, in the low-current mode |
 | stress | trim search, then a 0.1 V peak tone at 10 MHz with every MOS of the netlist probed | swing_max_v, other_max_v, junction_forward_v, the worst device of each model and size with its terminal pair |
 | model | trim search, frozen-LO `.noise` with each pair on at 1, 10 and 40 MHz and at RF with the tank, the transimpedance from the quad's drains across 2.2 to 2.7 GHz, the quad's gm against its source voltage, 10 LO cycles of the source rails after 10 to settle, a quad device's drain current over gate, drain and source voltage, the switch's Ro, and the transistors' 10 MHz conversion at the same code, which runs beside the model's own runs | nf_ssb_db, iip3_dbm, cg_error_db, nf at each offset with every term, g1, g2, g3, Ro, each third-order term, the model's and the transistors' gain, c, e, α_s, α_d, the overlap and the gap |
 | bias_op (signoff/bias.toml) | the extracted bias block alone, loaded by the quad's gates, against a copy held at its operating point | settle_ns |
