@@ -1254,8 +1254,8 @@ def stress_section(data, words):
     codes = sorted({int(level["figures"]["trim_code"]) for level in levels.values()})
     lines += [
         f"The drains sit at vdd through the coil and swing above it. The table gives the peak voltages at {corner}, "
-        f"where the drains swing most, over one cycle of a 10 MHz tone after {stress.SETTLE * 1e9:g} ns, for each tone "
-        "level. Every MOS "
+        f"where the drains swing most, over one cycle of a 10 MHz tone, taken as two half cycles each read from "
+        f"{stress.SETTLE * 1e9:g} ns after its start, for each tone level. Every MOS "
         "of the netlists is probed. The swing-carrying MOS are those whose drain or source carries the output "
         "swing, such as the quad and the trim bank's switches, and each figure is the largest drain-source, gate-drain or "
         "gate-source voltage of its class, with the device and terminal pair that set it. The junction figure is "

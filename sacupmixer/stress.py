@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,12 +11,16 @@ from sacupmixer import conversion, sideband, spice
 
 F_BB = 10e6
 TONE_PEAK = 0.1
-# The window opens 10 ns after the start. On the fast cold corner's record of the signoff run of
-# 2026-12-26 this read the swing row 0.6 mV lower (1.8312 against 1.8318 V, whose peak fell at
-# 119.7 ns, past the shorter window) and every other figure the same. Steps of 10 ps
-# in place of 5 read the inverters' overshoot 10 mV low, so the step stays.
+# The baseband cycle is taken as two half cycles, run side by side, each read from 10 ns after its start:
+# the second run's tone starts inverted, so at each time it stands half a tone cycle on from the first,
+# and as half a cycle holds 122 LO cycles, each LO edge meets the tone as it would in one whole-cycle
+# record. At ff_1v98_n40C (the signoff run of 2026-12-26) the halves read the swing row 1.6 mV lower
+# than one record read from 20 to 120 ns (1.8302 against 1.8318 V; the peaks grow by about that much
+# over the record) and the other row and the junction figure the same (2.0648 V, 0.0848 V), in half the
+# time. Steps of 10 ps in place of 5 read the inverters' overshoot 10 mV low, so the step stays.
 SETTLE = 10e-9
-WINDOW = 1 / F_BB
+HALVES = {"first": 1, "second": -1}
+WINDOW = 0.5 / F_BB
 # Steps of 5 ps resolve the 40 ps LO edges, where the switching overshoot peaks
 MAX_STEP = 5e-12
 FIXTURE_NETS = "bb_p bb_n lo_p lo_n trim0 trim1 trim2 en lp out_p out_n vdd 0".split()
@@ -84,7 +89,7 @@ def mos_devices(devices, swing):
 def deck(header, netlist, nets, code, tone):
     probes = " ".join(f"v({net})" for net in nets)
     return "\n".join([
-        f"* sacupmixer device voltages, {tone:g} V peak at {F_BB / 1e6:g} MHz",
+        f"* sacupmixer device voltages, a {F_BB / 1e6:g} MHz tone of {tone:g} V peak (negative: started inverted)",
         conversion.fixture(header, netlist),
         "",
         f".save {probes}",
@@ -163,10 +168,16 @@ def main():
 
     # Trim as the conversion bench does, then run the tone
     code, _, _ = conversion.trim_search(work / "trim", header, netlist)
-    log(f"stress: {tone:g} V peak at code {code}")
-    folder = work / "tone"
-    spice.run(deck(header, netlist, nets, code, tone), folder, name="stress")
-    results = peaks(mos, waveforms(folder / "stress.txt", nets, SETTLE))
+    log(f"stress: {tone:g} V peak at code {code}, two half cycles side by side")
+
+    def half(name):
+        folder = work / f"tone_{name}"
+        spice.run(deck(header, netlist, nets, code, HALVES[name] * tone), folder, name="stress")
+        return waveforms(folder / "stress.txt", nets, SETTLE)
+
+    with ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
+        halves = list(pool.map(half, HALVES))
+    results = peaks(mos, {net: np.concatenate([waves[net] for waves in halves]) for net in halves[0]})
 
     # Report each class's worst devices
     print(f"trim_code = {code}")

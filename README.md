@@ -56,7 +56,7 @@ At ss_1v62_85C and 1 MHz the quad's white noise is 18.0 of a noise factor of 27.
 
 ## Device voltages
 
-signoff checks no voltage across devices, so the stress bench does. It reads the netlist that signoff simulates, probes every MOS of the core and the bias block (the extracted core's unnamed nets under their extracted names), converts a 0.1 V peak tone at 10 MHz at the corner's trim code, and prints the largest drain-source, gate-drain or gate-source voltage of each model and size over one baseband cycle after 10 ns. A MOS whose drain or source carries the output swing (the quad, the cascodes and the bank's switches in both states) is held to 1.98 V, the supply's maximum. Every other MOS is held to 2.08 V, the supply plus an allowance of 0.1 V for the overshoot at the inverters' edges. Both rows are taken at ff_1v98_n40C, where the swing and the supply are largest.
+signoff checks no voltage across devices, so the stress bench does. It reads the netlist that signoff simulates, probes every MOS of the core and the bias block (the extracted core's unnamed nets under their extracted names), converts a 0.1 V peak tone at 10 MHz at the corner's trim code, and prints the largest drain-source, gate-drain or gate-source voltage of each model and size over one baseband cycle, run as two half cycles side by side (the second with its tone inverted) and each read from 10 ns after its start. A MOS whose drain or source carries the output swing (the quad, the cascodes and the bank's switches in both states) is held to 1.98 V, the supply's maximum. Every other MOS is held to 2.08 V, the supply plus an allowance of 0.1 V for the overshoot at the inverters' edges. Both rows are taken at ff_1v98_n40C, where the swing and the supply are largest.
 
 Runs of the stress bench at ff_1v98_n40C for each tone, made for this design by the datasheet's generator before its run was stopped (`signoff sim ... stress --at stress_tone=V`, extracted core and bias block, coil as a schematic, trim code 5):
 
