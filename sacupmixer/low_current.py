@@ -113,20 +113,16 @@ def main():
     code = model.trim_code(work / "model", header, netlist, low=True)
 
     # Convert the 10 MHz tone on the transistors and take the supply power beside the model's runs
-    # Both need only the code, so they run one after the other in a second ngspice process.
+    # Both need only the code, so they run in ngspice processes of their own, the tone as two half cycles.
     f_bb, window = conversion.TONES[TONE]
-    log("%g MHz tone, code %d, then the supply power over %d LO cycles from %g ns, beside the model"
+    log("%g MHz tone in two half cycles, code %d, and the supply power over %d LO cycles from %g ns, beside the model"
         % (f_bb / 1e6, code, POWER_CYCLES, POWER_START * 1e9))
-
-    def transistors():
-        gain = conversion.tone_gain(work / "tone", header, netlist, code, f_bb, window, low=True)
-        return gain, supply_power(work / "power", header, netlist)
-
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        side = pool.submit(transistors)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tone = pool.submit(conversion.half_cycle_gain, work / "tone", header, netlist, code, f_bb, window, True)
+        supply = pool.submit(supply_power, work / "power", header, netlist)
         figures = model.estimate(work / "model", header, netlist, float(env["SIGNOFF_TEMP"]) + model.CELSIUS,
                                  float(env["SIGNOFF_VDD"]), low=True, code=code)
-        gain, (quad, power) = side.result()
+        gain, (quad, power) = tone.result(), supply.result()
     modelled = 20 * math.log10(figures["gains"][TONE])
 
     log("the NF figures are estimates from frozen-LO .noise and the simulated switching function")

@@ -34,6 +34,11 @@ WINDOW_CYCLES = 10
 POINTS_PER_CYCLE = 256
 # 2 ps steps gave the 1 ps figures at tt_1v80_27C within 0.001 dB of gain and 0.001 dB of IIP3, in about half the time
 MAX_STEP = 2e-12
+# Dynamic gmin and source stepping (a count of 1 selects them) for the mixer's operating points: at
+# ff_1v98_n40C the fixed spice3 gmin steps fail at every op, ac and noise run of the frozen decks, which
+# then fall back to source stepping, and the pair A deck took 69 s in a signoff run. With these it gave
+# the same operating point and noise (within 4e-7 of the total) in 11 s on a lightly loaded machine.
+OPERATING_POINT = {"gminsteps": 1, "srcsteps": 1}
 SOURCE_STEP = 0.005
 # cs rings past both rails on its edges, so the sweep reaches beyond them
 SOURCE_MARGIN = 0.3
@@ -610,7 +615,7 @@ def waveform_deck(header, netlist, code, low=False):
 def frozen_run(work, header, netlist, pair, code, offsets, tank, low=False):
     folder = work / (f"rf_{pair}" if tank else f"baseband_{pair}")
     deck, core, bias = frozen_deck(header, netlist, pair, code, offsets, tank, low)
-    run(deck, folder, name="frozen")
+    run(deck, folder, name="frozen", limits=OPERATING_POINT)
     drain_probe = "v({},{})".format(*drain_nodes(netlist)) if tank else None
     operating = read_raw(folder / "op.raw")
     results = {"op": {name: float(one_value(operating, name, folder / "op.raw").real) for name in operating}}
@@ -672,7 +677,7 @@ def ro_sweep(work, header, vdd, current):
 
 def rail_waveforms(work, header, netlist, code, low=False):
     folder = work / "rails"
-    run(waveform_deck(header, netlist, code, low), folder, name="rails")
+    run(waveform_deck(header, netlist, code, low), folder, name="rails", limits=OPERATING_POINT)
     time, columns = sideband.read_wrdata(folder / "rails.txt", ["v(xdut.xc.cs_a)", "v(xdut.xc.cs_b)"])
     return time, columns["v(xdut.xc.cs_a)"], columns["v(xdut.xc.cs_b)"]
 
@@ -693,6 +698,15 @@ def trim_code(work, header, netlist, low=False):
     return code
 
 
+def frozen_runs(work, header, netlist, code, low=False):
+    """The frozen-LO runs: noise at each baseband offset with pair A on, then pair B, and the tank at RF."""
+    log(f"model: frozen-LO noise at the baseband offsets, code {code}")
+    frozen = {pair: frozen_run(work, header, netlist, pair, code, OFFSETS, False, low) for pair in "ab"}
+    log("model: frozen-LO noise and tank impedance at RF")
+    rf_offsets = {name: F_LO + frequency for name, frequency in OFFSETS.items()}
+    return frozen, frozen_run(work, header, netlist, "a", code, rf_offsets, True, low)
+
+
 def estimate(work, header, netlist, temperature, vdd, low=False, code=None):
     """Every figure of the model at one corner, in the low-current mode where low is set."""
     work = Path(work)
@@ -701,16 +715,14 @@ def estimate(work, header, netlist, temperature, vdd, low=False, code=None):
     if code is None:
         code = trim_code(work, header, netlist, low)
 
-    # Run the frozen-LO noise at each baseband offset, pair A on, then pair B as a check
-    log(f"model: frozen-LO noise at the baseband offsets, code {code}")
-    frozen = {pair: frozen_run(work, header, netlist, pair, code, OFFSETS, False, low) for pair in "ab"}
+    # The source rails' record needs only the code, so it runs in a second ngspice process beside the frozen runs
+    log(f"model: cs waveforms over {WINDOW_CYCLES} LO cycles, beside the frozen runs")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        rails = pool.submit(rail_waveforms, work, header, netlist, code, low)
+        frozen, tank = frozen_runs(work, header, netlist, code, low)
+        time, cs_a, cs_b = rails.result()
     operating = frozen["a"]["op"]
     gate_volts, on_volts = operating["v(g_p)"], operating["v(xc.cs_a)"]
-
-    # Tank and load at f_LO plus each offset, and across the band
-    log("model: frozen-LO noise and tank impedance at RF")
-    rf_offsets = {name: F_LO + frequency for name, frequency in OFFSETS.items()}
-    tank = frozen_run(work, header, netlist, "a", code, rf_offsets, True, low)
     drain_volts = tank["op"][f"v({drain_nodes(netlist)[0]})"]
     frequencies, impedance = tank["tank"]
     resonance = conversion.peak_frequency(frequencies, np.abs(impedance))
@@ -721,8 +733,6 @@ def estimate(work, header, netlist, temperature, vdd, low=False, code=None):
     log(f"model: quad gm against source voltage, gate at {gate_volts:.4f} V, drain at {drain_volts:.4f} V")
     source_volts, gm = gm_sweep(work, header, gate_volts, drain_volts, vdd)
     gm_on = float(np.interp(on_volts, source_volts, gm))
-    log(f"model: cs waveforms over {WINDOW_CYCLES} LO cycles")
-    time, cs_a, cs_b = rail_waveforms(work, header, netlist, code, low)
     a, b = pair_waveforms(time, cs_a, cs_b, source_volts, gm, gm_on, F_LO, SETTLE_CYCLES / F_LO, WINDOW_CYCLES)
     switch = switching_terms(a, b, WINDOW_CYCLES)
 
@@ -849,11 +859,11 @@ def bench():
     code = trim_code(work, header, netlist)
 
     # Convert the transistors' 10 MHz tone at the same corner and code while the model runs
-    # The tone needs only the code, so it runs in a second ngspice process beside the model's runs.
-    log(f"model: transistors' conversion at 10 MHz, code {code}, beside the model")
+    # The tone needs only the code, so its two half cycles run in ngspice processes beside the model's runs.
+    log(f"model: transistors' conversion at 10 MHz, code {code}, in two half cycles beside the model")
     f_bb, window = conversion.TONES["10m"]
     with ThreadPoolExecutor(max_workers=1) as pool:
-        tone = pool.submit(conversion.tone_gain, work / "tone_10m", header, netlist, code, f_bb, window)
+        tone = pool.submit(conversion.half_cycle_gain, work / "tone_10m", header, netlist, code, f_bb, window)
         figures = estimate(work, header, netlist, float(env["SIGNOFF_TEMP"]) + CELSIUS, float(env["SIGNOFF_VDD"]),
                            code=code)
         measured = tone.result()
