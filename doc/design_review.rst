@@ -14,7 +14,7 @@ covered-by column of R1 to R15 and S1 to S11 are from the ``signoff run`` of 202
 earlier design, with the core extracted, unless the row names another run. Those of R16, R17,
 R19, R21 to R23 and S12 are from the ``signoff run signoff/sacupmixer.toml`` of the cascoded
 design of 2026-12-25, and those of R18, R20, R24 and R25 from the ``signoff run`` of 2026-12-26
-on the shorter rails and the balanced chains that the datasheet reports, each on the extracted
+(10:07) on the shorter rails and the balanced chains that the datasheet reports, each on the extracted
 core and bias block with the coil as a schematic, unless the row names another run. NF figures are estimates from the model bench, as
 the specification defines them.
 
@@ -223,11 +223,12 @@ the specification defines them.
      - The low bench's rows are taken at every corner (gain at least 5 dB at tt and 2 dB at every
        corner, and the specification's IIP3, NF and agreement limits), and the startup bench runs
        every sequence with lp high too. The mode's current is 0.55 of the normal one (row R24).
-     - The low bench at four corners: gain 8.30 dB at tt and 5.18 dB at worst (ss_1v62_85C), IIP3
-       +11.4 dBm at worst, agreement 0.53 dB at worst, NF 13.3 dB at tt, 12.7 dB at ss_1v62_n40C
+     - The low bench at four corners: gain 8.24 dB at tt and 5.07 dB at worst (ss_1v62_85C), IIP3
+       +11.4 dBm at worst, agreement 0.67 dB at worst, NF 13.3 dB at tt, 12.7 dB at ss_1v62_n40C
        and 15.8 dB at ss_1v62_85C, which misses the 15 dB row and stands in ``signoff/pending``
-       (sacupmixer:spec:low_nf_ssb) with the analysis of R24. bias_startup takes the lp-high
-       sequences at every corner.
+       (sacupmixer:spec:low_nf_ssb) with the analysis of R24. The startup_lp bench runs the
+       start-up sequences with lp high at every corner, and its low_startup row holds them to
+       the bias_startup limit: 2877 to 3367 ns.
    * - R21
      - The cascode costs gain, mostly at its source node while the pairs switch, and the plan had
        budgeted 0.3 dB.
@@ -299,8 +300,8 @@ the specification defines them.
      - medium
      - The en port must stay low until vdd has settled, and the port table says so. The startup
        bench runs that sequence (20 us ramp, en raised 0.5 us after it) timed from 90 % of
-       supply, beside a fast ramp with en tied to vdd, and takes the final value from a copy
-       that holds its operating point.
+       supply, beside a fast ramp with en tied to vdd, and takes the final value from the
+       operating point of the fast copy held on (a steady third copy until 2026-12-26).
      - The startup bench at every corner (bias_startup). At tt the sequenced slow ramp settles
        in 2.79 us and the fast ramp in 0.23 us (startup runs through ``signoff sim``, schematic,
        before the quad changed). The worst is now 3.24 us at ss_1v62_n40C.

@@ -21,7 +21,7 @@ The circuit is transistor level on the sky130A kit, with the kit's MIM capacitor
 
 ## Results
 
-Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-26 on the shorter rails and the balanced chains (SIGNOFF OPEN: 17 of 18 spec items and 3 of 3 faults, with the low-current mode's NF at ss_1v62_85C open in `signoff/pending`). It simulated the extracted core and bias block (capacitance only) with the coil as a schematic, and the final `.ci/run` repeats it on the same circuits and benches. signoff's table marks every row 'on the schematic', while its notes name only the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF. The datasheet (`doc/datasheet.md`) still gives the signoff run of 2026-12-25 on the cascoded core before the rails were shortened and the chains balanced, because its own runs (59 simulations, the gain at 1 and 2 MHz among them at about 20 CPU minutes each) were started for this design and stopped unfinished. Every figure of this README is from the 2026-12-26 run, or names its own run.
+Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-26 (10:07 to 10:27) on the shorter rails and the balanced chains, with the benches' CPU time cut (SIGNOFF OPEN: 17 of 18 spec items and 3 of 3 faults, with the low-current mode's NF at ss_1v62_85C open in `signoff/pending`). It simulated the extracted core and bias block (capacitance only) with the coil as a schematic, and the final `.ci/run` repeats it on the same circuits and benches. signoff's table marks every row 'on the schematic', while its notes name only the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF. The datasheet (`doc/datasheet.md`) still gives the signoff run of 2026-12-25 on the cascoded core before the rails were shortened and the chains balanced, because its own runs (59 simulations, the gain at 1 and 2 MHz among them at about 20 CPU minutes each) were started for this design and stopped unfinished. Every figure of this README is from the 2026-12-26 run, or names its own run.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -31,12 +31,12 @@ Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-
 | iip3 | at least +5 dBm, model | +12.4 dBm (worst, from +12.4 to +14.8) | ss_1v62_n40C | model on the extracted core and bias |
 | nf_ssb | at most 15 dB | 14.44 dB (worst, from 10.54 to 14.44) | ss_1v62_85C | model on the extracted core and bias |
 | nf_ssb_stretch | at most 12 dB, stretch | missed, 14.44 dB | ss_1v62_85C | model on the extracted core and bias |
-| model_agreement | at most 1 dB | 0.55 dB (worst, from 0.02 to 0.55) | ss_1v62_n40C | model against the extracted core and bias |
-| lo_feedthrough | at most -15 dBc | -34.6 dBc (worst of 20 samples, from -58.0 to -34.6) | tt_1v80_27C | extracted core and bias |
-| lo_feedthrough_stretch | at most -25 dBc, stretch | met, -34.6 dBc | tt_1v80_27C | extracted core and bias |
-| power | at most 25 mW | 21.36 mW | tt_1v80_27C | extracted core and bias |
-| bias_startup | at most 5000 ns | 3284 ns (worst, from 2761 to 3284) | ss_1v62_n40C | extracted core and bias |
-| stress_swing, the project's own | at most 1.98 V | 1.832 V | ff_1v98_n40C | extracted core and bias |
+| model_agreement | at most 1 dB | 0.55 dB (worst, from 0.01 to 0.55) | ss_1v62_n40C | model against the extracted core and bias |
+| lo_feedthrough | at most -15 dBc | -34.4 dBc (worst of 20 samples, from -57.8 to -34.4) | tt_1v80_27C | extracted core and bias |
+| lo_feedthrough_stretch | at most -25 dBc, stretch | met, -34.4 dBc | tt_1v80_27C | extracted core and bias |
+| power | at most 25 mW | 21.37 mW | tt_1v80_27C | extracted core and bias |
+| bias_startup | at most 5000 ns | 3276 ns (worst, from 2762 to 3276) | ss_1v62_n40C | extracted core and bias |
+| stress_swing, the project's own | at most 1.98 V | 1.830 V | ff_1v98_n40C | extracted core and bias |
 | stress_other, the project's own | at most 2.08 V | 2.065 V | ff_1v98_n40C | extracted core and bias |
 
 The limits are the specification's, except the two device-voltage rows, which are the project's own (see Device voltages). The chains were balanced on the extracted core for the NF at ss_1v62_85C, where the pairs now conduct together for 6.3 % of the LO period (21.9 % before), and nf_ssb has 0.56 dB of margin there (14.82 dB before). The rest of the chains' spread over temperature is left as a gap at ss_1v62_n40C, which costs that corner 1.1 dB of gain and 0.14 dB of NF. The plan's 13.5 dB is still missed after three recorded attempts (`signoff/pending`, nf-ssb-plan).
@@ -72,7 +72,7 @@ The cascodes leave the quad its headroom at the slow corner. In a transient of t
 
 ## Model
 
-`python -m sacupmixer.model` is the mixer's behavioural model. With no arguments it is signoff's model bench, and it simulates the transistors' 10 MHz conversion at the same corner and code beside its own gain, which gives model_agreement. Every coefficient comes from a DC, AC or `.noise` run at the corner:
+`python -m sacupmixer.model` is the mixer's behavioural model. With no arguments it is signoff's model bench, and it simulates the transistors' 10 MHz conversion at the same corner and code beside its own gain (one tone cycle as two half cycles run side by side, the second with its tone inverted), which gives model_agreement. Every coefficient comes from a DC, AC or `.noise` run at the corner:
 
 - conversion gain, g1 · R_diff · e / π, with g1 from a DC sweep of a quad device at its operating point, R_diff the transimpedance from the quad's drain nodes through the cascodes to the outputs, from an AC run with the chosen code and a test current at the drains, and e from the simulated source rails;
 - IIP3, from the third-order expression of the low-noise, high-linearity upconversion mixer paper (Section II.C), g3/4 − g2²·Ro/(1 + 2·g1·Ro), with the drain-side terms from the swing of the quad's drain nodes, which the same AC run gives. Each pair's Taylor coefficients are taken at its simulated source voltage along the LO cycle, from a sweep of a quad device's drain current over gate, drain and source voltage, and Ro from a DC sweep of the switch with the pair's current. The intercept is the per-tone differential peak at the bb pins referred to 50 ohm;
@@ -97,7 +97,7 @@ The two-tone transients (`python -m sacupmixer.two_tone`, which `make two-tone` 
 
 Each run took 87 to 104 CPU minutes. At tt the transistors sit 1.0 dB under the model, as before the cascodes (0.81 dB), because the switching transitions add third order that the model's DC sweeps do not carry (`doc/failures/iip3-model-on-state.md`). At ff_1v98_n40C the cascodes are the limit. Their gates sit on vdd, so the quad's drains sit near 1.1 V, and a 0.2 V peak input (the peak of the two tones at -10 dBm) swings each output down to 0.94 V, which leaves a cascode 0.05 V of drain-source and out of saturation. The IM3 products then rise faster than third order, and the model, which holds the cascodes' transfer linear, reads 3 dB high even at -16 dBm. The specification's IIP3 row, taken from the model, is met at every corner (+12.4 dBm worst, at ss_1v62_n40C, on the core with the balanced chains), and on the earlier core the transistors gave +11.76 dBm at ff_1v98_n40C at -16 dBm per tone. `signoff/pending` lists the large-signal shortfall (two-tone-large-signal) with a cascode gate bias below vdd as the fix to try.
 
-The power bench printed, at tt in the signoff run above, a quad on-current of 3.00 mA per device and a source-rail low level of 39.3 mV beside the replica's 39.4 mV. The bias now turns off about 50 ns after en falls, once the en re-arm is complete, so the bench reads the supply current with en low and the LO running 100 ns after the fall: 2.98 uA. The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.01, 2.43 and 2.17 GHz at tt.
+The power bench printed, at tt in the signoff run above, a quad on-current of 3.00 mA per device and a source-rail low level of 39.3 mV beside the replica's 39.4 mV. The bias now turns off about 50 ns after en falls, once the en re-arm is complete, so the bench reads the supply current with en low and the LO running 100 ns after the fall: 3.04 uA. The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.01, 2.43 and 2.17 GHz at tt.
 
 The crossing runs (`make crossing`) put the short benches, the stress bench among them, at four corners that the locked ones leave out. Their figures and misses are in `doc/crossing.md`, from a run on the cascoded core before the rails were shortened and the chains balanced, which was not repeated on this core.
 
@@ -129,7 +129,7 @@ The bias block is 157.9 by 200.5 um (31,669 um²), most of it the two coupling b
 | lp | input | static current mode at vdd level. Low is the normal mode. High runs each quad device at about half its current (see Low-current mode). Set it while en is low |
 | out_p, out_n | output | RF output at vdd DC, for the PA driver (150 fF to vss on each side, 2 kohm across) |
 
-The gate-bias resistors are 1.5 Mohm on 20 pF, a 30 us time constant, so a bypass closes across them for 0.8 to 1.6 us after en rises. The pulse is timed by an RC copy of en, en_late. When en falls, a 4/0.15 um NMOS empties en_late within 5 ns, which re-arms the pulse, and the bias turns off only once en_late is below about 0.5 V, because the reference PMOS and the bias pull-down take NOR(en, en_late). The pulse ends when en_late passes 0.94 to 1.10 V, so a pulse that follows any fall of the bias lasts at least half its full width, and an en glitch too short to empty en_late leaves the bias where it was. The startup bench pulls en low for 10, 20, 30, 45, 60, 80 and 120 ns and for 0.5 us with the supply steady, at every corner, and the gates settle within 1 % at most 252 ns after en rises (ss_1v62_n40C, the 0.5 us en-low), inside the specification's bias_startup figure (`doc/failures/en-glitch-runt-pulse.md`).
+The gate-bias resistors are 1.5 Mohm on 20 pF, a 30 us time constant, so a bypass closes across them for 0.8 to 1.6 us after en rises. The pulse is timed by an RC copy of en, en_late. When en falls, a 4/0.15 um NMOS empties en_late within 5 ns, which re-arms the pulse, and the bias turns off only once en_late is below about 0.5 V, because the reference PMOS and the bias pull-down take NOR(en, en_late). The pulse ends when en_late passes 0.94 to 1.10 V, so a pulse that follows any fall of the bias lasts at least half its full width, and an en glitch too short to empty en_late leaves the bias where it was. The startup bench pulls en low for 10, 20, 30, 45, 60, 80 and 120 ns and for 0.5 us with the supply steady, at every corner, and the gates settle within 1 % at most 251 ns after en rises (ss_1v62_n40C, the 0.5 us en-low), inside the specification's bias_startup figure (`doc/failures/en-glitch-runt-pulse.md`).
 
 If en is tied to vdd and vdd ramps slowly, en_late follows en and the pulse is lost before the bias is alive. Raise en only once vdd has settled. With en tied to vdd, a linear ramp from 0 V of 2 us or less settles the gates within the specification's start-up limit at every corner, and a 5 us ramp does not (`benches/ramp.sp` in the datasheet's runs of 2026-12-25 on the earlier core, extracted core and bias block, coil as a schematic; not repeated on this core).
 
@@ -143,15 +143,15 @@ The mode is judged at every corner by rows of the project's own, on the extracte
 |---|---|---|---|---|---|
 | low_power | at most 18 mW | 17.78 mW | not taken | not taken | not taken |
 | low_gain | at least 5 dB | 8.24 dB | not taken | not taken | not taken |
-| low_gain_corners | at least 2 dB | 8.24 dB | 5.08 dB | 5.35 dB | 11.25 dB |
+| low_gain_corners | at least 2 dB | 8.24 dB | 5.07 dB | 5.35 dB | 11.24 dB |
 | low_iip3 | at least +5 dBm, model | +12.3 dBm | +11.5 dBm | +11.4 dBm | +12.6 dBm |
 | low_nf_ssb | at most 15 dB, model estimate | 13.33 dB | 15.81 dB, missed | 12.75 dB | 11.06 dB |
-| low_model_agreement | at most 1 dB | 0.37 dB | 0.06 dB | 0.66 dB | 0.41 dB |
-| low_startup | at most 5000 ns | 3075 ns | 3366 ns | 3345 ns | 2891 ns |
+| low_model_agreement | at most 1 dB | 0.36 dB | 0.05 dB | 0.67 dB | 0.41 dB |
+| low_startup | at most 5000 ns | 3086 ns | 3367 ns | 3341 ns | 2877 ns |
 
 These figures are from the signoff run of the Results section. The quad runs at 1.65 mA a device at tt while it conducts (3.00 mA with lp low). The NF estimate misses its row at ss_1v62_85C, where the reference branch gives the quad 28 % less current than at tt, and that row stands in `signoff/pending` with its figure. The mode's current is as much as its 18 mW row at tt leaves. Its NF at ss_1v62_85C falls by about 5.5 dB a decade of quad current, so 15 dB there needs about 0.75 of the normal current, near 19.9 mW at tt. `python -m sacupmixer.model --corner tt --low` prints the model in this mode. Set lp while en is low, so that the start-up bypass settles the gates when en rises. With en high, the gates follow a change of lp only through their 1.5 Mohm resistors, so allow them their 30 us time constant.
 
-The startup_lp bench runs the start-up bench's sequences with lp tied to vdd, against the operating point of a copy held on with lp high, and its low_startup row holds it to the specification's start-up limit at every corner: the gates settle within 3075 to 3366 ns (worst at ss_1v62_85C, the 20 us ramp), against 2761 to 3284 ns with lp low.
+The startup_lp bench runs the start-up bench's sequences with lp tied to vdd, against the operating point of a copy held on with lp high, and its low_startup row holds it to the specification's start-up limit at every corner: the gates settle within 2877 to 3367 ns (worst at ss_1v62_85C, the 20 us ramp), against 2762 to 3276 ns with lp low.
 
 ## Tools
 
@@ -204,11 +204,11 @@ The test command is `.venv/bin/python -m pytest -q`. CI (`.ci/run`) builds its o
 | conversion | trim search at 1.8 V and 27 C for the corner's process, then transients with 0.1 V peak tones at 10 and 40 MHz | cg_10m_db, cg_40m_db, flatness_db, trim_code, code 0, 4 and 7 resonances |
 | feedthrough | 50 LO cycles with the baseband at bias and code 4, then a 40 MHz reference tone of 0.1 V peak in the same record (its gain is 0.09 to 0.22 dB below the 10 MHz gain, so the figure reads that much higher), in one mismatch sample | lo_feedthrough_dbc |
 | power | 20 LO cycles after settling, then en low with the LO running, read 100 ns after the fall | power_mw, quad_on_ma, cs_low_mv, replica_rs_mv, en_low_ua |
-| low | the model bench's runs, and beside them the transistors' 10 MHz conversion and the supply power over 20 LO cycles, each with lp high | cg_10m_db, power_mw, quad_on_ma, cg_error_db and every figure of the model |
+| low | the model bench's runs, and beside them the transistors' 10 MHz conversion (two half cycles, as in the model bench) and the supply power over 20 LO cycles, each with lp high | cg_10m_db, power_mw, quad_on_ma, cg_error_db and every figure of the model |
 | startup | a 200 ns ramp with en following vdd, then en pulled low for 10 to 120 ns seven times, and a 20 us ramp with en raised 0.5 us after it, then en pulled low for 0.5 us, all with lp low; the ramps are timed from 90 % of supply and each en-low from its rise, against the gates' values at the operating point of the fast copy held on (supply and en high), taken before the transient; the bench prints no settle_ns if a gate is outside 1 % when its window or the record ends | settle_ns, the worst of every sequence, and each sequence's time |
 | startup_lp | the startup bench's sequences from the same shared file (`benches/startup.spice`), with lp following each copy's supply as en does, against the held operating point with lp high | the startup bench's figures, in the low-current mode |
 | stress | trim search, then a 0.1 V peak tone at 10 MHz with every MOS of the netlist probed | swing_max_v, other_max_v, junction_forward_v, the worst device of each model and size with its terminal pair |
-| model | trim search, frozen-LO `.noise` with each pair on at 1, 10 and 40 MHz and at RF with the tank, the transimpedance from the quad's drains across 2.2 to 2.7 GHz, the quad's gm against its source voltage, 10 LO cycles of the source rails after 10 to settle, a quad device's drain current over gate, drain and source voltage, the switch's Ro, and the transistors' 10 MHz conversion at the same code, which runs beside the model's own runs | nf_ssb_db, iip3_dbm, cg_error_db, nf at each offset with every term, g1, g2, g3, Ro, each third-order term, the model's and the transistors' gain, c, e, α_s, α_d, the overlap and the gap |
+| model | trim search, frozen-LO `.noise` with each pair on at 1, 10 and 40 MHz and at RF with the tank, the transimpedance from the quad's drains across 2.2 to 2.7 GHz, the quad's gm against its source voltage, 10 LO cycles of the source rails after 10 to settle, a quad device's drain current over gate, drain and source voltage, the switch's Ro, and the transistors' 10 MHz conversion at the same code as two half cycles side by side, which run beside the model's own runs; the source rails' record runs beside the frozen runs | nf_ssb_db, iip3_dbm, cg_error_db, nf at each offset with every term, g1, g2, g3, Ro, each third-order term, the model's and the transistors' gain, c, e, α_s, α_d, the overlap and the gap |
 | bias_op (signoff/bias.toml) | the extracted bias block alone, loaded by the quad's gates, against a copy held at its operating point | settle_ns |
 | ro (signoff/core.toml) | the extracted core alone with pair A held on and its gate bias swept | switch_ro_ohm |
 
