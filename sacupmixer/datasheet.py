@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sacupmixer import conversion, crossing, kit, sideband, stress, two_tone
+from sacupmixer import conversion, crossing, kit, sideband, size, stress, two_tone
 from sacupmixer.model import device_card, quad_instance
 from sacupmixer.spice import run, size_values
 
@@ -48,8 +48,6 @@ GAIN_TONES = (1e6, 2e6, 5e6, 10e6, 20e6, 40e6)
 # Input admittance
 ADMITTANCE_FREQUENCY = 10e6
 SOURCE_LEG_OHMS = 25.0
-# Gate load of each lo input at tt, as make size prints it
-LO_GATE_FF = 57.8
 
 # Supply ramps with en tied to vdd
 RAMPS = (0.2e-6, 0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6)
@@ -435,6 +433,14 @@ def admittance_deck(header, netlist, code, vdd, pair):
     return "\n".join(lines)
 
 
+def lo_gate_ff(sizes=ROOT / "cells" / "sizes.spice", tables=size.TABLES):
+    """Gate load of each lo input at tt in fF, as make size prints it, from the committed sizes and the tables."""
+    widths = size.size_values(sizes)
+    table = size.read_corner(TYPICAL, tables)
+    return 1e15 * (size.gate_capacitance(table["nfet"][size.DRIVER_L]) * widths["drv_n_w"]
+                   + size.gate_capacitance(table["pfet"][size.DRIVER_L]) * widths["drv_p_w"])
+
+
 def core_capacitance(path, ports=("out_p", "out_n", "lo_p", "lo_n")):
     """Return {port: {"vss_ff", "all_ff"}} of the extracted core's C cards on each port, to vss and in all."""
     path = Path(path)
@@ -812,6 +818,7 @@ def ports_section(data, words):
     wiring = data["core_capacitance"]
     admittance = data.get("admittance")
     lo_wiring = max(wiring["lo_p"]["all_ff"], wiring["lo_n"]["all_ff"])
+    lo_gate = data["lo_gate_ff"]
     if admittance:
         bb = {side: max(admittance[f"c_bb_{side}_ff_a"], admittance[f"c_bb_{side}_ff_b"]) / 1e3 for side in "pn"}
         bb_text = f"{bb['p']:.2f} pF (bb_p), {bb['n']:.2f} pF (bb_n), at 10 MHz"
@@ -827,7 +834,7 @@ def ports_section(data, words):
         f"| bb_p, bb_n | input | baseband, 1 to 40 MHz, AC coupled on chip, from a 50 ohm differential source | "
         f"{bb_text} |",
         "| lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty | "
-        f"{LO_GATE_FF + lo_wiring:.0f} fF ({LO_GATE_FF:g} fF of gate, {lo_wiring:.1f} fF of wiring) |",
+        f"{lo_gate + lo_wiring:.0f} fF ({lo_gate:.1f} fF of gate, {lo_wiring:.1f} fF of wiring) |",
         "| trim0, trim1, trim2 | input | static tank code at vdd levels, binary with trim2 as the most significant "
         "bit. Code 4 is the untrimmed default | static, not measured |",
         "| en | input | static enable at vdd level. Low turns the bias off and parks both source rails at vdd, so "
@@ -1407,6 +1414,7 @@ def read_inputs(arguments):
         "cascode": {"model": device_card("quad", "XK1")[0], "w": sizes["casc_w"], "l": sizes["casc_l"],
                     "nf": sizes["casc_nf"]},
         "core_capacitance": core_capacitance(EXTRACTED),
+        "lo_gate_ff": lo_gate_ff(),
         "sizes": {name: block_size(path) for name, path in LAYOUTS.items()},
     }
 
