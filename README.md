@@ -21,7 +21,7 @@ The circuit is transistor level on the sky130A kit, with the kit's MIM capacitor
 
 ## Results
 
-Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-26 (10:07 to 10:27) on the shorter rails and the balanced chains, with the benches' CPU time cut (SIGNOFF OPEN: 17 of 18 spec items and 3 of 3 faults, with the low-current mode's NF at ss_1v62_85C open in `signoff/pending`). It simulated the extracted core and bias block (capacitance only) with the coil as a schematic, and the final `.ci/run` repeats it on the same circuits and benches. signoff's table marks every row 'on the schematic', while its notes name only the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF. The datasheet (`doc/datasheet.md`) still gives the signoff run of 2026-12-25 on the cascoded core before the rails were shortened and the chains balanced, because its own runs (59 simulations, the gain at 1 and 2 MHz among them at about 20 CPU minutes each) were started for this design and stopped unfinished. Every figure of this README is from the 2026-12-26 run, or names its own run.
+Every figure below is from the `signoff run signoff/sacupmixer.toml` of 2026-12-26 (10:07 to 10:27) on the shorter rails and the balanced chains, with the benches' CPU time cut (SIGNOFF OPEN: 17 of 18 spec items and 3 of 3 faults, with the low-current mode's NF at ss_1v62_85C open in `signoff/pending`). It simulated the extracted core and bias block (capacitance only) with the coil as a schematic, and the final `.ci/run` repeats it on the same circuits and benches. signoff's table marks every row 'on the schematic', while its notes name only the coil as simulated with no layout. The NF figures are estimates from the model bench: frozen-LO `.noise`, the switching function from the simulated source rails, and the tank's noise at RF. The datasheet (`doc/datasheet.md`) is written from this run and from its own 59 simulations on the same circuits (`python -m sacupmixer.datasheet --parallel 8 --without-two-tone`, 2026-12-26), without the two-tone transients, which were not run again for this core (see Model). Every figure of this README is from the 2026-12-26 run, or names its own run.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -58,13 +58,13 @@ At ss_1v62_85C and 1 MHz the quad's white noise is 18.0 of a noise factor of 27.
 
 signoff checks no voltage across devices, so the stress bench does. It reads the netlist that signoff simulates, probes every MOS of the core and the bias block (the extracted core's unnamed nets under their extracted names), converts a 0.1 V peak tone at 10 MHz at the corner's trim code, and prints the largest drain-source, gate-drain or gate-source voltage of each model and size over one baseband cycle, run as two half cycles side by side (the second with its tone inverted) and each read from 10 ns after its start. A MOS whose drain or source carries the output swing (the quad, the cascodes and the bank's switches in both states) is held to 1.98 V, the supply's maximum. Every other MOS is held to 2.08 V, the supply plus an allowance of 0.1 V for the overshoot at the inverters' edges. Both rows are taken at ff_1v98_n40C, where the swing and the supply are largest.
 
-Runs of the stress bench at ff_1v98_n40C for each tone, made for this design by the datasheet's generator before its run was stopped (`signoff sim ... stress --at stress_tone=V`, extracted core and bias block, coil as a schematic, trim code 5):
+Runs of the stress bench at ff_1v98_n40C for each tone, made by the datasheet's generator for the page of 2026-12-26 (`signoff sim ... stress --at stress_tone=V`, extracted core and bias block, coil as a schematic, trim code 5):
 
 | Tone | Bank switch | Cascode, drain-source | Quad | Every other MOS | Most forward junction |
 |---|---|---|---|---|---|
-| 0.1 V peak | 1.832 V, gate-source of an on switch | 1.241 V | 1.250 V, gate-drain | 2.065 V, a chain's switch NMOS at an LO edge | 0.085 V, a chain's switch PMOS at an LO edge |
-| 0.2 V peak | 1.831 V | 1.584 V | 1.298 V, gate-drain | 2.067 V | 0.087 V |
-| 0.3 V peak | 1.831 V | 1.815 V | 1.378 V, drain-source | 2.069 V | 0.089 V |
+| 0.1 V peak | 1.830 V, gate-source of an on switch | 1.240 V | 1.250 V, gate-source | 2.065 V, a chain's switch NMOS at an LO edge | 0.085 V, a chain's switch PMOS at an LO edge |
+| 0.2 V peak | 1.830 V | 1.583 V | 1.298 V, gate-source | 2.067 V | 0.087 V |
+| 0.3 V peak | 1.830 V | 1.813 V | 1.375 V, drain-source | 2.069 V | 0.089 V |
 
 No swing-carrying MOS reaches 1.98 V up to 0.3 V peak, because the output's swing compresses as the cascodes leave saturation at its low excursion (see the two-tone runs below). With the chains balanced for less overlap, a source rail rises further above vdd as its pair turns off, so the switch NMOS holds 2.065 V at an LO edge (2.030 V with the earlier chains), 15 mV inside the project's allowance. Before the cascodes the conducting quad held 2.302 V and the bank's off switches 2.303 V at 0.1 V peak (`doc/failures/device-voltages-above-supply.md`), and no bank junction is forward biased now.
 
