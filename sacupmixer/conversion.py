@@ -176,6 +176,37 @@ def tone_gain(folder, header, netlist, code, f_bb, window, low=False):
     return sideband.conversion_gain_db(time, *(columns[name] for name in TONE_COLUMNS), F_LO, f_bb, SETTLE, window)
 
 
+def half_cycle_gain(folder, header, netlist, code, f_bb, window, low=False):
+    """The gain of one whole tone cycle, run as two half cycles side by side.
+
+    The second run's tone starts inverted, so at each time it stands half a tone cycle on from the first.
+    Half a cycle holds a whole number of LO cycles, so the second record, moved half a cycle later,
+    continues the first, and the two make one record of the whole cycle, read from SETTLE as tone_gain
+    reads its own. On the extracted core the halves read 0.006 dB below one record at tt_1v80_27C
+    (10.480 against 10.486 dB) and with lp high at ff_1v98_n40C (11.241 against 11.247 dB), in a little
+    more than half the time a run.
+    """
+    half = window / 2
+    lo_cycles = F_LO * half
+    if abs(lo_cycles - round(lo_cycles)) > 1e-6 * lo_cycles:
+        raise ValueError("half a cycle of %g Hz holds %.6f LO cycles, not a whole number" % (f_bb, lo_cycles))
+    folder = Path(folder)
+
+    def one_half(name, peak):
+        part = folder / name
+        part.mkdir(parents=True, exist_ok=True)
+        run(tone_deck(header, netlist, code, f_bb, SETTLE + half, low, peak), part, name="tone")
+        return sideband.read_wrdata(part / "tone.txt", TONE_COLUMNS)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        halves = [pool.submit(one_half, "first", TONE_PEAK), pool.submit(one_half, "second", -TONE_PEAK)]
+        (time_a, first), (time_b, second) = (half_run.result() for half_run in halves)
+    keep_a, keep_b = time_a <= SETTLE + half, time_b > SETTLE
+    time = np.concatenate([time_a[keep_a], time_b[keep_b] + half])
+    joined = {name: np.concatenate([first[name][keep_a], second[name][keep_b]]) for name in TONE_COLUMNS}
+    return sideband.conversion_gain_db(time, *(joined[name] for name in TONE_COLUMNS), F_LO, f_bb, SETTLE, window)
+
+
 def main():
     env = environment()
     work = Path(env["SIGNOFF_DIR"])
@@ -211,33 +242,3 @@ if __name__ == "__main__":
         print("conversion: %s" % error, file=sys.stderr)
         sys.exit(1)
 
-
-def half_cycle_gain(folder, header, netlist, code, f_bb, window, low=False):
-    """The gain of one whole tone cycle, run as two half cycles side by side.
-
-    The second run's tone starts inverted, so at each time it stands half a tone cycle on from the first.
-    Half a cycle holds a whole number of LO cycles, so the second record, moved half a cycle later,
-    continues the first, and the two make one record of the whole cycle, read from SETTLE as tone_gain
-    reads its own. On the extracted core the halves read 0.006 dB below one record at tt_1v80_27C
-    (10.480 against 10.486 dB) and with lp high at ff_1v98_n40C (11.241 against 11.247 dB), in a little
-    more than half the time a run.
-    """
-    half = window / 2
-    lo_cycles = F_LO * half
-    if abs(lo_cycles - round(lo_cycles)) > 1e-6 * lo_cycles:
-        raise ValueError("half a cycle of %g Hz holds %.6f LO cycles, not a whole number" % (f_bb, lo_cycles))
-    folder = Path(folder)
-
-    def one_half(name, peak):
-        part = folder / name
-        part.mkdir(parents=True, exist_ok=True)
-        run(tone_deck(header, netlist, code, f_bb, SETTLE + half, low, peak), part, name="tone")
-        return sideband.read_wrdata(part / "tone.txt", TONE_COLUMNS)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        halves = [pool.submit(one_half, "first", TONE_PEAK), pool.submit(one_half, "second", -TONE_PEAK)]
-        (time_a, first), (time_b, second) = (half_run.result() for half_run in halves)
-    keep_a, keep_b = time_a <= SETTLE + half, time_b > SETTLE
-    time = np.concatenate([time_a[keep_a], time_b[keep_b] + half])
-    joined = {name: np.concatenate([first[name][keep_a], second[name][keep_b]]) for name in TONE_COLUMNS}
-    return sideband.conversion_gain_db(time, *(joined[name] for name in TONE_COLUMNS), F_LO, f_bb, SETTLE, window)

@@ -15,9 +15,9 @@ TONE_PEAK = 0.1
 # the second run's tone starts inverted, so at each time it stands half a tone cycle on from the first,
 # and as half a cycle holds 122 LO cycles, each LO edge meets the tone as it would in one whole-cycle
 # record. At ff_1v98_n40C (the signoff run of 2026-12-26) the halves read the swing row 1.6 mV lower
-# than one record read from 20 to 120 ns (1.8302 against 1.8318 V; the peaks grow by about that much
-# over the record) and the other row and the junction figure the same (2.0648 V, 0.0848 V), in half the
-# time. Steps of 10 ps in place of 5 read the inverters' overshoot 10 mV low, so the step stays.
+# than one record read from 20 to 120 ns (1.8302 against 1.8318 V, whose largest peak fell at 119.7 ns)
+# and the other row and the junction figure the same (2.0648 V, 0.0848 V), each half simulating 60 ns in
+# place of 120. Steps of 10 ps in place of 5 read the inverters' overshoot 10 mV low, so the step stays.
 SETTLE = 10e-9
 HALVES = {"first": 1, "second": -1}
 WINDOW = 0.5 / F_BB
