@@ -66,6 +66,8 @@ DATASHEET_VALUES = build/signoff/sacupmixer/spec/values.csv
 DATASHEET_PARALLEL ?= 2
 DATASHEET_EXTRACTED = build/extracted/core.spice build/extracted/bias.spice
 DATASHEET_RECORDS = $(foreach corner,tt_1v80_27C ff_1v98_n40C,$(foreach level,n16dbm n10dbm,build/two_tone/$(corner)/$(level)/two_tone.txt))
+# The lo pin's gate load is read from the typical corner's tables, as make size reads it
+DATASHEET_TABLES = $(foreach table,nfet nfet_lvt pfet inverter,build/tables/tt_1v80_27C/$(table).csv)
 
 $(DATASHEET_VALUES): | venv $(GDS) $(BIAS_GDS)
 	signoff run signoff/sacupmixer.toml || test -s $@
@@ -76,6 +78,9 @@ $(DATASHEET_RECORDS) &: | venv $(GDS) $(BIAS_GDS)
 $(DATASHEET_EXTRACTED) &: $(GDS) $(BIAS_GDS) | venv
 	signoff extract signoff/sacupmixer.toml core bias
 
+$(DATASHEET_TABLES) &: | venv
+	$(PYTHON) -m sacupmixer.tables --corner tt_1v80_27C
+
 .PHONY: datasheet
-datasheet: venv $(DATASHEET_VALUES) $(DATASHEET_RECORDS) $(DATASHEET_EXTRACTED)
+datasheet: venv $(DATASHEET_VALUES) $(DATASHEET_RECORDS) $(DATASHEET_EXTRACTED) $(DATASHEET_TABLES)
 	$(PYTHON) -m sacupmixer.datasheet --parallel $(DATASHEET_PARALLEL)
