@@ -26,6 +26,8 @@ SETTLE = 10e-9
 TONES = {"10m": (10e6, 100e-9), "40m": (40e6, 25e-9)}
 TONE_COLUMNS = ["v(out_p)", "v(out_n)", "v(bb_p)", "v(bb_n)"]
 TONE_PEAK = 0.1
+# Benches that take one tone cycle as two half cycles side by side run the second with its tone inverted
+HALVES = {"first": 1, "second": -1}
 # 5 ps steps gave the gain of 2 ps steps within 0.01 dB on the extracted core, in half the time, 10 ps gave
 # that of 5 ps at tt_1v80_27C within 0.005 dB (flatness within 0.001 dB), in half again, and 20 ps gives that
 # of 10 ps there within 0.04 dB at 10 MHz and 0.06 dB at 40 MHz (flatness within 0.03 dB), in half again
@@ -176,6 +178,15 @@ def tone_gain(folder, header, netlist, code, f_bb, window, low=False):
     return sideband.conversion_gain_db(time, *(columns[name] for name in TONE_COLUMNS), F_LO, f_bb, SETTLE, window)
 
 
+def half_window(f_bb, window):
+    """Half of one tone cycle, which must hold a whole number of LO cycles for two halves to join as one."""
+    half = window / 2
+    lo_cycles = F_LO * half
+    if abs(lo_cycles - round(lo_cycles)) > 1e-6 * lo_cycles:
+        raise ValueError("half a cycle of %g Hz holds %.6f LO cycles, not a whole number" % (f_bb, lo_cycles))
+    return half
+
+
 def half_cycle_gain(folder, header, netlist, code, f_bb, window, low=False):
     """The gain of one whole tone cycle, run as two half cycles side by side.
 
@@ -186,10 +197,7 @@ def half_cycle_gain(folder, header, netlist, code, f_bb, window, low=False):
     (10.480 against 10.486 dB) and with lp high at ff_1v98_n40C (11.241 against 11.247 dB), in a little
     more than half the time a run.
     """
-    half = window / 2
-    lo_cycles = F_LO * half
-    if abs(lo_cycles - round(lo_cycles)) > 1e-6 * lo_cycles:
-        raise ValueError("half a cycle of %g Hz holds %.6f LO cycles, not a whole number" % (f_bb, lo_cycles))
+    half = half_window(f_bb, window)
     folder = Path(folder)
 
     def one_half(name, peak):
@@ -198,8 +206,8 @@ def half_cycle_gain(folder, header, netlist, code, f_bb, window, low=False):
         run(tone_deck(header, netlist, code, f_bb, SETTLE + half, low, peak), part, name="tone")
         return sideband.read_wrdata(part / "tone.txt", TONE_COLUMNS)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        halves = [pool.submit(one_half, "first", TONE_PEAK), pool.submit(one_half, "second", -TONE_PEAK)]
+    with ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
+        halves = [pool.submit(one_half, name, sign * TONE_PEAK) for name, sign in HALVES.items()]
         (time_a, first), (time_b, second) = (half_run.result() for half_run in halves)
     keep_a, keep_b = time_a <= SETTLE + half, time_b > SETTLE
     time = np.concatenate([time_a[keep_a], time_b[keep_b] + half])

@@ -19,8 +19,7 @@ TONE_PEAK = 0.1
 # and the other row and the junction figure the same (2.0648 V, 0.0848 V), each half simulating 60 ns in
 # place of 120. Steps of 10 ps in place of 5 read the inverters' overshoot 10 mV low, so the step stays.
 SETTLE = 10e-9
-HALVES = {"first": 1, "second": -1}
-WINDOW = 0.5 / F_BB
+WINDOW = conversion.half_window(F_BB, 1 / F_BB)
 # Steps of 5 ps resolve the 40 ps LO edges, where the switching overshoot peaks
 MAX_STEP = 5e-12
 FIXTURE_NETS = "bb_p bb_n lo_p lo_n trim0 trim1 trim2 en lp out_p out_n vdd 0".split()
@@ -172,11 +171,11 @@ def main():
 
     def half(name):
         folder = work / f"tone_{name}"
-        spice.run(deck(header, netlist, nets, code, HALVES[name] * tone), folder, name="stress")
+        spice.run(deck(header, netlist, nets, code, conversion.HALVES[name] * tone), folder, name="stress")
         return waveforms(folder / "stress.txt", nets, SETTLE)
 
-    with ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
-        halves = list(pool.map(half, HALVES))
+    with ThreadPoolExecutor(max_workers=len(conversion.HALVES)) as pool:
+        halves = list(pool.map(half, conversion.HALVES))
     results = peaks(mos, {net: np.concatenate([waves[net] for waves in halves]) for net in halves[0]})
 
     # Report each class's worst devices
