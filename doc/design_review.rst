@@ -291,6 +291,13 @@ the specification defines them.
      - ``signoff extract`` of the redrawn core and the model bench at tt, ss_1v62_85C and
        ss_1v62_n40C (``signoff sim``, before and after the rails). The supply power at tt fell
        from 22.1 to 21.4 mW with the rails and the balanced chains.
+   * - R26
+     - Ports tables named no LO drive; the datasheet's model IIP3 margin read as the
+       circuit's.
+     - medium
+     - Both ports tables give the drive (100 ohm, 40 ps edges); both documents say the model's
+       IIP3 reads above two-tone transients.
+     - Reading both pages.
    * - S1
      - With en tied to vdd and vdd ramped over 20 us, the delayed copy of en tracks en, so the
        bypass pulse is spent before the bias is alive. The gates then charge through 1.5 Mohm

@@ -833,7 +833,9 @@ def ports_section(data, words):
         "| vdd, vss | supply | 1.62 to 1.98 V, one domain. vdd also feeds the coil's centre tap | |",
         f"| bb_p, bb_n | input | baseband, 1 to 40 MHz, AC coupled on chip, from a 50 ohm differential source | "
         f"{bb_text} |",
-        "| lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty | "
+        "| lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty. The figures hold for each "
+        "input driven through at most 100 ohm with 10-90 % edges of 40 ps or faster at every corner. Slower edges "
+        "lose gain at the slow low-supply corners, and much slower edges stop conversion there | "
         f"{lo_gate + lo_wiring:.0f} fF ({lo_gate:.1f} fF of gate, {lo_wiring:.1f} fF of wiring) |",
         "| trim0, trim1, trim2 | input | static tank code at vdd levels, binary with trim2 as the most significant "
         "bit. Code 4 is the untrimmed default | static, not measured |",
@@ -878,7 +880,11 @@ def results_section(data, words):
         f"Every figure in this table is from {words['signoff']}, on {words['view']}. The rows whose source is the "
         "model come from the behavioural model bench. Its noise figure is an estimate from .noise with the LO "
         "frozen in each state and the simulated switching function, because ngspice has no periodic noise "
-        "analysis. The margin is the distance to the specification's limit in the row's unit, positive where the "
+        "analysis. Its IIP3 reads above the transistors' two-tone transients wherever both were run, so the IIP3 "
+        "row's margin is not the circuit's margin, "
+        + ("and the Two-tone spectrum section gives both for this core. " if data["two_tone"] else
+           "and the two-tone transients were not run on this core. ")
+        + "The margin is the distance to the specification's limit in the row's unit, positive where the "
         "row is met. A stretch row gates nothing, and a row that the specification takes at fewer corners is "
         "marked not taken at the others.",
         "",

@@ -95,7 +95,7 @@ The two-tone transients (`python -m sacupmixer.two_tone`, which `make two-tone` 
 | ff_1v98_n40C | -16 dBm | +11.76 dBm | +14.76 dBm | 3.00 dB | |
 | ff_1v98_n40C | -10 dBm | +8.06 dBm | +14.76 dBm | 6.70 dB | 4.22 to 4.32 dB/dB |
 
-Each run took 87 to 104 CPU minutes. At tt the transistors sit 1.0 dB under the model, as before the cascodes (0.81 dB), because the switching transitions add third order that the model's DC sweeps do not carry (`doc/failures/iip3-model-on-state.md`). At ff_1v98_n40C the cascodes are the limit. Their gates sit on vdd, so the quad's drains sit near 1.1 V, and a 0.2 V peak input (the peak of the two tones at -10 dBm) swings each output down to 0.94 V, which leaves a cascode 0.05 V of drain-source and out of saturation. The IM3 products then rise faster than third order, and the model, which holds the cascodes' transfer linear, reads 3 dB high even at -16 dBm. The specification's IIP3 row, taken from the model, is met at every corner (+12.4 dBm worst, at ss_1v62_n40C, on the core with the balanced chains), and on the earlier core the transistors gave +11.76 dBm at ff_1v98_n40C at -16 dBm per tone. `signoff/pending` lists the large-signal shortfall (two-tone-large-signal) with a cascode gate bias below vdd as the fix to try.
+Each run took 87 to 104 CPU minutes. At tt the transistors sit 1.0 dB under the model, as before the cascodes (0.81 dB), because the switching transitions add third order that the model's DC sweeps do not carry (`doc/failures/iip3-model-on-state.md`). At ff_1v98_n40C the cascodes are the limit. Their gates sit on vdd, so the quad's drains sit near 1.1 V, and a 0.2 V peak input (the peak of the two tones at -10 dBm) swings each output down to 0.94 V, which leaves a cascode 0.05 V of drain-source and out of saturation. The IM3 products then rise faster than third order, and the model, which holds the cascodes' transfer linear, reads 3 dB high even at -16 dBm. The specification's IIP3 row, taken from the model, is met at every corner (+12.4 dBm worst, at ss_1v62_n40C, on the core with the balanced chains). The model's IIP3 reads above the transistors' two-tone transients wherever both were run, so its margin is not the circuit's margin, and the two-tone transients were not run on this core. On the earlier core the transistors gave +11.76 dBm at ff_1v98_n40C at -16 dBm per tone. `signoff/pending` lists the large-signal shortfall (two-tone-large-signal) with a cascode gate bias below vdd as the fix to try.
 
 The power bench printed, at tt in the signoff run above, a quad on-current of 3.00 mA per device and a source-rail low level of 39.3 mV beside the replica's 39.4 mV. The bias now turns off about 50 ns after en falls, once the en re-arm is complete, so the bench reads the supply current with en low and the LO running 100 ns after the fall: 3.04 uA. The conversion bench chose trim code 4 at tt (code 3 for ss, 5 for ff) and put the code 0, 4 and 7 resonances at 3.01, 2.43 and 2.17 GHz at tt.
 
@@ -123,7 +123,7 @@ The bias block is 157.9 by 200.5 um (31,669 um²), most of it the two coupling b
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, one domain |
 | bb_p, bb_n | input | baseband, 1 to 40 MHz, AC coupled on chip, from a 50 ohm differential source |
-| lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty. Each input loads the LO buffer with 85 fF (56.5 fF of gate and 28 fF of extracted wiring) |
+| lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty. The figures hold for each input driven through at most 100 ohm with 10-90 % edges of 40 ps or faster at every corner. Slower edges lose gain at the slow low-supply corners, and much slower edges stop conversion there. Each input loads the LO buffer with 85 fF (56.5 fF of gate and 28 fF of extracted wiring) |
 | trim0, trim1, trim2 | input | static tank code at vdd levels, binary, code 4 is the untrimmed default |
 | en | input | static enable at vdd level. Low turns the bias off and parks both source rails at vdd, so only leakage flows with the LO running. After an en-low of any length the gates settle within 1 % within 5 us of en rising. en must stay low until vdd has settled (see below) |
 | lp | input | static current mode at vdd level. Low is the normal mode. High runs each quad device at about half its current (see Low-current mode). Set it while en is low |

@@ -25,7 +25,7 @@ The tank is trimmed once for each process at 1.8 V and 27 C, to the largest resp
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, one domain. vdd also feeds the coil's centre tap | |
 | bb_p, bb_n | input | baseband, 1 to 40 MHz, AC coupled on chip, from a 50 ohm differential source | 1.07 pF (bb_p), 1.07 pF (bb_n), at 10 MHz |
-| lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty | 85 fF (56.5 fF of gate, 28.3 fF of wiring) |
+| lo_p, lo_n | input | complementary rail-to-rail LO at 2.44 GHz, 50 % duty. The figures hold for each input driven through at most 100 ohm with 10-90 % edges of 40 ps or faster at every corner. Slower edges lose gain at the slow low-supply corners, and much slower edges stop conversion there | 85 fF (56.5 fF of gate, 28.3 fF of wiring) |
 | trim0, trim1, trim2 | input | static tank code at vdd levels, binary with trim2 as the most significant bit. Code 4 is the untrimmed default | static, not measured |
 | en | input | static enable at vdd level. Low turns the bias off and parks both source rails at vdd, so only leakage flows with the LO running. After an en-low of any length the gates settle within 1 % within 5 us of en rising | static, not measured |
 | lp | input | static current mode at vdd level. High runs the quad at about half its current, for less supply power at a lower gain. Set it while en is low | static, not measured |
@@ -37,7 +37,7 @@ The lo figure adds the gate load that `make size` prints for tt to the wiring su
 
 ## Results
 
-Every figure in this table is from the signoff run of 2026-12-26 (`signoff run signoff/sacupmixer.toml`), on the bias block and the core as extracted, the coil as a schematic. The rows whose source is the model come from the behavioural model bench. Its noise figure is an estimate from .noise with the LO frozen in each state and the simulated switching function, because ngspice has no periodic noise analysis. The margin is the distance to the specification's limit in the row's unit, positive where the row is met. A stretch row gates nothing, and a row that the specification takes at fewer corners is marked not taken at the others.
+Every figure in this table is from the signoff run of 2026-12-26 (`signoff run signoff/sacupmixer.toml`), on the bias block and the core as extracted, the coil as a schematic. The rows whose source is the model come from the behavioural model bench. Its noise figure is an estimate from .noise with the LO frozen in each state and the simulated switching function, because ngspice has no periodic noise analysis. Its IIP3 reads above the transistors' two-tone transients wherever both were run, so the IIP3 row's margin is not the circuit's margin, and the two-tone transients were not run on this core. The margin is the distance to the specification's limit in the row's unit, positive where the row is met. A stretch row gates nothing, and a row that the specification takes at fewer corners is marked not taken at the others.
 
 | Row | Limit | tt_1v80_27C | ss_1v62_85C | ss_1v62_n40C | ff_1v98_n40C | Worst | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|
