@@ -882,7 +882,7 @@ def results_section(data, words):
         "frozen in each state and the simulated switching function, because ngspice has no periodic noise "
         "analysis. Its IIP3 reads above the transistors' two-tone transients wherever both were run, so the IIP3 "
         "row's margin is not the circuit's margin, "
-        + ("and the Two-tone spectrum section gives both for this core. " if data["two_tone"] else
+        + ("and the Two-tone spectrum section gives both side by side. " if data["two_tone"] else
            "and the two-tone transients were not run on this core. ")
         + "The margin is the distance to the specification's limit in the row's unit, positive where the "
         "row is met. A stretch row gates nothing, and a row that the specification takes at fewer corners is "
